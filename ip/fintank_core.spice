@@ -1,0 +1,152 @@
+.subckt fintank_core VDD VSS P1P P1N S2P S2N VBP VBS D3 D2 D1 D0 VTUNE
+
+* PRIMARY PAIR AND TAIL
+* gm/ID about 10 at 28 uA/um (nfet_01v8 table, L 0.15) gives gm 22 mS a side at 2.25 mA, 3 times the high-mode loss
+xm1 P1P P1N tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+xm2 P1N P1P tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+* 24 times the bias cell's 4 um diode, 47 uA/um at 4.5 mA keeps VDSAT near 0.43 V (table, L 0.5)
+xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
+
+* SECONDARY PAIR AND TAIL
+* same pair, the secondary runs near 3.4 mA and needs gm/ID 7 for three times its loss
+xm4 S2P S2N tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+xm5 S2N S2P tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+* mirror of the same 4 um diode as the primary tail
+xm6 tails VBS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
+
+* BANKS
+xbankp P1P P1N VDD VSS D3 D2 D1 D0 fintank_bank_primary
+xbanks S2P S2N VDD VSS D3 D2 D1 D0 fintank_bank_secondary
+
+* VARACTORS
+* gate on VTUNE so the device tunes; a gate on the tank would sit in accumulation at VDD
+* L 0.25 keeps the channel resistance low enough for a varactor Q near 40 at 3.6 GHz
+xvp1 P1P VTUNE P1P P1P sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7
+xvp2 P1N VTUNE P1N P1N sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7
+xvs1 S2P VTUNE S2P S2P sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
+xvs2 S2N VTUNE S2N S2N sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
+
+* FIXED CAPACITANCE
+* trims the code-0 total to the band plan; the secondary keeps 1.13 times the primary
+xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* estimated wire load, pairs to winding pins
+cwp1 P1P VSS 25f
+cwp2 P1N VSS 25f
+cws1 S2P VSS 25f
+cws2 S2N VSS 25f
+cwtp tailp VSS 10f
+cwts tails VSS 10f
+.ends fintank_core
+
+* BANK SLICE
+* one unit: MIM, switch half, MIM; the switch nodes sit at VSS when on and near VDD/2 when off,
+* so an off switch never forward-biases its junctions or sees more than the swing plus VDD/2
+.subckt fintank_bank_unit_primary TP TN A B
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+.ends fintank_bank_unit_primary
+
+.subckt fintank_bank_unit_secondary TP TN A B
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+.ends fintank_bank_unit_secondary
+
+* BIT BIAS
+* BIAS is VSS with the bit on and VDD/2 from 50 kohm with it off
+.subckt fintank_bank_bias VDD VSS D BIAS
+xru VDD BIAS VSS sky130_fd_pr__res_high_po_0p35 l=17.5
+xrd BIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.5
+* 1 um pulls the 100 kohm pull-up to within 20 mV of VSS
+xmb BIAS D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fintank_bank_bias
+
+* PRIMARY BANK
+.subckt fintank_bank_primary TP TN VDD VSS D3 D2 D1 D0
+
+* bit 0, one unit
+xu0a TP TN a0 b0 fintank_bank_unit_primary
+* Ron about 30 ohm per 8 um at VGS 1.8 V, so the bank Q stays near 30 at 3.6 GHz
+xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr0b b0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias0 VDD VSS D0 bias0 fintank_bank_bias
+
+* bit 1, two units
+xu1a TP TN a1 b1 fintank_bank_unit_primary
+xu1b TP TN a1 b1 fintank_bank_unit_primary
+xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias1 VDD VSS D1 bias1 fintank_bank_bias
+
+* bit 2, four units
+xu2a TP TN a2 b2 fintank_bank_unit_primary
+xu2b TP TN a2 b2 fintank_bank_unit_primary
+xu2c TP TN a2 b2 fintank_bank_unit_primary
+xu2d TP TN a2 b2 fintank_bank_unit_primary
+xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias2 VDD VSS D2 bias2 fintank_bank_bias
+
+* bit 3, eight units
+xu3a TP TN a3 b3 fintank_bank_unit_primary
+xu3b TP TN a3 b3 fintank_bank_unit_primary
+xu3c TP TN a3 b3 fintank_bank_unit_primary
+xu3d TP TN a3 b3 fintank_bank_unit_primary
+xu3e TP TN a3 b3 fintank_bank_unit_primary
+xu3f TP TN a3 b3 fintank_bank_unit_primary
+xu3g TP TN a3 b3 fintank_bank_unit_primary
+xu3h TP TN a3 b3 fintank_bank_unit_primary
+xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93
+xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias3 VDD VSS D3 bias3 fintank_bank_bias
+.ends fintank_bank_primary
+
+* SECONDARY BANK
+.subckt fintank_bank_secondary TP TN VDD VSS D3 D2 D1 D0
+
+* bit 0, one unit, switches 1.13 times the primary's for the same bank Q
+xu0a TP TN a0 b0 fintank_bank_unit_secondary
+xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.96 as=1.96 pd=14.37 ps=14.37
+xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr0b b0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias0 VDD VSS D0 bias0 fintank_bank_bias
+
+* bit 1, two units
+xu1a TP TN a1 b1 fintank_bank_unit_secondary
+xu1b TP TN a1 b1 fintank_bank_unit_secondary
+xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=3.26 as=3.26 pd=23.95 ps=23.95
+xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias1 VDD VSS D1 bias1 fintank_bank_bias
+
+* bit 2, four units
+xu2a TP TN a2 b2 fintank_bank_unit_secondary
+xu2b TP TN a2 b2 fintank_bank_unit_secondary
+xu2c TP TN a2 b2 fintank_bank_unit_secondary
+xu2d TP TN a2 b2 fintank_bank_unit_secondary
+xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.87 as=5.87 pd=43.11 ps=43.11
+xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias2 VDD VSS D2 bias2 fintank_bank_bias
+
+* bit 3, eight units
+xu3a TP TN a3 b3 fintank_bank_unit_secondary
+xu3b TP TN a3 b3 fintank_bank_unit_secondary
+xu3c TP TN a3 b3 fintank_bank_unit_secondary
+xu3d TP TN a3 b3 fintank_bank_unit_secondary
+xu3e TP TN a3 b3 fintank_bank_unit_secondary
+xu3f TP TN a3 b3 fintank_bank_unit_secondary
+xu3g TP TN a3 b3 fintank_bank_unit_secondary
+xu3h TP TN a3 b3 fintank_bank_unit_secondary
+xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=16 ad=11.1 as=11.1 pd=81.93 ps=81.93
+xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbias3 VDD VSS D3 bias3 fintank_bank_bias
+.ends fintank_bank_secondary
