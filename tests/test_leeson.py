@@ -1,0 +1,45 @@
+import math
+
+import numpy as np
+import pytest
+
+from fintank import leeson
+
+
+def test_tank_power():
+    # 0.6 V peak on 220 ohm: 0.36 / 440
+    assert leeson.tank_power(0.6, 220.0) == pytest.approx(8.181818e-4, rel=1e-6)
+
+
+def test_phase_noise_by_hand():
+    # f0 2.2 GHz, Q 8, 1 MHz, Ps 8.181818e-4 W, F 2, 300 K
+    # 2 F k T / Ps = 1.6567788e-20 / 8.181818e-4 = 2.0249519e-17
+    # 1 + (2.2e9 / (2 * 8 * 1e6))^2 = 1 + 137.5^2 = 18907.25
+    # 10 log10(2.0249519e-17 * 18907.25) = -124.1696 dBc/Hz
+    value = leeson.phase_noise_dbc(1e6, 2.2e9, 8.0, 8.181818e-4, 2.0)
+    assert value == pytest.approx(-124.1696, abs=0.01)
+
+
+def test_flicker_corner_adds_its_factor():
+    # a 100 kHz corner at 1 MHz multiplies by 1.1, +0.4139 dB
+    plain = leeson.phase_noise_dbc(1e6, 2.2e9, 8.0, 8.181818e-4, 2.0)
+    corner = leeson.phase_noise_dbc(1e6, 2.2e9, 8.0, 8.181818e-4, 2.0, flicker_corner_hz=1e5)
+    assert corner - plain == pytest.approx(10 * math.log10(1.1), abs=1e-6)
+
+
+def test_offsets_as_array():
+    # -124.1696 at 1 MHz and -144.1469 at 10 MHz, where 1 + 13.75^2 = 190.0625
+    values = leeson.phase_noise_dbc(np.array([1e6, 1e7]), 2.2e9, 8.0, 8.181818e-4, 2.0)
+    assert values == pytest.approx([-124.1696, -144.1469], abs=0.01)
+
+
+def test_noise_factor_from_db():
+    assert leeson.noise_factor_from_db(3.0103) == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("argument", ["offset_hz", "q_loaded", "signal_power_w", "noise_factor"])
+def test_refuses_non_positive(argument):
+    values = dict(offset_hz=1e6, carrier_hz=2.2e9, q_loaded=8.0, signal_power_w=8e-4, noise_factor=2.0)
+    values[argument] = 0.0
+    with pytest.raises(ValueError):
+        leeson.phase_noise_dbc(**values)

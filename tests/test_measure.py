@@ -1,0 +1,160 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fintank import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_time(stop, smallest, largest, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(smallest, largest, size=int(2 * stop / smallest))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+# FREQUENCY
+
+def test_frequency_of_uneven_sine():
+    time = uneven_time(60e-9, 0.5e-12, 3e-12)
+    signal = 0.4 * np.sin(2 * math.pi * 2.2e9 * time + 0.3)
+    assert measure.frequency(time, signal) == pytest.approx(2.2e9, rel=1e-3)
+
+
+def test_frequency_in_interval():
+    time = uneven_time(60e-9, 0.5e-12, 3e-12)
+    signal = np.where(time < 30e-9, np.sin(2 * math.pi * 2.2e9 * time), np.sin(2 * math.pi * 3.3e9 * time))
+    assert measure.frequency(time, signal, start=31e-9, stop=59e-9) == pytest.approx(3.3e9, rel=1e-3)
+
+
+def test_rising_crossings_not_falling():
+    time = np.linspace(0.0, 5e-9, 50001)
+    signal = np.sin(2 * math.pi * 1e9 * time + 0.5)
+    crossings = measure.rising_crossings(time, signal)
+    expected = (np.arange(1, 6) - 0.5 / (2 * math.pi)) * 1e-9
+    assert crossings == pytest.approx(expected, abs=1e-13)
+
+
+def test_frequency_needs_three_crossings():
+    time = np.linspace(0.0, 1e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.frequency(time, np.sin(2 * math.pi * 1.5e9 * time))
+
+
+# TONE RATIO
+
+def two_tones(first_amplitude, second_amplitude):
+    time = uneven_time(47.3e-9, 1e-12, 4e-12, seed=2)
+    signal = (first_amplitude * np.sin(2 * math.pi * 2.2e9 * time)
+              + second_amplitude * np.sin(2 * math.pi * 3.3e9 * time + 1.0))
+    return time, signal
+
+
+@pytest.mark.parametrize("wanted_hz, other_hz, sign", [(2.2e9, 3.3e9, 1.0), (3.3e9, 2.2e9, -1.0)])
+def test_tone_ratio_wanted_larger_then_smaller(wanted_hz, other_hz, sign):
+    expected = 20 * math.log10(1.0 / 0.05)
+    time, signal = two_tones(1.0, 0.05)
+    ratio = measure.tone_ratio_db(time, signal, wanted_hz, other_hz, 2e-9, 47e-9)
+    assert ratio == pytest.approx(sign * expected, abs=0.5)
+
+
+def test_tone_ratio_follows_the_amplitudes():
+    expected = 20 * math.log10(0.3 / 0.01)
+    time, signal = two_tones(0.01, 0.3)
+    ratio = measure.tone_ratio_db(time, signal, 2.2e9, 3.3e9, 2e-9, 47e-9)
+    assert ratio == pytest.approx(-expected, abs=0.5)
+
+
+def test_tone_ratio_refuses_short_interval():
+    time = uneven_time(20e-9, 1e-12, 4e-12)
+    signal = np.sin(2 * math.pi * 2.2e9 * time) + 0.1 * np.sin(2 * math.pi * 2.3e9 * time)
+    with pytest.raises(ValueError):
+        measure.tone_ratio_db(time, signal, 2.2e9, 2.3e9, 0.0, 20e-9)
+
+
+# WRDATA FILES
+
+def test_read_pairs_and_single_scale():
+    time, (source, output) = measure.read_wrdata(CASES / "rc_pairs.txt", 2)
+    assert time.size == 79
+    assert time[-1] == pytest.approx(24e-9)
+    assert output[10] == pytest.approx(3.65065501e-01)
+    single_time, single = measure.read_wrdata(CASES / "rc_single.txt", 2, single_scale=True)
+    assert np.array_equal(single_time, time)
+    assert np.array_equal(single[0], source)
+    assert np.array_equal(single[1], output)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "rc_truncated.txt", "rc_short.txt", "rc_garbled.txt"])
+def test_read_refuses_bad_file(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name, 2)
+
+
+def test_read_refuses_wrong_layout():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "rc_pairs.txt", 3)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "rc_single.txt", 2)
+
+
+# SETTLING
+
+def envelope_case(stop):
+    # 0.6 (1 - exp(-t / 10 ns)) from enable at 5 ns enters the 10% band after 10 ns ln 10.
+    # The 0.1 mV floor stands in for the start-up kick.
+    time = uneven_time(stop, 1e-12, 4e-12, seed=3)
+    after = np.clip(time - 5e-9, 0.0, None)
+    envelope = 1e-4 + 0.6 * (1.0 - np.exp(-after / 10e-9))
+    return time, envelope * np.sin(2 * math.pi * 2.2e9 * time)
+
+
+def test_settle_time_of_exponential_envelope():
+    time, signal = envelope_case(150e-9)
+    settle = measure.settle_time(time, signal, 5e-9, tolerance=0.1)
+    assert settle == pytest.approx(10e-9 * math.log(10.0), abs=0.3e-9)
+
+
+def test_settle_time_refuses_unsettled_record():
+    time, signal = envelope_case(20e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, signal, 5e-9)
+
+
+def test_settle_time_refuses_flat_signal():
+    time = np.linspace(0.0, 100e-9, 10001)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, np.full(time.size, 0.9), 5e-9)
+
+
+# LOGIC LEVELS
+
+def test_duty_cycle_above_threshold():
+    time = np.linspace(0.0, 20e-9, 200001)
+    signal = np.sin(2 * math.pi * 1e9 * time)
+    assert measure.duty_cycle(time, signal, 0.5) == pytest.approx(1.0 / 3.0, abs=1e-3)
+
+
+def test_levels_and_amplitude():
+    time = np.linspace(0.0, 10e-9, 10001)
+    signal = 0.9 + 0.7 * np.sin(2 * math.pi * 1e9 * time)
+    low, high = measure.levels(time, signal)
+    assert (low, high) == (pytest.approx(0.2, abs=1e-4), pytest.approx(1.6, abs=1e-4))
+    assert measure.amplitude(time, signal, 2e-9, 8e-9) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_average_on_uneven_steps():
+    time = uneven_time(10e-9, 1e-12, 9e-12)
+    signal = 3e-3 + 1e-3 * np.sin(2 * math.pi * 1e9 * time)
+    # one whole period of the sine is 1 ns, so its mean vanishes over 2 to 7 ns
+    assert measure.average(time, signal, 2e-9, 7e-9) == pytest.approx(3e-3, rel=2e-3)
+    assert measure.average(time, -signal, 2e-9, 7e-9) == pytest.approx(-3e-3, rel=2e-3)
+
+
+def test_average_refuses_empty_interval():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.average(time, np.ones_like(time), 2e-9, 3e-9)
