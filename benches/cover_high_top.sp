@@ -1,0 +1,3 @@
+* cover_high_top: high band at code 0 with the varactor at its lowest capacitance
+.param band=1 code=0 tune_high=1
+.include $ROOT/benches/cover_body.inc

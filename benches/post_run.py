@@ -1,0 +1,68 @@
+"""Figures of a run bench from its waveform file and log: settle_ns, reject_db, count_error, power_mw, freq_ghz."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fintank import measure  # noqa: E402
+
+REF_HZ = 50e6
+WINDOW_CYCLES = 16
+DIVIDE = 16
+MODE_RATIO = 1.5
+
+
+def logged_figure(log_text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log_text, flags=re.MULTILINE)
+    if not found:
+        raise ValueError(f"{name} is missing from the run log")
+    return float(found[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", choices=["low", "high"], required=True)
+    parser.add_argument("--enable-ns", type=float, required=True)
+    args = parser.parse_args()
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (clock, primary, secondary, supply) = measure.read_wrdata(run_dir / "run_wave.txt", 4)
+    log_text = (run_dir / "run.log").read_text()
+    t_enable = args.enable_ns * 1e-9
+    t_end = time[-1]
+
+    # SETTLING on the winding whose pair is running
+    tank = primary if args.band == "high" else secondary
+    settle = measure.settle_time(time, tank, t_enable, tolerance=0.1)
+
+    # FREQUENCY over the counter window
+    window_start = t_enable + 100e-9
+    frequency = measure.frequency(time, clock, start=window_start, stop=t_end)
+
+    # OTHER MODE at the buffer output
+    other = frequency * MODE_RATIO if args.band == "low" else frequency / MODE_RATIO
+    reject = measure.tone_ratio_db(time, clock, frequency, other, start=window_start, stop=t_end)
+
+    # COUNT against the buffer frequency
+    if logged_figure(log_text, "timeout") != 0:
+        raise ValueError("the counter timed out")
+    count = logged_figure(log_text, "count")
+    expected = frequency / DIVIDE * WINDOW_CYCLES / REF_HZ
+    power = measure.average(time, supply, start=window_start, stop=t_end)
+
+    print(f"settle_ns = {(settle) * 1e9:.3f}")
+    print(f"reject_db = {reject:.2f}")
+    print(f"freq_ghz = {frequency / 1e9:.5f}")
+    print(f"count = {count:.0f}")
+    print(f"count_expected = {expected:.3f}")
+    print(f"count_error = {abs(count - expected):.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,3 @@
+* run_high: whole fintank from enable in the high band, counted through d_cosim
+.param band=1 ten=5n trst=2n
+.include $ROOT/benches/run_body.inc

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan.
+Each finding below was worked through as a concrete case, and the plan was fixed before the first
+circuit. A second reading of the plan added R10 to R12. Rows, benches and runs named in the last
+column are in ``signoff/fintank.toml`` and ``tests/``. Where a part is not built yet, the case stands
+in ``signoff/pending`` under the part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 10 26 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The high band is bistable. With gm at 2.5 times the high-mode loss the primary pair alone also
+       holds the low mode, so a band change made while the oscillator runs stays near 2.1 to 2.5 GHz.
+     - blocks the specification
+     - Every band change is a quench: EN low for at least 2 REF cycles, then BAND, then EN, then a
+       wait of 8 REF cycles. The bias cell pulls both tail gates to VSS while EN is low.
+     - Bench ``band_switch`` (low band at code 8, quench, high band), rows ``band_switch_reject``
+       and ``band_switch_freq``. The logic bench checks the sequence once the FSM is built.
+   * - R2
+     - Low-band code 0 at 2.47 GHz typical gives 2.359 GHz at ss_cold with the varactor at mid-range,
+       so the 2.400 GHz target misses by 1.7%.
+     - blocks the specification
+     - End codes budgeted at mid-range varactor: code 0 at least 2.50 and 3.75 GHz, code 15 at most
+       1.93 and 2.895 GHz at typical.
+     - The cover benches print ``freq_vcal_ghz`` (end code with VTUNE at VCAL). The cal bench at every
+       corner once the model and FSM are built.
+   * - R3
+     - With its gate on VTUNE the varactor's C-V centre is VDD - \|Vtp\|, so VTUNE = VDD/2 sits at 6%
+       of the range at ss_cold and 94% at ff_hot.
+     - blocks the specification
+     - VCAL from a pfet replica of the varactor in the bias cell. Calibration and the model hold
+       VTUNE at VCAL.
+     - Bench ``varactor`` (tuning above and below VCAL at codes 0, 8 and 15 in both bands, rows
+       ``tune_up`` and ``tune_down``) and bench ``vcal`` (row ``vcal_share``).
+   * - R4
+     - A differential pair with a mirror load pulls its output only to its tail node, about 1.03 V at
+       ff_hot, above the inverter threshold, so DIV never toggles.
+     - blocks the specification
+     - A converter whose output reaches both rails.
+     - Bench ``divider`` driven at 1.7 and 4.3 GHz prints VOL, VOH and duty from the real fourth
+       stage, rows ``converter_vol``, ``converter_voh`` and ``converter_duty_*``.
+   * - R5
+     - A 256-cycle window makes every run bench a 5.2 us transient of 8 to 17 minutes.
+     - blocks the CI time limit
+     - The window is an RTL parameter, 16 REF cycles (320 ns) in transistor benches and 256 in the
+       product and the cal bench.
+     - CI prints the time of every run from the sign-off report.
+   * - R6
+     - The closed-form mode equations are 0.5 to 1.7% off at Q = 10, which uses up the 1% model
+       budget.
+     - blocks the specification
+     - The model solves the zero phase of the admittance at the active pair's port from the full
+       two-port.
+     - Not built yet (``model`` in ``signoff/pending``).
+   * - R7
+     - The high band at code 0 reaches about 4.1 GHz at ff_hot and the low band at code 15 falls to
+       1.79 GHz at ss_cold, outside the planned divider range.
+     - degrades margin
+     - The divider divides by exactly 16 from 1.7 to 4.3 GHz with 400 mV in. The cover benches take
+       frequency from CKP and CKN and print the divide ratio's error apart.
+     - Bench ``divider`` (rows ``divider_ratio_low`` and ``divider_ratio_high``) and ``div_error``
+       rows on the four cover benches.
+   * - R8
+     - The closed window reaches the DIV domain 2 to 3 DIV cycles late, so a read on the next REF
+       edge can catch a rippling count. A stopped DIV leaves a stale count.
+     - degrades margin
+     - Toggle acknowledge from the DIV domain through its own synchroniser before REF reads, a REF
+       timeout, and a range check on the count.
+     - Icarus bench ``tests/rtl/counter_tb.sv`` (DIV at 106 and 270 MHz with swept phase, DIV stopped
+       for one window, reset in mid-window), run by ``make test``.
+   * - R9
+     - The secondary swings 1.5 to 1.7 times the primary, so its nodes reach 2.70 V at ff_hot and an
+       off bank switch held at 0 V forward-biases.
+     - degrades margin
+     - The secondary is held near 0.45 V per side, and off bank switch nodes sit at VDD/2.
+     - Bench ``stress`` at ff_hot, rows ``stress_max`` and ``stress_switch_node``.
+   * - R10
+     - Codes 0, 8 and 15 alone are signed off, so swapped bank bits (D1 with D2) would pass every row
+       and give 1.5 steps of error (2.8%) on silicon.
+     - blocks the specification
+     - The core's capacitance on each winding at all 16 codes, fed to the calibration model, and a
+       row on the smallest and largest code step with mismatch.
+     - Not built yet (``code_step`` in ``signoff/pending``).
+   * - R11
+     - With the varactor's gate on VTUNE and the tank at VDD plus the swing, VTUNE = 0.2 V puts 2.23 V
+       across the oxide at ff_hot.
+     - degrades margin
+     - The low end of VTUNE is the greater of 0.2 V and VDD - 1.5 V, a limit the PLL must keep.
+       The cover, varactor and stress benches use it.
+     - Bench ``stress`` at ff_hot at both ends of VTUNE.
+   * - R12
+     - The calibration logic has no target or start input, and a count target and a 5 MHz target
+       differ by a factor of 1.6.
+     - blocks the specification
+     - Reset, START and TARGET ports. TARGET is in 5 MHz units, converted inside the logic at 1.6
+       counts per unit for a 256-cycle window, and sampled only on START.
+     - Not built yet (``cal_logic`` in ``signoff/pending``).
