@@ -8,7 +8,7 @@ xm2 P1N P1P tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.3
 xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
 
 * SECONDARY PAIR AND TAIL
-* same pair, the secondary runs near 3.4 mA and needs gm/ID 7 for three times its loss
+* same pair, 4.5 mA holds the secondary near 0.45 V a side to keep its devices within their rating
 xm4 S2P S2N tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 xm5 S2N S2P tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 * mirror of the same 4 um diode as the primary tail
@@ -20,18 +20,18 @@ xbanks S2P S2N VDD VSS D3 D2 D1 D0 fintank_bank_secondary
 
 * VARACTORS
 * gate on VTUNE so the device tunes; a gate on the tank would sit in accumulation at VDD
-* L 0.25 keeps the channel resistance low enough for a varactor Q near 40 at 3.6 GHz
+* L 0.25 keeps the channel resistance low at 3.6 GHz, and 300 um gives about 2.5% each way at code 15
 xvp1 P1P VTUNE P1P P1P sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7
 xvp2 P1N VTUNE P1N P1N sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7
 xvs1 S2P VTUNE S2P S2P sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
 xvs2 S2N VTUNE S2N S2N sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
 
 * FIXED CAPACITANCE
-* trims the code-0 total to the band plan; the secondary keeps 1.13 times the primary
-xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
-xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
-xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* trimmed in running oscillators so that both bands sit on the band plan at VCAL
+xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 
 * estimated wire load, pairs to winding pins
 cwp1 P1P VSS 25f
@@ -42,17 +42,19 @@ cwtp tailp VSS 10f
 cwts tails VSS 10f
 .ends fintank_core
 
-* BANK SLICE
-* one unit: MIM, switch half, MIM; the switch nodes sit at VSS when on and near VDD/2 when off,
-* so an off switch never forward-biases its junctions or sees more than the swing plus VDD/2
+* BANK UNITS
+* a bit is MIM, switch, MIM across the winding; its switch nodes sit at VSS when on and at VDD/2
+* when off, so an off switch never forward-biases its junctions or sees more than the swing plus VDD/2
 .subckt fintank_bank_unit_primary TP TN A B
-xca TP A sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
-xcb TN B sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+* one step of the 15 that span code 0 to code 15, about 89 fF a side
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
 .ends fintank_bank_unit_primary
 
 .subckt fintank_bank_unit_secondary TP TN A B
-xca TP A sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcb TN B sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* the secondary's step keeps its capacitance in ratio with the primary's at every code
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
 .ends fintank_bank_unit_secondary
 
 * BIT BIAS
@@ -71,6 +73,7 @@ xmb BIAS D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xu0a TP TN a0 b0 fintank_bank_unit_primary
 * Ron about 30 ohm per 8 um at VGS 1.8 V, so the bank Q stays near 30 at 3.6 GHz
 xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* 40 kohm bias feeds are 8 times the off node's reactance at 3 GHz, so they add little loss
 xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr0b b0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xbias0 VDD VSS D0 bias0 fintank_bank_bias
@@ -111,7 +114,7 @@ xbias3 VDD VSS D3 bias3 fintank_bank_bias
 * SECONDARY BANK
 .subckt fintank_bank_secondary TP TN VDD VSS D3 D2 D1 D0
 
-* bit 0, one unit, switches 1.13 times the primary's for the same bank Q
+* bit 0, one unit, switches scaled with the larger unit for the same bank Q
 xu0a TP TN a0 b0 fintank_bank_unit_secondary
 xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.96 as=1.96 pd=14.37 ps=14.37
 xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
