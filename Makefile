@@ -11,8 +11,8 @@ include rtl/rtl.mk
 # MAIN JOB
 # the whole circuit at typical in both bands: frequency, amplitude, count and power
 main: rtl
-	$(SIGNOFF) sim signoff/fintank.toml run_low --corner tt
-	$(SIGNOFF) sim signoff/fintank.toml run_high --corner tt
+	$(SIGNOFF) sim signoff/fintank.toml run_low --corner tt --samples 0
+	$(SIGNOFF) sim signoff/fintank.toml run_high --corner tt --samples 0
 
 gmid:
 	$(PYTHON) tools/gmid.py

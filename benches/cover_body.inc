@@ -22,9 +22,9 @@ vcode0 bit0 0 {code*vdd}
 vtp2 tp2 0 {vdd}
 vtp1 tp1 0 0
 vtp0 tp0 0 0
-vts2 ts2 0 {vdd}
+vts2 ts2 0 0
 vts1 ts1 0 0
-vts0 ts0 0 0
+vts0 ts0 0 {vdd}
 
 * VTUNE
 * the low end is the greater of 0.2 V and VDD - 1.5 V, which keeps the varactor oxide within its rating

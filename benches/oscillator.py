@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # One oscillator: bias, core, transformer and buffer with its next-stage load.
 # Node names carry a suffix so that several copies can share one deck.
 OSCILLATOR = """
-xbias{tag} vdd 0 iref{tag} {enable} {band} vdd 0 0 vdd 0 0 vbp{tag} vbs{tag} vbb{tag} vbd{tag} vcal{tag} fintank_bias
+xbias{tag} vdd 0 iref{tag} {enable} {band} {tp2} {tp1} {tp0} {ts2} {ts1} {ts0} vbp{tag} vbs{tag} vbb{tag} vbd{tag} vcal{tag} fintank_bias
 iref{tag} vdd iref{tag} 100u
 xcore{tag} vdd 0 p1p{tag} p1n{tag} s2p{tag} s2n{tag} vbp{tag} vbs{tag} {d3} {d2} {d1} {d0} vtune{tag} fintank_core
 xt{tag} p1p{tag} p1n{tag} s2p{tag} s2n{tag} vdd fintank_transformer
@@ -23,9 +23,11 @@ cfilter{tag} vcal{tag} 0 10p
 """
 
 
-def oscillator(tag, band, code, enable="vdd", tune=None):
+def oscillator(tag, band, code, enable="vdd", tune=None, primary_tail=4, secondary_tail=1):
     """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm."""
     bits = {f"d{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)}
+    bits.update({f"tp{bit}": ("vdd" if primary_tail >> bit & 1 else "0") for bit in range(3)})
+    bits.update({f"ts{bit}": ("vdd" if secondary_tail >> bit & 1 else "0") for bit in range(3)})
     if tune is None:
         tune_lines = f"rfilter{tag} vcal{tag} vtune{tag} 1k"
     else:

@@ -25,7 +25,7 @@ ikick p1n p1p pwl(0 0 1n 0 1.05n 25u 1.1n 0)
 .control
 set num_threads=1
 save {port_p} {port_n}
-tran 5p 60n 0 5p
+tran 5p 45n 0 5p
 let tank = v({port_p})-v({port_n})
 wrdata {out} tank
 .endc
@@ -69,8 +69,8 @@ def estimate(code, band, work):
     wave = work / f"tran_{band}_{code}.txt"
     run(TRANSIENT.format(circuit=circuit, port_p=port_p, port_n=port_n, out=wave), work / f"tran_{band}_{code}.sp", wave)
     time, (tank,) = measure.read_wrdata(wave, 1)
-    f0 = measure.frequency(time, tank, start=40e-9, stop=time[-1])
-    amplitude = measure.amplitude(time, tank, start=50e-9, stop=time[-1])
+    f0 = measure.frequency(time, tank, start=30e-9, stop=time[-1])
+    amplitude = measure.amplitude(time, tank, start=35e-9, stop=time[-1])
 
     # TANK LOSS with the tails off, and DEVICE NOISE at the balanced bias point
     ac_path = work / f"ac_{band}_{code}.txt"

@@ -55,9 +55,12 @@ def main():
     expected = frequency / DIVIDE * WINDOW_CYCLES / REF_HZ
     power = measure.average(time, supply, start=window_start, stop=t_end)
 
-    print(f"settle_ns = {(settle) * 1e9:.3f}")
+    amplitude = measure.amplitude(time, tank, start=window_start, stop=t_end)
+
+    print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"reject_db = {reject:.2f}")
     print(f"freq_ghz = {frequency / 1e9:.5f}")
+    print(f"amplitude_v = {amplitude:.4f}")
     print(f"count = {count:.0f}")
     print(f"count_expected = {expected:.3f}")
     print(f"count_error = {abs(count - expected):.3f}")

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 100u
 
 * CONTROL PINS behind 1 kohm with 100 ps edges
-* tail codes 4 (4.5 mA), code 8 on both banks
+* primary tail code 4 (4.5 mA), secondary tail code 1 (2.8 mA), code 8 on both banks
 ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 ren en_src en 1k
 vband band_src 0 {band*vdd}
@@ -20,9 +20,9 @@ vcode0 d0 0 0
 vtp2 tp2 0 {vdd}
 vtp1 tp1 0 0
 vtp0 tp0 0 0
-vts2 ts2 0 {vdd}
+vts2 ts2 0 0
 vts1 ts1 0 0
-vts0 ts0 0 0
+vts0 ts0 0 {vdd}
 
 * PLL LOOP FILTER HOLDING VTUNE AT VCAL
 cfilter vcal 0 10p
@@ -55,12 +55,12 @@ aout [c6 c5 c4 c3 c2 c1 c0 done_d timeout_d range_d] [b6 b5 b4 b3 b2 b1 b0 done 
 .control
 set num_threads=1
 save ckp ckn xdut.p1p xdut.p1n xdut.s2p xdut.s2n i(vdd) vdd b6 b5 b4 b3 b2 b1 b0 done timeout range
-tran 5p 520n 0 5p
+tran 5p 545n 0 5p
 
-* COUNT read one REF cycle after done
+* COUNT read just after done, which rises with the count
 let half = 0.5*vecmax(v(vdd))
 meas tran done_time when v(done)=$&half rise=1
-let t_read = done_time + 20n
+let t_read = done_time + 1n
 meas tran bit0 find v(b0) at=$&t_read
 meas tran bit1 find v(b1) at=$&t_read
 meas tran bit2 find v(b2) at=$&t_read

@@ -42,6 +42,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     subcircuits = read_subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     worst = (0.0, "")
+    worst_varactor = 0.0
     lowest_switch_node = None
     for band in ("low", "high"):
         for code in CODES:
@@ -62,11 +63,14 @@ def main():
                         across = np.max(np.abs(voltage[first][settled] - voltage[second][settled]))
                         if across > worst[0]:
                             worst = (across, f"{name} {band} code {code} VTUNE {tune:.2f} V")
+                        if re.search(r"^xcore\.xv[ps]\d$", name):
+                            worst_varactor = max(worst_varactor, across)
                     if re.search(r"\.xbank[ps]\.xs\d$", name):
                         low = min(np.min(voltage[drain][settled]), np.min(voltage[source][settled]))
                         lowest_switch_node = low if lowest_switch_node is None else min(lowest_switch_node, low)
     print(f"worst device: {worst[1]}")
     print(f"max_terminal_v = {worst[0]:.4f}")
+    print(f"varactor_max_v = {worst_varactor:.4f}")
     print(f"switch_node_min_v = {lowest_switch_node:.4f}")
 
 

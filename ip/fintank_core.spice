@@ -8,7 +8,8 @@ xm2 P1N P1P tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.3
 xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
 
 * SECONDARY PAIR AND TAIL
-* same pair, 4.5 mA holds the secondary near 0.45 V a side to keep its devices within their rating
+* same pair; its tail runs at code 1 (2.8 mA), which holds the secondary near 0.38 V a side at ff_hot
+* so that the varactor oxide stays within its rating at the low end of VTUNE
 xm4 S2P S2N tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 xm5 S2N S2P tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 * mirror of the same 4 um diode as the primary tail

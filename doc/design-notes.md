@@ -23,6 +23,43 @@ schematic at tt unless a note says otherwise.
   small-signal runs showed. We took 4.6% off the primary's capacitance and put 2% on the
   secondary's, which restores the self-resonance ratio of the dual-coupled analysis.
 
+## Bias and buffer
+
+- **Plain ngspice disagreed with sign-off by 4% in tail current.** The sign-off runs ngspice in its
+  HSPICE compatibility mode (`ngbehavior=hsa`), and outside that mode the kit picks model bins by
+  total width. Development runs now use a `.spiceinit` with `set ngbehavior=hsa`.
+- **Tail DAC bits not binary.** Bit 0 came out at 0.82 units and bit 1 at 1.42 units, because mirror
+  devices with one or two fingers fell into other model bins than wider ones. Every DAC and
+  reference nfet now has 2 um fingers, L 1 and at least 8 um in all.
+- **Tail 4% low at code 4.** The pfet mirror's diode sits at 1.15 V against 0.74 V at its output,
+  so channel-length modulation costs current. The output device was made 4% wider.
+- **Tail settling of 13 ns at code 0 with an L 1 mirror.** The tail mirror went back to L 0.5, and
+  L 1 stays on the static VBB and VBD path only.
+- **Idle pfet mirror gate drifting to VDD.** It took 4 ns to pull back on enable. A switched
+  keep-alive current below 1 uA now holds it near threshold, for 3 to 5 ns settling.
+- **VCAL at 0.603 V at ss_cold.** The replica ran at 0.25 uA/um. At 0.19 uA/um VCAL is 0.616 V
+  there, and the shares of the C-V range are 50, 56 and 62% at ss_cold, tt and ff_hot.
+- **Buffer input load of 42 fF a side.** A 24 um pair was wider than the swing needed. At 16 um the
+  load is 29 fF and the output still swings 770 mV peak-to-peak or more.
+
+## Divider
+
+- **Latches stuck at balance.** ngspice has no noise, so every latch stayed at its symmetric
+  operating point. The divider bench starts each stage from an `.ic`.
+- **Clock pair in triode.** Taken straight from the previous stage, a stage's clock sat at the data
+  pairs' common mode, and stages 2 to 4 ran free at the wrong rate. Every stage clock is now AC
+  coupled to its own bias, VCK.
+- **First stage toggling more than once per input cycle.** Its clock was about 85 mV a side and it
+  ran free at 3.4 to 4.9 GHz. A preamplifier with a gain of 3 to 4 now drives it.
+- **No regeneration at ff_hot.** With 0.5 V of swing the latch gain at balance was about 0.95. The
+  swing is now 0.6 V.
+- **Large stages running free at ff_hot.** Stages of 0.4 to 0.8 mA ran free with a sine-like clock.
+  The stage currents are now 200, 100, 50 and 50 uA at 25 to 33 uA/um.
+- **Tail headroom of 0.19 V at ss_cold.** VCK now comes from a resistor and diode divider, which
+  leaves about 0.26 V.
+- **Sizes outside the kit's model bins.** A few small widths fail the model's parameter check
+  (negative mobility) at ff or ss. The divider avoids them.
+
 ## Counter and measurement
 
 - **Acknowledge from an older window.** If DIV stopped in mid-window and restarted during the next
@@ -39,3 +76,15 @@ schematic at tt unless a note says otherwise.
   growing slowly at its end. It now needs at least 24 cycles inside the band after entry.
 - **Tone level between bins.** The raw Hann peak loses up to 1.4 dB when a tone falls between bins.
   `tone_ratio_db` sums the power over two bins either side of the largest bin near each tone.
+- **Counter never reset in the run benches.** With its reset released at 2 ns, before the first REF
+  edge at 3 ns, the probe never finished a window. d_cosim hands the inputs to Icarus only at an input
+  event, so the probe never saw its reset low and its registers stayed unknown. The run benches hold
+  the reset low until 10 ns, past the first REF edge.
+
+## Device stress
+
+- **Varactor oxide at 2.08 V at ff_hot.** With the secondary tail at code 4 (4.7 mA at ff_hot) the
+  secondary swung 0.58 V a side in the low band, so the tank peaked at 2.57 V against a VTUNE of
+  0.48 V (stress bench, schematic). Holding VTUNE at or above VDD - 1.5 V covers only a swing of
+  0.45 V. The secondary tail now runs at code 1, which gives 0.38 V a side and 1.88 V across the
+  oxide at ff_hot in a run of the same oscillator, and still starts the low band at ss_cold.
