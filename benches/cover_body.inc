@@ -19,9 +19,9 @@ vcode3 bit3 0 {code*vdd}
 vcode2 bit2 0 {code*vdd}
 vcode1 bit1 0 {code*vdd}
 vcode0 bit0 0 {code*vdd}
-vtp2 tp2 0 {vdd}
-vtp1 tp1 0 0
-vtp0 tp0 0 0
+vtp2 tp2 0 0
+vtp1 tp1 0 {vdd}
+vtp0 tp0 0 {vdd}
 vts2 ts2 0 0
 vts1 ts1 0 0
 vts0 ts0 0 {vdd}

@@ -23,7 +23,7 @@ cfilter{tag} vcal{tag} 0 10p
 """
 
 
-def oscillator(tag, band, code, enable="vdd", tune=None, primary_tail=4, secondary_tail=1):
+def oscillator(tag, band, code, enable="vdd", tune=None, primary_tail=3, secondary_tail=1):
     """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm."""
     bits = {f"d{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)}
     bits.update({f"tp{bit}": ("vdd" if primary_tail >> bit & 1 else "0") for bit in range(3)})

@@ -80,7 +80,8 @@ in ``signoff/pending`` under the part's key.
      - The secondary swings 1.5 to 1.7 times the primary, so its nodes reach 2.70 V at ff_hot and an
        off bank switch held at 0 V forward-biases.
      - degrades margin
-     - The secondary is held near 0.45 V per side, and off bank switch nodes sit at VDD/2.
+     - The secondary tail runs at code 1, which holds the secondary near 0.38 V per side at
+       ff_hot, and off bank switch nodes sit at VDD/2.
      - Bench ``stress`` at ff_hot, rows ``stress_max`` and ``stress_switch_node``.
    * - R10
      - Codes 0, 8 and 15 alone are signed off, so swapped bank bits (D1 with D2) would pass every row
@@ -94,8 +95,9 @@ in ``signoff/pending`` under the part's key.
        across the oxide at ff_hot.
      - degrades margin
      - The low end of VTUNE is the greater of 0.2 V and VDD - 1.5 V, a limit the PLL must keep.
-       The cover, varactor and stress benches use it.
-     - Bench ``stress`` at ff_hot at both ends of VTUNE.
+       The cover, varactor and stress benches use it. It covers a swing of 0.45 V per side, so the
+       secondary's swing is held below that (R9).
+     - Bench ``stress`` at ff_hot at both ends of VTUNE, row ``stress_varactor``.
    * - R12
      - The calibration logic has no target or start input, and a count target and a 5 MHz target
        differ by a factor of 1.6.

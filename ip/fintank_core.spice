@@ -1,10 +1,12 @@
 .subckt fintank_core VDD VSS P1P P1N S2P S2N VBP VBS D3 D2 D1 D0 VTUNE
 
 * PRIMARY PAIR AND TAIL
-* gm/ID about 10 at 28 uA/um (nfet_01v8 table, L 0.15) gives gm 22 mS a side at 2.25 mA, 3 times the high-mode loss
+* gm/ID about 10.5 at 25 uA/um (nfet_01v8 table, L 0.15) gives gm 20 mS a side at 2 mA, 3 times the high-mode loss
+* the tail runs at code 3 (3.9 mA), which holds the primary near 0.4 V a side at ff_hot so that the
+* varactor oxide stays within its rating at the low end of VTUNE
 xm1 P1P P1N tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 xm2 P1N P1P tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
-* 24 times the bias cell's 4 um diode, 47 uA/um at 4.5 mA keeps VDSAT near 0.43 V (table, L 0.5)
+* 24 times the bias cell's 4 um diode, 47 uA/um at code 4 (4.5 mA) keeps VDSAT near 0.43 V (table, L 0.5)
 xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
 
 * SECONDARY PAIR AND TAIL

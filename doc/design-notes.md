@@ -88,3 +88,11 @@ schematic at tt unless a note says otherwise.
   0.48 V (stress bench, schematic). Holding VTUNE at or above VDD - 1.5 V covers only a swing of
   0.45 V. The secondary tail now runs at code 1, which gives 0.38 V a side and 1.88 V across the
   oxide at ff_hot in a run of the same oscillator, and still starts the low band at ss_cold.
+- **Primary varactor at 1.95 V at ff_hot.** With the secondary fixed, the high band at code 0 with
+  the primary tail at code 4 put exactly 1.95 V across the primary varactor's oxide (stress bench,
+  schematic), with no margin. The primary tail now runs at code 3 (3.9 mA typical), which gave
+  1.90 V in a run of the same oscillator at ff_hot and still starts the high band at code 15 at
+  ss_cold.
+- **Every gate driven to VDD sees 1.98 V at ff_hot.** The bank bit pull-downs, the divider's
+  inverters and any other CMOS gate on the 1.98 V supply exceed the plan's 1.95 V between two
+  terminals by construction. The stress row stays unmet for them and is listed in `signoff/pending`.
