@@ -84,6 +84,7 @@ xbias0 VDD VSS D0 bias0 fintank_bank_bias
 * bit 1, two units
 xu1a TP TN a1 b1 fintank_bank_unit_primary
 xu1b TP TN a1 b1 fintank_bank_unit_primary
+* twice the width of the bit below, for the same Ron times C
 xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
@@ -94,6 +95,7 @@ xu2a TP TN a2 b2 fintank_bank_unit_primary
 xu2b TP TN a2 b2 fintank_bank_unit_primary
 xu2c TP TN a2 b2 fintank_bank_unit_primary
 xu2d TP TN a2 b2 fintank_bank_unit_primary
+* twice the width of the bit below, for the same Ron times C
 xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
@@ -108,6 +110,7 @@ xu3e TP TN a3 b3 fintank_bank_unit_primary
 xu3f TP TN a3 b3 fintank_bank_unit_primary
 xu3g TP TN a3 b3 fintank_bank_unit_primary
 xu3h TP TN a3 b3 fintank_bank_unit_primary
+* twice the width of the bit below, for the same Ron times C
 xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93
 xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
@@ -127,6 +130,7 @@ xbias0 VDD VSS D0 bias0 fintank_bank_bias
 * bit 1, two units
 xu1a TP TN a1 b1 fintank_bank_unit_secondary
 xu1b TP TN a1 b1 fintank_bank_unit_secondary
+* twice the width of the bit below, for the same Ron times C
 xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=3.26 as=3.26 pd=23.95 ps=23.95
 xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
@@ -137,6 +141,7 @@ xu2a TP TN a2 b2 fintank_bank_unit_secondary
 xu2b TP TN a2 b2 fintank_bank_unit_secondary
 xu2c TP TN a2 b2 fintank_bank_unit_secondary
 xu2d TP TN a2 b2 fintank_bank_unit_secondary
+* twice the width of the bit below, for the same Ron times C
 xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.87 as=5.87 pd=43.11 ps=43.11
 xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
@@ -151,6 +156,7 @@ xu3e TP TN a3 b3 fintank_bank_unit_secondary
 xu3f TP TN a3 b3 fintank_bank_unit_secondary
 xu3g TP TN a3 b3 fintank_bank_unit_secondary
 xu3h TP TN a3 b3 fintank_bank_unit_secondary
+* twice the width of the bit below, for the same Ron times C
 xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=16 ad=11.1 as=11.1 pd=81.93 ps=81.93
 xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7

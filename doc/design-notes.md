@@ -86,13 +86,14 @@ schematic at tt unless a note says otherwise.
 - **Varactor oxide at 2.08 V at ff_hot.** With the secondary tail at code 4 (4.7 mA at ff_hot) the
   secondary swung 0.58 V a side in the low band, so the tank peaked at 2.57 V against a VTUNE of
   0.48 V (stress bench, schematic). Holding VTUNE at or above VDD - 1.5 V covers only a swing of
-  0.45 V. The secondary tail now runs at code 1, which gives 0.38 V a side and 1.88 V across the
-  oxide at ff_hot in a run of the same oscillator, and still starts the low band at ss_cold.
+  0.45 V. The secondary tail now runs at code 1, which gave 0.38 V a side and 1.88 V across the
+  oxide at ff_hot in a development run of the same oscillator, and the low band still starts and
+  meets every locked row at ss_cold in the CI run.
 - **Primary varactor at 1.95 V at ff_hot.** With the secondary fixed, the high band at code 0 with
   the primary tail at code 4 put exactly 1.95 V across the primary varactor's oxide (stress bench,
-  schematic), with no margin. The primary tail now runs at code 3 (3.9 mA typical), which gave
-  1.90 V in a run of the same oscillator at ff_hot and still starts the high band at code 15 at
-  ss_cold.
+  schematic), with no margin. The primary tail now runs at code 3 (3.9 mA typical). The stress
+  bench then gives 1.90 V across either varactor at ff_hot (row `stress_varactor`, schematic, CI
+  run), and every locked row still holds at ss_cold.
 - **Every gate driven to VDD sees 1.98 V at ff_hot.** The bank bit pull-downs, the divider's
   inverters and any other CMOS gate on the 1.98 V supply exceed the plan's 1.95 V between two
   terminals by construction. The stress row stays unmet for them and is listed in `signoff/pending`.
