@@ -10,7 +10,8 @@ vdd vdd 0 {vdd}
 iref_end vdd iref_end 100u
 iref_cal vdd iref_cal 100u
 
-* CONTROL PINS behind 1 kohm, enable with a 100 ps edge
+* CONTROL PINS
+* EN and BAND behind 1 kohm, EN with a 100 ps edge, static codes held by the bench
 ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_src en 1k
 vband band_src 0 {band*vdd}
@@ -19,12 +20,8 @@ vcode3 bit3 0 {code*vdd}
 vcode2 bit2 0 {code*vdd}
 vcode1 bit1 0 {code*vdd}
 vcode0 bit0 0 {code*vdd}
-vtp2 tp2 0 0
-vtp1 tp1 0 {vdd}
-vtp0 tp0 0 {vdd}
-vts2 ts2 0 0
-vts1 ts1 0 0
-vts0 ts0 0 {vdd}
+
+.include $ROOT/benches/tail_codes.inc
 
 * VTUNE
 * the low end is the greater of 0.2 V and VDD - 1.5 V, which keeps the varactor oxide within its rating

@@ -24,7 +24,10 @@ cfilter{tag} vcal{tag} 0 10p
 
 
 def oscillator(tag, band, code, enable="vdd", tune=None, primary_tail=3, secondary_tail=1):
-    """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm."""
+    """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm.
+
+    The default tail codes are the operating point that benches/tail_codes.inc gives the decks.
+    """
     bits = {f"d{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)}
     bits.update({f"tp{bit}": ("vdd" if primary_tail >> bit & 1 else "0") for bit in range(3)})
     bits.update({f"ts{bit}": ("vdd" if secondary_tail >> bit & 1 else "0") for bit in range(3)})

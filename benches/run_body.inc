@@ -7,8 +7,9 @@ xdut vdd 0 iref en bandp d3 d2 d1 d0 tp2 tp1 tp0 ts2 ts1 ts0 vtune vcal ckp ckn 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* CONTROL PINS behind 1 kohm with 100 ps edges
-* primary tail code 3 (3.9 mA), secondary tail code 1 (2.8 mA), code 8 on both banks
+* CONTROL PINS
+* EN and BAND behind 1 kohm with 100 ps edges, static codes held by the bench
+* bank code 8 on both windings
 ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 ren en_src en 1k
 vband band_src 0 {band*vdd}
@@ -17,12 +18,8 @@ vcode3 d3 0 {vdd}
 vcode2 d2 0 0
 vcode1 d1 0 0
 vcode0 d0 0 0
-vtp2 tp2 0 0
-vtp1 tp1 0 {vdd}
-vtp0 tp0 0 {vdd}
-vts2 ts2 0 0
-vts1 ts1 0 0
-vts0 ts0 0 {vdd}
+
+.include $ROOT/benches/tail_codes.inc
 
 * PLL LOOP FILTER HOLDING VTUNE AT VCAL
 cfilter vcal 0 10p

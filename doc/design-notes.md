@@ -68,6 +68,10 @@ schematic at tt unless a note says otherwise.
   window only after the echo is low, and reads the count only after the echo has risen and fallen.
 - **Default bridge and co-simulation delays.** d_cosim and the XSPICE bridges each default to 1 ns,
   which shifts DIV against REF by a sizeable share of a DIV period. Each is given 10 ps.
+- **Count read after the end of the run.** In one mismatch sample of run_low the window closed one
+  REF cycle later than at tt, so `done` rose at 523 ns and the read 10 ns after it fell past the
+  525 ns stop time, which voided the run. The count register and `done` change on the same REF
+  edge, so the decks now read 1 ns after `done` and run to 545 ns.
 - **Redirection in `.control`.** ngspice reads `>` in a `let` as output redirection, so the count
   expression failed. The decks use `gt`.
 - **Icarus `$isunknown` on a concatenation.** Icarus 13 returns 1 for a concatenation, so every
