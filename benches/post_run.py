@@ -40,7 +40,7 @@ def main():
     tank = primary if args.band == "high" else secondary
     settle = measure.settle_time(time, tank, t_enable, tolerance=0.1)
 
-    # FREQUENCY over the counter window
+    # FREQUENCY from 100 ns after enable to the end, a span that holds the counter window
     window_start = t_enable + 100e-9
     frequency = measure.frequency(time, clock, start=window_start, stop=t_end)
 
