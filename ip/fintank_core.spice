@@ -18,8 +18,13 @@ xm5 S2N S2P tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.3
 xm6 tails VBS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2
 
 * BANKS
-xbankp P1P P1N VDD VSS D3 D2 D1 D0 fintank_bank_primary
-xbanks S2P S2N VDD VSS D3 D2 D1 D0 fintank_bank_secondary
+* one bias divider a bit serves both banks, because the feeds carry no DC current
+xbias3 VDD VSS D3 bias3 fintank_bank_bias
+xbias2 VDD VSS D2 bias2 fintank_bank_bias
+xbias1 VDD VSS D1 bias1 fintank_bank_bias
+xbias0 VDD VSS D0 bias0 fintank_bank_bias
+xbankp P1P P1N VSS D3 D2 D1 D0 bias3 bias2 bias1 bias0 fintank_bank_primary
+xbanks S2P S2N VSS D3 D2 D1 D0 bias3 bias2 bias1 bias0 fintank_bank_secondary
 
 * VARACTORS
 * gate on VTUNE so the device tunes; a gate on the tank would sit in accumulation at VDD
@@ -31,18 +36,10 @@ xvs2 S2N VTUNE S2N S2N sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50
 
 * FIXED CAPACITANCE
 * trimmed in running oscillators so that both bands sit on the band plan at VCAL
-xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
-xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
-
-* estimated wire load, pairs to winding pins
-cwp1 P1P VSS 25f
-cwp2 P1N VSS 25f
-cws1 S2P VSS 25f
-cws2 S2N VSS 25f
-cwtp tailp VSS 10f
-cwts tails VSS 10f
+xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
+xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
+xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
 .ends fintank_core
 
 * BANK UNITS
@@ -70,7 +67,7 @@ xmb BIAS D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 .ends fintank_bank_bias
 
 * PRIMARY BANK
-.subckt fintank_bank_primary TP TN VDD VSS D3 D2 D1 D0
+.subckt fintank_bank_primary TP TN VSS D3 D2 D1 D0 bias3 bias2 bias1 bias0
 
 * bit 0, one unit
 xu0a TP TN a0 b0 fintank_bank_unit_primary
@@ -79,7 +76,6 @@ xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.8
 * 40 kohm bias feeds are 8 times the off node's reactance at 3 GHz, so they add little loss
 xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr0b b0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias0 VDD VSS D0 bias0 fintank_bank_bias
 
 * bit 1, two units
 xu1a TP TN a1 b1 fintank_bank_unit_primary
@@ -88,7 +84,6 @@ xu1b TP TN a1 b1 fintank_bank_unit_primary
 xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias1 VDD VSS D1 bias1 fintank_bank_bias
 
 * bit 2, four units
 xu2a TP TN a2 b2 fintank_bank_unit_primary
@@ -99,7 +94,6 @@ xu2d TP TN a2 b2 fintank_bank_unit_primary
 xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias2 VDD VSS D2 bias2 fintank_bank_bias
 
 * bit 3, eight units
 xu3a TP TN a3 b3 fintank_bank_unit_primary
@@ -114,18 +108,16 @@ xu3h TP TN a3 b3 fintank_bank_unit_primary
 xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93
 xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias3 VDD VSS D3 bias3 fintank_bank_bias
 .ends fintank_bank_primary
 
 * SECONDARY BANK
-.subckt fintank_bank_secondary TP TN VDD VSS D3 D2 D1 D0
+.subckt fintank_bank_secondary TP TN VSS D3 D2 D1 D0 bias3 bias2 bias1 bias0
 
 * bit 0, one unit, switches scaled with the larger unit for the same bank Q
 xu0a TP TN a0 b0 fintank_bank_unit_secondary
 xs0 a0 D0 b0 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.96 as=1.96 pd=14.37 ps=14.37
 xr0a a0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr0b b0 bias0 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias0 VDD VSS D0 bias0 fintank_bank_bias
 
 * bit 1, two units
 xu1a TP TN a1 b1 fintank_bank_unit_secondary
@@ -134,7 +126,6 @@ xu1b TP TN a1 b1 fintank_bank_unit_secondary
 xs1 a1 D1 b1 VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=3.26 as=3.26 pd=23.95 ps=23.95
 xr1a a1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr1b b1 bias1 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias1 VDD VSS D1 bias1 fintank_bank_bias
 
 * bit 2, four units
 xu2a TP TN a2 b2 fintank_bank_unit_secondary
@@ -145,7 +136,6 @@ xu2d TP TN a2 b2 fintank_bank_unit_secondary
 xs2 a2 D2 b2 VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.87 as=5.87 pd=43.11 ps=43.11
 xr2a a2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr2b b2 bias2 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias2 VDD VSS D2 bias2 fintank_bank_bias
 
 * bit 3, eight units
 xu3a TP TN a3 b3 fintank_bank_unit_secondary
@@ -160,5 +150,4 @@ xu3h TP TN a3 b3 fintank_bank_unit_secondary
 xs3 a3 D3 b3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=16 ad=11.1 as=11.1 pd=81.93 ps=81.93
 xr3a a3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
 xr3b b3 bias3 VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbias3 VDD VSS D3 bias3 fintank_bank_bias
 .ends fintank_bank_secondary

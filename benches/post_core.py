@@ -1,0 +1,35 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fintank import measure  # noqa: E402
+
+FINAL_SPAN = 5e-9
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--enable-ns", type=float, required=True)
+    args = parser.parse_args()
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    t_enable = args.enable_ns * 1e-9
+
+    # SETTLING AND FINAL AMPLITUDE on the primary in each band
+    settle = {}
+    for band in ("low", "high"):
+        time, (primary,) = measure.read_wrdata(run_dir / f"core_{band}.txt", 1)
+        settle[band] = measure.settle_time(time, primary, t_enable, tolerance=0.1)
+        amplitude = measure.amplitude(time, primary, start=time[-1] - FINAL_SPAN)
+        print(f"settle_{band}_ns = {settle[band] * 1e9:.3f}")
+        print(f"amplitude_{band}_v = {amplitude:.4f}")
+
+    print(f"settle_ns = {max(settle.values()) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,366 @@
+# Draws fintank_core from the kit's device generators and straight wires and writes its GDS.
+# Run headless from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fintank_core.tcl
+
+# HELPERS
+# coordinates are in um, x = 0 is the axis of symmetry and the transformer edge is at y = 0
+proc f {value} { return [format %.3f $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [f [expr {min($x1,$x2)}]]um [f [expr {min($y1,$y2)}]]um [f [expr {max($x1,$x2)}]]um [f [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+proc via {layer cx cy width height} {
+    rect $layer [expr {$cx-$width/2.0}] [expr {$cy-$height/2.0}] [expr {$cx+$width/2.0}] [expr {$cy+$height/2.0}]
+}
+
+# vias from metal FROM up to metal TO, stacked at one spot
+proc stack {cx cy from to {size 0.5}} {
+    set cuts {1 via1 2 via2 3 via3}
+    set height [expr {max($size, 0.6)}]
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 4} {
+            via via4 $cx $cy 1.6 1.6
+        } else {
+            if {$level == 1} { via metal1 $cx $cy [expr {$size+0.06}] [expr {$height+0.06}] }
+            via [dict get $cuts $level] $cx $cy $size $height
+        }
+    }
+}
+
+# via 1 with the metal 1 margin that a narrow strip lacks
+proc via1 {x1 y1 x2 y2 {mx 0.035} {my 0.06}} {
+    rect metal1 [expr {$x1-$mx}] [expr {$y1-$my}] [expr {$x2+$mx}] [expr {$y2+$my}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# substrate tap of diffusion, local interconnect and metal 1
+proc tap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    foreach {layer inset} {locali 0.04 psubdiffcont 0.12 viali 0.12 metal1 0.06} {
+        rect $layer [expr {$x1+$inset}] [expr {$y1+$inset}] [expr {$x2-$inset}] [expr {$y2-$inset}]
+    }
+}
+
+# one generated device, centred at (cx, cy), mirrored left to right with flip 1
+proc device {name generator cx cy flip args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    set bounds [box values]
+    set width [expr {([lindex $bounds 2]-[lindex $bounds 0])*0.005}]
+    set height [expr {([lindex $bounds 3]-[lindex $bounds 1])*0.005}]
+    move to [f [expr {$cx-$width/2.0}]]um [f [expr {$cy-$height/2.0}]]um
+    if {$flip} { sideways }
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make
+}
+
+# substrate ring of tap, local interconnect and metal 1, outer edges given
+proc ring {x1 y1 x2 y2} {
+    foreach {layer inset width} {psubdiff 0 0.41 locali 0.04 0.33 psubdiffcont 0.12 0.17 viali 0.12 0.17 metal1 0.06 0.29} {
+        set a [expr {$inset+$width}]
+        rect $layer [expr {$x1+$inset}] [expr {$y1+$inset}] [expr {$x2-$inset}] [expr {$y1+$a}]
+        rect $layer [expr {$x1+$inset}] [expr {$y2-$a}] [expr {$x2-$inset}] [expr {$y2-$inset}]
+        rect $layer [expr {$x1+$inset}] [expr {$y1+$inset}] [expr {$x1+$a}] [expr {$y2-$inset}]
+        rect $layer [expr {$x2-$a}] [expr {$y1+$inset}] [expr {$x2-$inset}] [expr {$y2-$inset}]
+    }
+}
+
+# via 1 on every second source or drain strip of a device centred at cx, from strip FIRST
+proc strips {cx fingers pitch first y1 y2} {
+    for {set k $first} {$k <= $fingers} {incr k 2} {
+        set x [expr {$cx+($k-$fingers/2.0)*$pitch}]
+        via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
+    }
+}
+
+load fintank_core -silent
+drc off
+snap internal
+
+# FLOORPLAN
+set P1 40.0                 ;# primary winding pins and wires at x = -P1 and +P1
+set S2 90.0                 ;# secondary winding pins and wires, outside both banks
+set bus 6.0                 ;# tank wire width on metal 5
+set ytop 0.0
+set yvaractor -11.0
+set yprimary -25.0
+set ysecondary -42.0
+set ybank(primary) -60.0
+set yfixed(primary) -118.0
+set ybank(secondary) -146.0
+set yfixed(secondary) -205.0
+set ybias -245.0
+set ybottom -272.0
+set xvtune -115.0
+
+# control lines on metal 4 along the axis, from the bottom edge
+set column {VBP -4.0 D3 -3.2 D2 -2.4 D1 -1.6 D0 -0.8 VSS 0.0 bias0 0.8 bias1 1.6 bias2 2.4 bias3 3.2 VBS 4.0}
+proc column {net} { global column; return [dict get $column $net] }
+
+# TANK WIRES
+foreach {net x bottom} [list P1P -$P1 $yfixed(primary) P1N $P1 $yfixed(primary) S2P -$S2 $yfixed(secondary) S2N $S2 $yfixed(secondary)] {
+    rect metal5 [expr {$x-$bus/2}] [expr {$bottom-14.0}] [expr {$x+$bus/2}] $ytop
+    pin $net metal5 [expr {$x-$bus/2}] [expr {$ytop-2.0}] [expr {$x+$bus/2}] $ytop
+}
+
+# VARACTORS
+# each side in its own n-well, whose tap ring is the body and sits on the tank node with the channel
+proc varactor {name net cx cy fingers} {
+    global yvaractor xvtune
+    device $name sky130_fd_pr__pfet_01v8 $cx $cy 0 w 5 l 0.25 nf $fingers guard 1 viagl 100 viagr 100
+    set half [expr {$fingers*0.27}]
+    # channel and body
+    rect metal2 [expr {$cx-$half-0.9}] [expr {$cy-2.0}] [expr {$cx+$half+0.9}] [expr {$cy+2.0}]
+    rect metal3 [expr {$cx-$half}] [expr {$cy-2.0}] [expr {$cx+$half}] [expr {$cy+2.0}]
+    strips $cx $fingers 0.54 0 [expr {$cy-1.9}] [expr {$cy+1.9}]
+    strips $cx $fingers 0.54 1 [expr {$cy-1.9}] [expr {$cy+1.9}]
+    foreach side {-1 1} {
+        set x [expr {$cx+$side*($half+0.575)}]
+        via1 [expr {$x-0.13}] [expr {$cy-1.9}] [expr {$x+0.13}] [expr {$cy+1.9}]
+    }
+    for {set x [expr {$cx-$half+1.0}]} {$x < $cx+$half-0.5} {set x [expr {$x+2.0}]} {
+        rect via2 [expr {$x-0.3}] [expr {$cy-1.8}] [expr {$x+0.3}] [expr {$cy+1.8}]
+    }
+    rect metal4 [expr {$cx-3.0}] [expr {$cy-1.8}] [expr {$cx+3.0}] [expr {$cy+1.8}]
+    rect via3 [expr {$cx-2.8}] [expr {$cy-1.6}] [expr {$cx+2.8}] [expr {$cy+1.6}]
+    rect via4 [expr {$cx-2.6}] [expr {$cy-1.4}] [expr {$cx+2.6}] [expr {$cy+1.4}]
+    # gates, contacted alternately above and below the channel
+    foreach side {-1 1} {
+        set y [expr {$cy+$side*2.82}]
+        rect metal1 [expr {$cx-$half}] [expr {$y-0.115}] [expr {$cx+$half}] [expr {$y+0.115}]
+        rect metal2 [expr {$cx-$half}] [expr {$y-0.2}] [expr {$cx+$half+2.0}] [expr {$y+0.2}]
+        for {set x [expr {$cx-$half+0.4}]} {$x < $cx+$half} {set x [expr {$x+3.0}]} {
+            via1 [expr {$x-0.3}] [expr {$y-0.13}] [expr {$x+0.3}] [expr {$y+0.13}] 0.06 0.0
+        }
+    }
+    rect metal2 [expr {$cx+$half+1.6}] [expr {$cy-3.02}] [expr {$cx+$half+2.0}] [expr {$yvaractor+5.7}]
+    rect metal2 [expr {$cx+$half+1.6}] [expr {$yvaractor+5.3}] $xvtune [expr {$yvaractor+5.7}]
+}
+varactor xvp1 P1P -$P1 $yvaractor 60
+varactor xvs1 S2P -$S2 $yvaractor 68
+varactor xvp2 P1N $P1 $yvaractor 60
+varactor xvs2 S2N $S2 $yvaractor 68
+rect metal2 $xvtune [expr {$yvaractor+5.3}] [expr {$S2+22.0}] [expr {$yvaractor+5.7}]
+stack $xvtune [expr {$yvaractor+5.5}] 2 4
+rect metal4 [expr {$xvtune-0.3}] $ybottom [expr {$xvtune+0.3}] [expr {$yvaractor+5.8}]
+pin VTUNE metal4 [expr {$xvtune-0.3}] $ybottom [expr {$xvtune+0.3}] [expr {$ybottom+1.0}]
+
+# PAIRS AND TAILS
+# ABBA halves of 8 fingers with a dummy at each end, the tail beneath, all in one substrate ring;
+# A drains on DP and is gated by DN, B the other way
+proc pair {tag yc DP DN tailbias} {
+    global P1 S2
+    set yp [expr {$yc+3.5}]
+    set yt [expr {$yc-3.5}]
+    set halves {A -6.9 B -2.3 B 2.3 A 6.9}
+    set index 0
+    foreach {role cx} $halves {
+        device x${tag}$index sky130_fd_pr__nfet_01v8 $cx $yp 0 w 5 l 0.15 nf 8 guard 0
+        incr index
+        # sources on the tail bar, drains on their own bars
+        strips $cx 8 0.48 0 [expr {$yp-2.1}] [expr {$yp-0.3}]
+        if {$role == "A"} {
+            strips $cx 8 0.48 1 [expr {$yp+1.3}] [expr {$yp+2.1}]
+            set gate [expr {$yp+0.5}]
+        } else {
+            strips $cx 8 0.48 1 [expr {$yp+0.1}] [expr {$yp+0.9}]
+            set gate [expr {$yp+1.7}]
+        }
+        # gate bars above and below, tied through metal 3 to the other side's drain bar
+        foreach side {-1 1} {
+            set y [expr {$yp+$side*2.88}]
+            rect metal1 [expr {$cx-1.9}] [expr {$y-0.22}] [expr {$cx+1.9}] [expr {$y+0.22}]
+            rect metal2 [expr {$cx-0.7}] [expr {$y-0.26}] [expr {$cx+0.3}] [expr {$y+0.26}]
+            via via1 [expr {$cx-0.45}] $y 0.26 0.26
+            via via2 $cx $y 0.4 0.4
+        }
+        rect metal3 [expr {$cx-0.25}] [expr {$yp-3.14}] [expr {$cx+0.25}] [expr {$yp+3.14}]
+        via via2 $cx $gate 0.4 0.4
+    }
+    # dummies, every terminal on the ring
+    foreach cx {-10.06 10.06} {
+        device x${tag}dummy[expr {$cx > 0}] sky130_fd_pr__nfet_01v8 $cx $yp 0 w 5 l 0.15 nf 2 guard 0
+        rect metal1 [expr {$cx-0.63}] [expr {$yp-3.0}] [expr {$cx+0.63}] [expr {$yp+3.0}]
+        rect metal1 [expr {$cx > 0 ? $cx : -11.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 11.4 : $cx}] [expr {$yp+0.5}]
+    }
+    rect metal2 -13.05 [expr {$yp+1.2}] 9.0 [expr {$yp+2.2}]
+    rect metal2 -9.0 [expr {$yp+0.0}] 13.05 [expr {$yp+1.0}]
+    rect metal2 -9.0 [expr {$yp-2.2}] 9.0 [expr {$yp-0.2}]
+    # tail: drains up to the pair's sources, sources to the ring, gate to its bias line
+    device x${tag}tail sky130_fd_pr__nfet_01v8 0 $yt 0 w 4 l 0.5 nf 24 guard 0
+    strips 0 24 0.79 1 [expr {$yt+0.3}] [expr {$yt+1.7}]
+    strips 0 24 0.79 0 [expr {$yt-1.7}] [expr {$yt-0.3}]
+    rect metal2 -9.8 [expr {$yt+0.2}] 9.8 [expr {$yt+1.8}]
+    rect metal2 -11.5 [expr {$yt-1.8}] 11.5 [expr {$yt-0.2}]
+    foreach side {-1 1} { via1 [expr {$side*11.395-0.13}] [expr {$yt-1.7}] [expr {$side*11.395+0.13}] [expr {$yt-0.3}] }
+    rect metal1 -9.6 [expr {$yt-2.6}] 9.6 [expr {$yt-2.16}]
+    foreach cx {-8.6 -4.6 0.0 4.6 8.6} {
+        rect metal3 [expr {$cx-0.3}] [expr {$yt+0.2}] [expr {$cx+0.3}] [expr {$yp-0.2}]
+        via via2 $cx [expr {$yt+1.0}] 0.4 1.2
+        via via2 $cx [expr {$yp-1.2}] 0.4 1.6
+    }
+    set xbias [column $tailbias]
+    via1 [expr {$xbias-0.13}] [expr {$yt-2.51}] [expr {$xbias+0.13}] [expr {$yt-2.25}] 0.06 0.0
+    stack $xbias [expr {$yt-2.38}] 2 4 0.44
+    rect metal4 [expr {$xbias-0.2}] [expr {$yt-2.6}] [expr {$xbias+0.2}] [expr {$yt-2.16}]
+    ring -11.6 [expr {$yt-3.3}] 11.6 [expr {$yp+3.7}]
+    stack 0 [expr {$yt-3.3+0.205}] 1 4 0.4
+    # drains out to the winding wires
+    set x [expr {$tag == "p" ? $P1 : $S2}]
+    stack -12.6 [expr {$yp+1.7}] 2 4 0.9
+    stack 12.6 [expr {$yp+0.5}] 2 4 0.9
+    rect metal4 [expr {-$x-1.0}] [expr {$yp+0.7}] -12.15 [expr {$yp+2.7}]
+    rect metal4 12.15 [expr {$yp-0.5}] [expr {$x+1.0}] [expr {$yp+1.5}]
+    stack [expr {-$x}] [expr {$yp+1.7}] 4 5
+    stack $x [expr {$yp+0.5}] 4 5
+}
+pair p $yprimary P1P P1N VBP
+pair s $ysecondary S2P S2N VBS
+
+# BANKS
+# one MIM unit drawn and mirrored about the axis, bit rows 12 um apart, switch and feeds on the axis
+proc bank {tag TP TN unit pitch finger wire} {
+    global ybank
+    set y0 $ybank($tag)
+    set plate [expr {$unit/2.0+0.93}]
+    set first [expr {7.6+$plate}]
+    set rows {3 0 2 1 1 2 0 3}
+    foreach {bit row} $rows {
+        set yr [expr {$y0-12.0*$row}]
+        set units [expr {1 << $bit}]
+        set fingers [expr {2*$units}]
+        for {set i 0} {$i < $units} {incr i} {
+            foreach side {-1 1} {
+                set cx [expr {$side*($first+$i*$pitch)}]
+                device x${tag}u${bit}_${i}_[expr {$side > 0}] sky130_fd_pr__cap_mim_m3_1 $cx $yr [expr {$side > 0}] w $unit l $unit
+                set xc [expr {$cx+$side*0.73}]
+                rect metal4 [expr {$xc-1.4}] [expr {$yr+$unit/2.0-1.0}] [expr {$xc+1.4}] [expr {$yr+$unit/2.0+1.9}]
+                via via4 $xc [expr {$yr+$unit/2.0+1.0}] 1.6 1.6
+            }
+        }
+        # switch: even strips on the a side, odd strips on the b side
+        device x${tag}s$bit sky130_fd_pr__nfet_01v8 0 $yr 0 w $finger l 0.15 nf $fingers guard 0
+        set half [expr {$fingers*0.24}]
+        strips 0 $fingers 0.48 0 [expr {$yr+0.4}] [expr {$yr+1.5}]
+        strips 0 $fingers 0.48 1 [expr {$yr-1.5}] [expr {$yr-0.4}]
+        rect metal2 -7.4 [expr {$yr+0.3}] [expr {$half+0.35}] [expr {$yr+1.6}]
+        rect metal2 [expr {-$half-0.35}] [expr {$yr-1.6}] 7.4 [expr {$yr-0.3}]
+        rect metal3 -7.7 [expr {$yr+0.3}] -6.6 [expr {$yr+1.6}]
+        rect metal3 6.6 [expr {$yr-1.6}] 7.7 [expr {$yr-0.3}]
+        via via2 -7.1 [expr {$yr+0.95}] 0.4 1.0
+        via via2 7.1 [expr {$yr-0.95}] 0.4 1.0
+        # gate bars joined at the left end, and the code bit from its line
+        set join [expr {-$half-0.6}]
+        set pad [expr {$finger/2.0+0.16}]
+        foreach side {-1 1} {
+            set y1 [expr {$yr+$side*$pad}]
+            set y2 [expr {$yr+$side*($pad+0.44)}]
+            rect metal1 [expr {$join-0.15}] $y1 [expr {$half+0.3}] $y2
+        }
+        rect metal1 [expr {$join-0.15}] [expr {$yr-$pad-0.44}] [expr {$join+0.15}] [expr {$yr+$pad+0.44}]
+        set xbit [column D$bit]
+        via1 [expr {$xbit-0.13}] [expr {$yr+$pad+0.09}] [expr {$xbit+0.13}] [expr {$yr+$pad+0.35}] 0.06 0.0
+        stack $xbit [expr {$yr+$pad+0.22}] 2 4 0.44
+        # feeds from each switch node to the bit's bias line
+        foreach side {-1 1} {
+            set x [expr {$side*6.0}]
+            device x${tag}r${bit}_[expr {$side > 0}] sky130_fd_pr__res_high_po_0p35 $x $yr 0 l 7 guard 0
+            via1 [expr {$x-0.13}] [expr {$yr+3.7}] [expr {$x+0.13}] [expr {$yr+5.3}]
+            via1 [expr {$x-0.13}] [expr {$yr-4.63}] [expr {$x+0.13}] [expr {$yr-4.37}]
+            if {$side < 0} {
+                rect metal2 [expr {$x-0.2}] [expr {$yr+0.3}] [expr {$x+0.2}] [expr {$yr+5.4}]
+            } else {
+                rect metal2 [expr {$x-0.2}] [expr {$yr-1.6}] [expr {$x+0.2}] [expr {$yr+5.4}]
+            }
+        }
+        rect metal2 -6.2 [expr {$yr-4.75}] 6.2 [expr {$yr-4.25}]
+        stack [column bias$bit] [expr {$yr-4.5}] 2 4 0.44
+        tap -1.5 [expr {$yr-3.75}] 1.5 [expr {$yr-3.25}]
+        stack 0 [expr {$yr-3.5}] 1 4 0.5
+    }
+    # winding side of every unit on a metal 5 sheet joined to its winding wire
+    set left [expr {-($first+7*$pitch+$plate)-$wire}]
+    rect metal5 $left [expr {$y0+6.0}] -8.0 [expr {$y0-40.0}]
+    rect metal5 8.0 [expr {$y0+6.0}] [expr {-$left}] [expr {$y0-40.0}]
+}
+bank primary P1P P1N 6.66 8.52 4 0
+bank secondary S2P S2N 7.17 9.03 4.5 [expr {$S2-75.0}]
+
+# FIXED CAPACITORS
+# bottom plates run to the VSS line on metal 3 under the control lines
+proc fixed {tag x y unit} {
+    foreach side {-1 1} {
+        device xcf${tag}[expr {$side > 0}] sky130_fd_pr__cap_mim_m3_1 [expr {$side*$x}] $y [expr {$side > 0}] w $unit l $unit
+        set xc [expr {$side*($x+0.73)}]
+        rect metal4 [expr {$xc-1.4}] [expr {$y+$unit/2.0-1.0}] [expr {$xc+1.4}] [expr {$y+$unit/2.0+2.0}]
+        via via4 $xc [expr {$y+$unit/2.0+1.1}] 1.6 1.6
+    }
+    set inner [expr {$x-$unit/2.0-0.6}]
+    rect metal3 [expr {-$inner}] [expr {$y-1.0}] $inner [expr {$y+1.0}]
+    stack 0 $y 3 4 0.6
+}
+fixed p $P1 $yfixed(primary) 21.7
+fixed s $S2 $yfixed(secondary) 24.25
+
+# BIT BIAS
+# one divider a bit for both banks, right of the control lines
+for {set bit 0} {$bit < 4} {incr bit} {
+    set x [expr {8.0+4.0*$bit}]
+    device xru$bit sky130_fd_pr__res_high_po_0p35 $x [expr {$ybias+11.5}] 0 l 17.5 guard 0
+    device xrd$bit sky130_fd_pr__res_high_po_0p35 $x [expr {$ybias-11.5}] 0 l 17.5 guard 0
+    device xmb$bit sky130_fd_pr__nfet_01v8 [expr {$x+1.6}] $ybias 0 w 1 l 0.15 nf 1 guard 0
+    rect metal1 [expr {$x-0.125}] [expr {$ybias-3.3}] [expr {$x+0.125}] [expr {$ybias+2.8}]
+    rect metal1 $x [expr {$ybias-0.15}] [expr {$x+1.4}] [expr {$ybias+0.15}]
+    # bias node to its line on metal 3
+    set y [expr {$ybias-0.3-0.9*$bit}]
+    stack $x $y 1 3 0.4
+    rect metal3 [column bias$bit] [expr {$y-0.2}] $x [expr {$y+0.2}]
+    stack [column bias$bit] $y 3 4 0.4
+    rect metal4 [expr {[column bias$bit]-0.2}] $y [expr {[column bias$bit]+0.2}] [expr {$::ybank(primary)-12.0*(3-$bit)-4.5}]
+    # code bit to the pull-down gate
+    set y [expr {$ybias+3.4+0.9*$bit}]
+    stack [column D$bit] $y 3 4 0.4
+    rect metal3 [column D$bit] [expr {$y-0.2}] [expr {$x+1.6}] [expr {$y+0.2}]
+    stack [expr {$x+1.6}] $y 1 3 0.4
+    rect metal1 [expr {$x+1.45}] [expr {$ybias+0.66}] [expr {$x+1.75}] $y
+    # source down to the VSS rail, supply and ground ends on the rails
+    via1 [expr {$x+1.71}] [expr {$ybias-0.4}] [expr {$x+1.97}] [expr {$ybias+0.4}]
+    rect metal1 [expr {$x+1.43}] [expr {$ybias-0.94}] [expr {$x+1.77}] [expr {$ybias-0.66}]
+    tap [expr {$x+1.44}] [expr {$ybias-1.85}] [expr {$x+2.24}] [expr {$ybias-1.35}]
+    via1 [expr {$x+1.71}] [expr {$ybias-1.73}] [expr {$x+1.97}] [expr {$ybias-1.47}]
+    rect metal2 [expr {$x+1.64}] [expr {$ybias-21.8}] [expr {$x+2.04}] [expr {$ybias+0.4}]
+    via1 [expr {$x-0.13}] [expr {$ybias+21.2}] [expr {$x+0.13}] [expr {$ybias+21.8}]
+    via1 [expr {$x-0.13}] [expr {$ybias-21.8}] [expr {$x+0.13}] [expr {$ybias-21.2}]
+}
+rect metal2 7.5 [expr {$ybias+21.2}] 25.0 [expr {$ybias+21.8}]
+rect metal2 -0.3 [expr {$ybias-21.8}] 25.0 [expr {$ybias-21.2}]
+stack 24.5 [expr {$ybias+21.5}] 2 4 0.5
+stack 0 [expr {$ybias-21.5}] 2 4 0.5
+rect metal4 24.2 $ybottom 24.8 [expr {$ybias+21.8}]
+pin VDD metal4 24.2 $ybottom 24.8 [expr {$ybottom+1.0}]
+
+# CONTROL LINES
+foreach {net x} $column {
+    if {[string match bias* $net]} { continue }
+    switch $net {
+        VBP { set top [expr {$yprimary-3.5-2.6}] }
+        VBS { set top [expr {$ysecondary-3.5-2.6}] }
+        VSS { set top [expr {$yprimary-3.5-3.1}] }
+        default { set top [expr {$ybank(primary)-12.0*(3-[string index $net 1])+2.6}] }
+    }
+    rect metal4 [expr {$x-0.2}] $ybottom [expr {$x+0.2}] $top
+    pin $net metal4 [expr {$x-0.2}] $ybottom [expr {$x+0.2}] [expr {$ybottom+1.0}]
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/fintank_core.gds
+quit -noprompt
