@@ -9,17 +9,21 @@ vdd vdd 0 {vdd}
 iref vdd iref 100u
 
 * CONTROL PINS
-* EN and BAND behind 1 kohm with 100 ps edges, static codes held by the bench
+* every pin behind 1 kohm, EN and BAND with 100 ps edges
 * bank code 8 on both windings
 * low band from 5 ns, quenched for two REF cycles from 60 ns, BAND high at 80 ns, enabled at 100 ns
 ven en_src 0 pwl(0 0 5n 0 5.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd})
 ren en_src en 1k
 vband band_src 0 pwl(0 0 80n 0 80.1n {vdd})
 rband band_src bandp 1k
-vcode3 d3 0 {vdd}
-vcode2 d2 0 0
-vcode1 d1 0 0
-vcode0 d0 0 0
+vcode3 d3_src 0 {vdd}
+rcode3 d3_src d3 1k
+vcode2 d2_src 0 0
+rcode2 d2_src d2 1k
+vcode1 d1_src 0 0
+rcode1 d1_src d1 1k
+vcode0 d0_src 0 0
+rcode0 d0_src d0 1k
 
 .include $ROOT/benches/tail_codes.inc
 

@@ -15,11 +15,11 @@ irefc vdd irefc 100u
 
 * ENABLE AND STATIC INPUTS
 ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
-ren en_src en 200
+ren en_src en 1k
 vhigh high_src 0 {vdd}
-rhigh high_src high 200
+rhigh high_src high 1k
 vlow low_src 0 0
-rlow low_src low 200
+rlow low_src low 1k
 
 * BAND HIGH, TP = 4
 xa vdda 0 irefa en high high low low low low low vbpa vbsa vbba vbda vcala fintank_bias

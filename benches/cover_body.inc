@@ -11,15 +11,19 @@ iref_end vdd iref_end 100u
 iref_cal vdd iref_cal 100u
 
 * CONTROL PINS
-* EN and BAND behind 1 kohm, EN with a 100 ps edge, static codes held by the bench
+* every pin behind 1 kohm, EN with a 100 ps edge
 ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_src en 1k
 vband band_src 0 {band*vdd}
 rband band_src bandp 1k
-vcode3 bit3 0 {code*vdd}
-vcode2 bit2 0 {code*vdd}
-vcode1 bit1 0 {code*vdd}
-vcode0 bit0 0 {code*vdd}
+vcode3 bit3_src 0 {code*vdd}
+rcode3 bit3_src bit3 1k
+vcode2 bit2_src 0 {code*vdd}
+rcode2 bit2_src bit2 1k
+vcode1 bit1_src 0 {code*vdd}
+rcode1 bit1_src bit1 1k
+vcode0 bit0_src 0 {code*vdd}
+rcode0 bit0_src bit0 1k
 
 .include $ROOT/benches/tail_codes.inc
 

@@ -1,6 +1,7 @@
 """Shared pieces of the command benches: the oscillator with bias and buffer, an ngspice runner and a netlist flattener."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,33 +11,39 @@ ROOT = Path(__file__).resolve().parent.parent
 # One oscillator: bias, core, transformer and buffer with its next-stage load.
 # Node names carry a suffix so that several copies can share one deck.
 OSCILLATOR = """
-xbias{tag} vdd 0 iref{tag} {enable} {band} {tp2} {tp1} {tp0} {ts2} {ts1} {ts0} vbp{tag} vbs{tag} vbb{tag} vbd{tag} vcal{tag} fintank_bias
+xbias{tag} vdd 0 iref{tag} en{tag} band{tag} tp2{tag} tp1{tag} tp0{tag} ts2{tag} ts1{tag} ts0{tag} vbp{tag} vbs{tag} vbb{tag} vbd{tag} vcal{tag} fintank_bias
 iref{tag} vdd iref{tag} 100u
-xcore{tag} vdd 0 p1p{tag} p1n{tag} s2p{tag} s2n{tag} vbp{tag} vbs{tag} {d3} {d2} {d1} {d0} vtune{tag} fintank_core
+xcore{tag} vdd 0 p1p{tag} p1n{tag} s2p{tag} s2n{tag} vbp{tag} vbs{tag} d3{tag} d2{tag} d1{tag} d0{tag} vtune{tag} fintank_core
 xt{tag} p1p{tag} p1n{tag} s2p{tag} s2n{tag} vdd fintank_transformer
 xbuffer{tag} vdd 0 p1p{tag} p1n{tag} vbb{tag} ckp{tag} ckn{tag} fintank_buffer
 * divider input and clock output load
 cckp{tag} ckp{tag} 0 130f
 cckn{tag} ckn{tag} 0 130f
 cfilter{tag} vcal{tag} 0 10p
+* control pins behind 1 kohm
+{controls}
 {tune}
 """
 
+CONTROL_PINS = ("en", "band", "d3", "d2", "d1", "d0", "tp2", "tp1", "tp0", "ts2", "ts1", "ts0")
 
-def oscillator(tag, band, code, enable="vdd", tune=None, primary_tail=3, secondary_tail=1):
+
+def oscillator(tag, band, code, enable=True, tune=None, primary_tail=3, secondary_tail=1):
     """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm.
 
     The default tail codes are the operating point that benches/tail_codes.inc gives the decks.
     """
-    bits = {f"d{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)}
-    bits.update({f"tp{bit}": ("vdd" if primary_tail >> bit & 1 else "0") for bit in range(3)})
-    bits.update({f"ts{bit}": ("vdd" if secondary_tail >> bit & 1 else "0") for bit in range(3)})
+    high = {"en": enable, "band": band == "high"}
+    high.update({f"d{bit}": bool(code >> bit & 1) for bit in range(4)})
+    high.update({f"tp{bit}": bool(primary_tail >> bit & 1) for bit in range(3)})
+    high.update({f"ts{bit}": bool(secondary_tail >> bit & 1) for bit in range(3)})
+    controls = "\n".join(f"v{pin}{tag} {pin}_src{tag} 0 {'{vdd}' if high[pin] else '0'}\n"
+                         f"r{pin}{tag} {pin}_src{tag} {pin}{tag} 1k" for pin in CONTROL_PINS)
     if tune is None:
         tune_lines = f"rfilter{tag} vcal{tag} vtune{tag} 1k"
     else:
         tune_lines = f"vtune_src{tag} tune_src{tag} 0 {tune}\nrtune{tag} tune_src{tag} vtune{tag} 1k"
-    band_node = "vdd" if band == "high" else "0"
-    return OSCILLATOR.format(tag=tag, enable=enable, band=band_node, tune=tune_lines, **bits)
+    return OSCILLATOR.format(tag=tag, controls=controls, tune=tune_lines)
 
 
 def header():
@@ -53,50 +60,91 @@ def vtune_range(vdd):
 def run(deck_text, path, product):
     path.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
-    if result.returncode != 0 or not Path(product).exists():
+    errors = re.findall(r"^\s*error\b.*$", result.stdout + result.stderr, flags=re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or errors or not Path(product).exists():
         sys.exit(f"ngspice failed on {path.name}:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
     return result.stdout
 
 
 # FLATTENING
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+PASSIVE_MODELS = ("sky130_fd_pr__cap_", "sky130_fd_pr__res_")
+IGNORED_CARDS = {".param", ".option", ".options"}
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed (a leading *, and $, ; or ** after a space)."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$|;|\s\*\*", raw)[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation with nothing to continue: {raw}")
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
 
 
 def read_subcircuits(text):
+    """Subcircuits by lower-case name, each with its ports and its element lines as lower-case words."""
     subcircuits = {}
     current = None
-    lines = []
-    for raw in text.splitlines():
-        if lines and raw.startswith("+"):
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = {"ports": ports, "instances": []}
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = {"ports": [word for word in words[2:] if "=" not in word], "elements": []}
             subcircuits[words[1]] = current
-        elif keyword == ".ends":
+        elif words[0] == ".ends":
             current = None
-        elif current is not None and keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            current["instances"].append((words[0], nodes[:-1], nodes[-1]))
+        elif current is not None:
+            current["elements"].append(words)
     return subcircuits
 
 
-def flat_devices(subcircuits, cell, instance, connections):
-    """MOS devices below one instance as (name, model, [d, g, s, b]) with ngspice node names."""
+def flatten(subcircuits, cell, instance, connections):
+    """MOS devices below one instance as (name, model, [d, g, s, b]), and every net there, with ngspice node names.
+
+    Reads both a hierarchical schematic and an extractor's flat netlist, and stops on any line it cannot place.
+    """
     definition = subcircuits[cell]
+    if len(connections) != len(definition["ports"]):
+        sys.exit(f"{instance}: {len(connections)} connections for the {len(definition['ports'])} ports of {cell}")
     mapping = dict(zip(definition["ports"], connections))
     devices = []
-    for name, nodes, model in definition["instances"]:
-        local = [mapping.get(node, "0" if node == "0" else f"{instance}.{node}") for node in nodes]
-        if model in MOS_MODELS:
-            devices.append((f"{instance}.{name}", model, local))
-        elif model in subcircuits:
-            devices.extend(flat_devices(subcircuits, model, f"{instance}.{name}", local))
-    return devices
+    nets = set()
+
+    def local(node):
+        return mapping.get(node, "0" if node in ("0", "gnd") else f"{instance}.{node}")
+
+    for words in definition["elements"]:
+        name = f"{instance}.{words[0]}"
+        kind = words[0][0]
+        positional = [word for word in words[1:] if "=" not in word]
+        if kind == "x" and len(positional) >= 2:
+            model = positional[-1]
+            terminals = [local(node) for node in positional[:-1]]
+            if model in MOS_MODELS and len(terminals) == 4:
+                devices.append((name, model, terminals))
+                nets.update(terminals)
+                continue
+            if model in subcircuits:
+                below, below_nets = flatten(subcircuits, model, name, terminals)
+                devices.extend(below)
+                nets.update(below_nets)
+                continue
+            if model.startswith(PASSIVE_MODELS) and len(terminals) in (2, 3):
+                nets.update(terminals)
+                continue
+        elif kind == "m" and len(positional) >= 5 and positional[4] in MOS_MODELS:
+            terminals = [local(node) for node in positional[:4]]
+            devices.append((name, positional[4], terminals))
+            nets.update(terminals)
+            continue
+        elif kind in "cr" and len(positional) >= 3:
+            nets.update(local(node) for node in positional[:2])
+            continue
+        elif words[0] in IGNORED_CARDS:
+            continue
+        sys.exit(f"cannot read this line of {cell}: {' '.join(words)}")
+    return devices, nets

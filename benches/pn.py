@@ -75,7 +75,7 @@ def estimate(code, band, work):
     # TANK LOSS with the tails off, and DEVICE NOISE at the balanced bias point
     ac_path = work / f"ac_{band}_{code}.txt"
     noise_path = work / f"noise_{band}_{code}.txt"
-    quiet = header() + oscillator("", band, code, enable="0")
+    quiet = header() + oscillator("", band, code, enable=False)
     run(SMALL_SIGNAL.format(circuit=quiet, port_p=port_p, port_n=port_n, start=0.8 * f0, stop=1.2 * f0,
                             f0=f0, out_ac=ac_path, out_noise=work / "unused.txt"), work / f"ac_{band}_{code}.sp", ac_path)
     frequency, (magnitude, phase) = measure.read_wrdata(ac_path, 2)

@@ -15,6 +15,7 @@ REF_HZ = 50e6
 WINDOW_CYCLES = 16
 DIVIDE = 16
 MODE_RATIO = 1.5
+READ_DELAY_S = 1e-9  # count read after done
 
 
 def logged_figure(log_text, name):
@@ -49,6 +50,9 @@ def main():
     reject = measure.tone_ratio_db(time, clock, frequency, other, start=window_start, stop=t_end)
 
     # COUNT against the buffer frequency
+    done_time = logged_figure(log_text, "done_time")
+    if done_time + READ_DELAY_S > t_end:
+        raise ValueError(f"done rose at {done_time * 1e9:.1f} ns, too late to read the count before the end")
     if logged_figure(log_text, "timeout") != 0:
         raise ValueError("the counter timed out")
     count = logged_figure(log_text, "count")

@@ -8,16 +8,20 @@ vdd vdd 0 {vdd}
 iref vdd iref 100u
 
 * CONTROL PINS
-* EN and BAND behind 1 kohm with 100 ps edges, static codes held by the bench
+* every pin behind 1 kohm, EN and BAND with 100 ps edges
 * bank code 8 on both windings
 ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 ren en_src en 1k
 vband band_src 0 {band*vdd}
 rband band_src bandp 1k
-vcode3 d3 0 {vdd}
-vcode2 d2 0 0
-vcode1 d1 0 0
-vcode0 d0 0 0
+vcode3 d3_src 0 {vdd}
+rcode3 d3_src d3 1k
+vcode2 d2_src 0 0
+rcode2 d2_src d2 1k
+vcode1 d1_src 0 0
+rcode1 d1_src d1 1k
+vcode0 d0_src 0 0
+rcode0 d0_src d0 1k
 
 .include $ROOT/benches/tail_codes.inc
 
@@ -52,7 +56,10 @@ aout [c6 c5 c4 c3 c2 c1 c0 done_d timeout_d range_d] [b6 b5 b4 b3 b2 b1 b0 done 
 .control
 set num_threads=1
 save ckp ckn xdut.p1p xdut.p1n xdut.s2p xdut.s2n i(vdd) vdd b6 b5 b4 b3 b2 b1 b0 done timeout range
-tran 5p 545n 0 5p
+* Done rises at 503.1 ns, or one REF cycle later (523.1 ns) when the window's end misses a REF edge on its
+* way back through the DIV-side synchroniser, which needs three DIV periods over 20 ns as in the low band.
+* The run stops 7 ns after the later time, and a done that misses the stop fails its measure and voids the run.
+tran 5p 530n 0 5p
 
 * COUNT read just after done, which rises with the count
 let half = 0.5*vecmax(v(vdd))

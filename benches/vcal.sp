@@ -3,8 +3,18 @@ fintank_bias: VCAL against the C-V curve of the pfet varactor
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* BIAS, EN high, BAND high, TP = 4
-xbias vdd 0 iref vdd vdd vdd 0 0 0 0 0 vbp vbs vbb vbd vcal fintank_bias
+* BIAS, EN high, BAND high, TP = 4, every control pin behind 1 kohm
+xbias vdd 0 iref en band tp2 tp1 tp0 ts2 ts1 ts0 vbp vbs vbb vbd vcal fintank_bias
+vhigh high_src 0 {vdd}
+vlow low_src 0 0
+ren high_src en 1k
+rband high_src band 1k
+rtp2 high_src tp2 1k
+rtp1 low_src tp1 1k
+rtp0 low_src tp0 1k
+rts2 low_src ts2 1k
+rts1 low_src ts1 1k
+rts0 low_src ts0 1k
 cfilt vcal 0 10p
 
 * VARACTOR, gate on VTUNE, source, drain and body on VDD

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below was worked through as a concrete case, and the plan was fixed before the first
-circuit. A second reading of the plan added R10 to R12. Rows, benches and runs named in the last
-column are in ``signoff/fintank.toml`` and ``tests/``. Where a part is not built yet, the case stands
+circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
+(layout, model, calibration logic and flow) added R13 to R18. Rows, benches and runs named in the
+last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. Where a part is not built yet, the case stands
 in ``signoff/pending`` under the part's key.
 
 .. list-table::
@@ -83,7 +84,7 @@ in ``signoff/pending`` under the part's key.
      - degrades margin
      - The secondary tail runs at code 1, which holds the secondary near 0.38 V per side at
        ff_hot, and off bank switch nodes sit at VDD/2.
-     - Bench ``stress`` at ff_hot, rows ``stress_max`` and ``stress_switch_node``.
+     - Bench ``stress`` at ff_hot, rows ``stress_swing`` and ``stress_switch_node``.
    * - R10
      - Codes 0, 8 and 15 alone are signed off, so swapped bank bits (D1 with D2) would pass every row
        and give 1.5 steps of error (2.8%) on silicon.
@@ -106,3 +107,47 @@ in ``signoff/pending`` under the part's key.
      - Reset, START and TARGET ports. TARGET is in 5 MHz units, converted inside the logic at 1.6
        counts per unit for a 256-cycle window, and sampled only on START.
      - Not built yet (``cal_logic`` in ``signoff/pending``).
+   * - R13
+     - A bank bit's bias pull-down has its gate on D3 at VDD = 1.98 V and its source on VSS, so the
+       rule of 1.95 V across any two terminals fails by construction for every static gate.
+     - degrades margin
+     - The 1.95 V limit holds for every MOS that the tank swing drives (pairs, tails, bank switches,
+       varactors, buffer inputs). Every other node stays within the rails.
+     - Bench ``stress`` at ff_hot on the extracted core, both bands, codes 0 and 15, both ends of
+       VTUNE, rows ``stress_swing`` and ``stress_rails``.
+   * - R14
+     - OpenSTA times the counter's REF-to-DIV crossings over a 740 ns common period and finds 100 ps
+       between edges, so slack is about -0.7 ns whatever the placement.
+     - blocks the specification
+     - A bounded delay of one DIV period, with no hold check, on each synchroniser's first flop and
+       the reset, the count bus's own exception, and a flow that fails on any other crossing.
+     - Not built yet (``flow`` in ``signoff/pending``).
+   * - R15
+     - The model takes each winding's capacitance with both tails off, where the running pair's 30 to
+       50 fF a side is missing, so the high band reads 0.6 to 1.0% high.
+     - blocks the specification
+     - The active pair's and the buffer's capacitance and conductance come from a block run at the
+       model's amplitude and frequency, added to the tails-off tank.
+     - Not built yet (``model`` in ``signoff/pending``).
+   * - R16
+     - The extracted core makes each whole-circuit deck 1.5 to 2 times slower, which pushes CI past
+       30 minutes.
+     - blocks the CI time limit
+     - Run decks end shortly after the count is read. The whole-circuit benches simulate the
+       extracted core with each MOS's parallel fingers merged (``make extract``), and every control
+       pin is driven through a source resistance. The README keeps CPU-minutes per bench.
+     - CI prints every run's time (``tools/run_times.py``), and the README's table holds the
+       CPU-minutes of each bench measured on the extracted core.
+   * - R17
+     - At 1.60 V the ss_n40C_1v60 library is slower than ss_100C_1v60 on PMOS-driven arcs, so a
+       DIV-domain path with under 10% slack at 100 C can fail cold.
+     - degrades margin
+     - The flow times both libraries and prints the worse slack as slack_slow_ns.
+     - Not built yet (``flow`` in ``signoff/pending``).
+   * - R18
+     - The core's own bench had no buffer, whose 60 fF a side is 3% of the primary at high-band
+       code 0, so the core row would be judged on a faster tank than the product's.
+     - blocks the specification
+     - The core bench holds the buffer, with the divider and 100 fF per side behind it.
+     - Bench ``core`` in ``signoff/core.toml`` (drawn core from its extraction, transformer, bias,
+       buffer and divider), row ``core_startup``.

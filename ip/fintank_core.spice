@@ -34,6 +34,14 @@ xvp2 P1N VTUNE P1N P1N sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=44.22 as=44
 xvs1 S2P VTUNE S2P S2P sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
 xvs2 S2N VTUNE S2N S2N sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=68 ad=50.03 as=50.03 pd=365 ps=365
 
+* CODE LINE DECOUPLING
+* the off switches couple the tank's second harmonic onto the code lines, which a logic output
+* behind about 1 kohm would let ripple beyond the rails; 0.5 pF holds each line to the rail
+xcd3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * FIXED CAPACITANCE
 * trimmed in running oscillators so that both bands sit on the band plan at VCAL
 xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7

@@ -346,6 +346,21 @@ stack 0 [expr {$ybias-21.5}] 2 4 0.5
 rect metal4 24.2 $ybottom 24.8 [expr {$ybias+21.8}]
 pin VDD metal4 24.2 $ybottom 24.8 [expr {$ybottom+1.0}]
 
+# CODE LINE DECOUPLING
+# left of the control lines, top plates on the code lines through metal 3, bottom plates on VSS
+set ydecouple [expr {$ybias-12.0}]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set x [expr {-16.0-20.0*$bit}]
+    device xcd$bit sky130_fd_pr__cap_mim_m3_1 $x $ydecouple 0 w 16 l 16
+    set y [expr {$ydecouple+9.8+0.8*$bit}]
+    rect metal4 [expr {$x-0.73-0.4}] [expr {$ydecouple+6.0}] [expr {$x-0.73+0.4}] [expr {$y+0.3}]
+    via via3 [expr {$x-0.73}] $y 0.5 0.5
+    rect metal3 [column D$bit] [expr {$y-0.2}] [expr {$x-0.73}] [expr {$y+0.2}]
+    stack [column D$bit] $y 3 4 0.4
+}
+rect metal3 -85.0 [expr {$ydecouple-1.0}] 0.3 [expr {$ydecouple+1.0}]
+stack 0 $ydecouple 3 4 0.6
+
 # CONTROL LINES
 foreach {net x} $column {
     if {[string match bias* $net]} { continue }
