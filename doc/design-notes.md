@@ -59,6 +59,14 @@ Figures come from the schematic at tt unless a note says otherwise.
   at ff_hot in the low band at code 0 (stress bench, extracted core before the decoupling,
   development run). Each code line now has 0.5 pF of MIM to VSS inside the core.
 
+## Crossings
+
+- **Cap crossings set at the band ends.** With ss and cap low, cover_high_bottom gave 2.9371 GHz at
+  -40 C against 2.9335 GHz at 110 C, and 2.9479 GHz with res high against 2.9371 GHz with res low.
+  With ff and cap high, cover_high_top gave 3.7633 GHz at 110 C and 1.62 V against 3.7826 GHz at
+  -40 C (cover benches, schematic core, development runs). ss_cap_low is therefore set at 1.98 V,
+  -40 C and res high, and ff_cap_high at 1.62 V, 110 C and res low.
+
 ## Bias and buffer
 
 - **Plain ngspice disagreed with sign-off by 4% in tail current.** The sign-off runs ngspice in its
