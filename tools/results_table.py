@@ -1,35 +1,67 @@
-"""Print the README's results table from a sign-off run's spec/table.md, with the bench behind each row."""
+"""Print the README's results table from a sign-off run's spec/table.md files, with the bench and the source behind each row."""
 
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("fintank", "core")
 
 
-def specs(config):
+def load(config):
+    """Rows and benches of a configuration and the files it includes."""
     data = tomllib.loads(config.read_text())
-    rows = list(data.get("spec", []))
+    rows, benches = list(data.get("spec", [])), list(data.get("bench", []))
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows.extend(specs(ROOT / include))
-    return rows
+        more_rows, more_benches = load(ROOT / include)
+        rows.extend(more_rows)
+        benches.extend(more_benches)
+    return rows, benches
+
+
+def deck_text(path):
+    """A deck with the project files it includes."""
+    text = path.read_text()
+    for include in re.findall(r"\.include \$ROOT/(\S+)", text):
+        if include.startswith("benches/"):
+            text += deck_text(ROOT / include)
+    return text
+
+
+def source(config, bench):
+    if config == "core":
+        return "extracted core, signoff's own netlist; bias, buffer and divider schematic"
+    if bench["name"] == "transformer":
+        return "transformer model"
+    if "deck" in bench:
+        uses_core = re.search(r"ip/fintank\.spice|fintank_core", deck_text(ROOT / bench["deck"]))
+    else:
+        uses_core = "fintank_core" in bench.get("cell", [])
+    return "extracted core, fingers merged; other blocks schematic" if uses_core else "schematic"
 
 
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/fintank")
-    table = (run / "spec" / "table.md").read_text().splitlines()
-    bench_of = {}
-    for row in specs(ROOT / "signoff" / "fintank.toml"):
-        bench_of.setdefault(row.get("about", row["name"]), row["figure"])
-    print("| Row | Figure | Limit | Worst | Unit | Where | Status |")
-    print("|---|---|---|---|---|---|---|")
-    for line in table[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 8:
-            continue
-        about, limit, worst, unit, where, _, _, status = cells[:8]
-        print(f"| {about} | `{bench_of.get(about, '?')}` | {limit} | {worst} | {unit} | {where} | {status} |")
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    print("| Row | Figure | Limit | Worst | Unit | Where | Status | Source |")
+    print("|---|---|---|---|---|---|---|---|")
+    for config in CONFIGS:
+        rows, benches = load(ROOT / "signoff" / f"{config}.toml")
+        bench_of = {bench["name"]: bench for bench in benches}
+        figure_of = {}
+        for row in rows:
+            figure_of.setdefault(row.get("about", row["name"]), row["figure"])
+        table = (run / config / "spec" / "table.md").read_text().splitlines()
+        for line in table[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) < 8:
+                continue
+            about, limit, worst, unit, where, _, _, status = cells[:8]
+            figure = figure_of.get(about, "?")
+            bench = bench_of.get(figure.split(".")[0])
+            origin = source(config, bench) if bench else "none"
+            print(f"| {about} | `{figure}` | {limit} | {worst} | {unit} | {where} | {status} | {origin} |")
 
 
 if __name__ == "__main__":

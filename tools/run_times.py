@@ -1,4 +1,4 @@
-"""Print the wall time of every bench run of a sign-off, from the files that each run folder holds."""
+"""Print the wall time of every bench run of a sign-off, from the files that each run folder holds, and the sum per bench."""
 
 import sys
 from pathlib import Path
@@ -23,6 +23,19 @@ def main():
     for seconds, folder in sorted(times, reverse=True):
         print(f"{seconds:8.1f} s  {folder}")
     print(f"longest run: {max(times)[0]:.1f} s of {len(times)} runs")
+
+    # every run is one ngspice thread on its own core, so its wall time stands for its CPU time
+    benches = {}
+    for seconds, folder in times:
+        config, _, bench, _ = folder.parts
+        runs, total = benches.get((config, bench), (0, 0.0))
+        benches[(config, bench)] = (runs + 1, total + seconds)
+    print("== CPU-minutes per bench")
+    print("| Configuration | Bench | Runs | CPU-minutes |")
+    print("|---|---|---|---|")
+    for (config, bench), (runs, total) in sorted(benches.items(), key=lambda item: -item[1][1]):
+        print(f"| {config} | {bench} | {runs} | {total / 60:.1f} |")
+    print(f"| all | | {len(times)} | {sum(seconds for seconds, _ in times) / 60:.1f} |")
 
 
 if __name__ == "__main__":

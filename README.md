@@ -32,6 +32,37 @@ chapter 5.
                                                    +-----------------------------+
 ```
 
+## Drawn core
+
+The core (both pairs and tails, both banks, both varactors and the code-line decoupling) is drawn
+by `layout/fintank_core.tcl`, one Magic script that places the kit's device generators and joins
+them with straight wires. The winding pins sit on metal 5 at the top edge, which faces the
+transformer, and everything is mirrored about the vertical axis: the primary's and secondary's P
+sides to the left and N sides to the right. Below the pins come the varactors, each in its own
+n-well on its tank node, then the two pairs in ABBA halves with a dummy at each end and their tails
+in one substrate ring each, then the primary bank, its fixed MIMs, the secondary bank and its fixed
+MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its switch, feeds and
+substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
+bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
+core measures 230 by 272 um.
+
+![Drawn core](doc/img/fintank_core_layout.png)
+
+| Pin | Metal | Edge | Function |
+|---|---|---|---|
+| P1P, P1N | metal 5 | top | Primary winding |
+| S2P, S2N | metal 5 | top | Secondary winding |
+| VBP, VBS | metal 4 | bottom | Primary and secondary tail gates from the bias cell |
+| D3 to D0 | metal 4 | bottom | Bank code |
+| VTUNE | metal 4 | bottom | Varactor gates |
+| VDD, VSS | metal 4 | bottom | Supply of the bit bias dividers, and ground |
+
+`make layout` writes `build/layout/fintank_core.gds`. `make extract` has signoff extract it and
+merges each MOS's parallel fingers (`tools/merge_fingers.py`), which keeps every extracted
+capacitor and makes the whole-circuit benches about four times faster. signoff checks that the
+merged netlist matches the schematic. `signoff/core.toml` judges DRC, LVS and the start-up row on
+the core alone from signoff's own extraction.
+
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run`, whose sign-off step is
@@ -111,18 +142,23 @@ reasons.
 
 `make` runs the main job: the whole circuit at typical in both bands, with the counter in Icarus
 through ngspice's d_cosim. It prints frequency, tank amplitude, count and power for each band.
-`make check` builds the counter, runs the pytest and Icarus tests, and then `signoff run` on every
-configuration in `signoff/`. `make gmid` regenerates the gm/ID tables in `doc/gmid/` from which the
-devices are sized.
+`make check` builds the counter and the drawn core, runs the pytest and Icarus tests, and then
+`signoff run` on every configuration in `signoff/`. `make gmid` regenerates the gm/ID tables in
+`doc/gmid/` from which the devices are sized. `make layout-png` redraws the plot of the core.
+
+`make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
+1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
+signoff's verdicts to `doc/crossings.md`. It takes about 10 minutes with two simulations side by
+side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
-Verilog, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at `$PDK_ROOT`, and `signoff`,
-the sign-off tool. `signoff run` holds every figure to the limits in `signoff/fintank.limits.toml`.
-Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending` with its reason, which is the state of this first
-cut.
+Verilog, Magic, netgen and KLayout, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
+`$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` holds every figure to the limits in
+`signoff/fintank.limits.toml` and `signoff/core.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending` with its reason.
 
-## Layout
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -132,8 +168,10 @@ cut.
 | `fintank/` | Measurement code: frequency, tone ratio, settling, levels and the Leeson estimate |
 | `tests/` | pytest tests, the Icarus counter bench, planted faults and test inputs |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design notes and gm/ID tables |
-| `tools/` | Generators for the gm/ID tables and the results table |
+| `layout/` | The Magic script that draws the core |
+| `crossings/` | The configuration of the four crossings, run outside CI |
+| `doc/` | Design review table, design notes, crossings, gm/ID tables and plots |
+| `tools/` | Generators for the gm/ID tables, the results table, the crossings note and the layout plot, the finger merge and the run times |
 
 ## Ports of fintank
 
