@@ -190,8 +190,9 @@ proc pair {tag yc DP DN tailbias} {
         rect metal1 [expr {$cx-0.63}] [expr {$yp-3.0}] [expr {$cx+0.63}] [expr {$yp+3.0}]
         rect metal1 [expr {$cx > 0 ? $cx : -11.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 11.4 : $cx}] [expr {$yp+0.5}]
     }
-    rect metal2 -13.05 [expr {$yp+1.2}] 9.0 [expr {$yp+2.2}]
-    rect metal2 -9.0 [expr {$yp+0.0}] 13.05 [expr {$yp+1.0}]
+    # drain bars carry half the tail current, up to 2.5 mA, to their exits
+    rect metal2 -13.05 [expr {$yp+1.15}] 9.0 [expr {$yp+2.45}]
+    rect metal2 -9.0 [expr {$yp-0.05}] 13.05 [expr {$yp+1.0}]
     rect metal2 -9.0 [expr {$yp-2.2}] 9.0 [expr {$yp-0.2}]
     # tail: drains up to the pair's sources, sources to the ring, gate to its bias line
     device x${tag}tail sky130_fd_pr__nfet_01v8 0 $yt 0 w 4 l 0.5 nf 24 guard 0
@@ -200,6 +201,10 @@ proc pair {tag yc DP DN tailbias} {
     rect metal2 -9.8 [expr {$yt+0.2}] 9.8 [expr {$yt+1.8}]
     rect metal2 -11.5 [expr {$yt-1.8}] 11.5 [expr {$yt-0.2}]
     foreach side {-1 1} { via1 [expr {$side*11.395-0.13}] [expr {$yt-1.7}] [expr {$side*11.395+0.13}] [expr {$yt-0.3}] }
+    # the tail's current leaves on metal 2 and 3 in parallel into both VSS straps
+    rect metal3 -9.8 [expr {$yt-1.7}] 9.8 [expr {$yt-0.2}]
+    rect via2 -9.6 [expr {$yt-1.6}] 9.6 [expr {$yt-0.3}]
+    foreach side {-1 1} { rect via3 [expr {$side*4.8}] [expr {$yt-1.6}] [expr {$side*7.0}] [expr {$yt-0.3}] }
     rect metal1 -9.6 [expr {$yt-2.6}] 9.6 [expr {$yt-2.16}]
     foreach cx {-8.6 -4.6 0.0 4.6 8.6} {
         rect metal3 [expr {$cx-0.3}] [expr {$yt+0.2}] [expr {$cx+0.3}] [expr {$yp-0.2}]
@@ -350,7 +355,7 @@ pin VDD metal4 24.2 $ybottom 24.8 [expr {$ybottom+1.0}]
 # left of the control lines, top plates on the code lines through metal 3, bottom plates on VSS
 set ydecouple [expr {$ybias-12.0}]
 for {set bit 0} {$bit < 4} {incr bit} {
-    set x [expr {-16.0-20.0*$bit}]
+    set x [expr {-20.0-20.0*$bit}]
     device xcd$bit sky130_fd_pr__cap_mim_m3_1 $x $ydecouple 0 w 16 l 16
     set y [expr {$ydecouple+9.8+0.8*$bit}]
     rect metal4 [expr {$x-0.73-0.4}] [expr {$ydecouple+6.0}] [expr {$x-0.73+0.4}] [expr {$y+0.3}]
@@ -358,8 +363,21 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect metal3 [column D$bit] [expr {$y-0.2}] [expr {$x-0.73}] [expr {$y+0.2}]
     stack [column D$bit] $y 3 4 0.4
 }
-rect metal3 -85.0 [expr {$ydecouple-1.0}] 0.3 [expr {$ydecouple+1.0}]
+rect metal3 -89.0 [expr {$ydecouple-1.0}] 7.2 [expr {$ydecouple+1.0}]
 stack 0 $ydecouple 3 4 0.6
+
+# VSS STRAPS
+# the tails' return, up to 10 mA in all, on two 2.6 um metal 4 straps beside the control lines
+foreach side {-1 1} {
+    rect metal4 [expr {$side*4.6}] [expr {$ybottom+1.0}] [expr {$side*7.2}] [expr {$yprimary-3.5-0.2}]
+    foreach y [list $yfixed(primary) $yfixed(secondary) $ydecouple] {
+        via via3 [expr {$side*5.9}] $y 2.2 1.6
+    }
+    via via3 [expr {$side*5.9}] [expr {$ybottom+1.5}] 2.2 0.6
+}
+stack 5.9 [expr {$ybias-21.5}] 2 4 1.2
+rect metal3 -7.2 [expr {$ybottom+1.2}] 7.2 [expr {$ybottom+1.8}]
+stack 0 [expr {$ybottom+1.5}] 3 4 0.4
 
 # CONTROL LINES
 foreach {net x} $column {
