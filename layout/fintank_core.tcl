@@ -1,6 +1,3 @@
-# Draws fintank_core from the kit's device generators and straight wires and writes its GDS.
-# Run headless from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fintank_core.tcl
-
 # HELPERS
 # coordinates are in um, x = 0 is the axis of symmetry and the transformer edge is at y = 0
 proc f {value} { return [format %.3f $value] }
