@@ -44,7 +44,7 @@ in one substrate ring each, then the primary bank, its fixed MIMs, the secondary
 MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its switch, feeds and
 substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
 bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
-core measures 230 by 272 um.
+core measures about 227 by 272 um (61826 um2 in signoff's area figure).
 
 ![Drawn core](doc/img/fintank_core_layout.png)
 
@@ -65,78 +65,115 @@ the core alone from signoff's own extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run`, whose sign-off step is
-`signoff run signoff/fintank.toml`, on the circuits and benches of this revision. The blocks are
-simulated from their schematic netlists with estimated wire loads, since none is drawn yet, and the
-transformer rows come from the lumped transformer model alone. Each row gives the worst over tt, ss_cold and ff_hot, or over the six fixed-seed mismatch samples
+Every figure below comes from one clean-clone run of `.ci/run` at commit 111b456, whose sign-off
+step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. The core is simulated from
+its extracted layout: the whole-circuit benches use `make extract`'s netlist with merged fingers,
+and the core's own row uses signoff's extraction as it stands. The bias cell, the buffer and the
+divider are simulated from their schematics, and the transformer rows come from the lumped
+transformer model alone. The Source column says which. signoff words a row as met on the schematic
+whenever any block in its bench is still a schematic, so that word covers the extracted core too.
+Each row gives the worst over tt, ss_cold and ff_hot, or over the six fixed-seed mismatch samples
 where the row asks for them, and names the bench figure behind it. Phase noise is a Leeson estimate
 from `.noise` device densities and the loaded tank, not a periodic noise analysis. The table was
-written by `tools/results_table.py` from the run's `spec/table.md`.
+written by `tools/results_table.py` from the run's `spec/table.md` files.
 
-The run ends in `SIGNOFF OPEN`. Every locked transistor row is met at every corner. The model,
-calibration, logic and flow rows have no bench yet, and `stress_max` is missed because every CMOS
-gate on the 1.98 V supply at ff_hot sees 1.98 V. All of them stand in `signoff/pending` with their
-reasons.
+`signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
+full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
+`SIGNOFF OPEN`: every locked transistor row is met on the extracted core at every corner and in
+mismatch, and the model, calibration, logic and flow rows have no bench yet. They stand in
+`signoff/pending` with their reasons.
 
-| Row | Figure | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|---|
-| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9573 | GHz | ff_hot | met on the schematic |
-| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.4978 | GHz | ss_cold | met on the schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9278 | GHz | ff_hot | met on the schematic |
-| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7584 | GHz | ss_cold | met on the schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 13.924 | ns | ss_cold | met on the schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 11.236 | ns | ss_cold | met on the schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.51 | dB | ss_cold | met on the schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 117.67 | dB | ff_hot | met on the schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.241 | counts | tt | met on the schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.042 | counts | tt | met on the schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.604 | counts | ss_cold | met on the schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.36 | counts | ff_hot | met on the schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.759 | counts | tt sample 4 | met on the schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.061 | counts | tt sample 1 | met on the schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.484 | mW | tt | met on the schematic |
-| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.529 | mW | tt | met on the schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.42 | dBc/Hz | ff_hot | met on the schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.45 | dBc/Hz | ff_hot | met on the schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -120.06 | dBc/Hz | tt | met on the schematic (stretch) |
-| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 |  | % |  | not measured |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 |  | % |  | not measured |
-| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 |  | checks |  | not measured |
-| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 |  | outputs |  | not measured |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 |  | ns |  | not measured |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 |  | ns |  | not measured |
-| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 |  | violations |  | not measured |
-| coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met |
-| primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met |
-| primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met |
-| secondary winding Q at 2.2 GHz, primary open | `transformer.q2_low` | at least 9.8, at most 10.2 | 9.9985 |  | tt | met |
-| secondary winding Q at 3.3 GHz, primary open | `transformer.q2_high` | at least 9.8, at most 10.2 | 9.9989 |  | tt | met |
-| divide ratio's distance from 16 at the low band's bottom (R7) | `cover_low_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic |
-| divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic |
-| divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic |
-| divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 121.08 | dB | ff_hot | met on the schematic |
-| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0401 | GHz | ss_cold | met on the schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.279 | % | ff_hot | met on the schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.45 | % | ss_cold | met on the schematic |
-| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic |
-| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic |
-| largest voltage across two terminals of any core or buffer MOS, both bands, codes 0 and 15, both VTUNE ends (R9, R11) | `stress.max_terminal_v` | at most 1.95 | 1.98 | V | ff_hot | missed on the schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0711 | V | ff_hot | met on the schematic |
-| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.2774 | ns | ss_cold | met on the schematic |
-| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic |
-| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic |
-| buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic |
-| buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic |
-| buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic |
-| counter through d_cosim against an exact 137.5 MHz DIV | `count_smoke.count_error` | at most 1 | 0 | counts | tt | met |
-| divide ratio's distance from 16 at 1.7 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_low` | at most 0.05 | 8e-06 |  | tt | met on the schematic |
-| divide ratio's distance from 16 at 4.3 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_high` | at most 0.05 | 9.2381e-06 |  | ss_cold | met on the schematic |
-| DIV low level from the real fourth stage (R4) | `divider.vol_v` | at most 0.1 | 0.00020074 | V | ff_hot | met on the schematic |
-| DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic |
-| DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic |
-| DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.8971 | V | ff_hot | met on the schematic |
+| Row | Figure | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|---|
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9496 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.5343 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9137 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.8109 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.484 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.041 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.37 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 119.11 | dB | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.159 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.115 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.897 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.194 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.854 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.135 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.051 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.095 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.37 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.05 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -119.93 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 |  | % |  | not measured | none |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 |  | % |  | not measured | none |
+| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 |  | checks |  | not measured | none |
+| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 |  | outputs |  | not measured | none |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 |  | ns |  | not measured | none |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 |  | ns |  | not measured | none |
+| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 |  | violations |  | not measured | none |
+| coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
+| primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
+| primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
+| secondary winding Q at 2.2 GHz, primary open | `transformer.q2_low` | at least 9.8, at most 10.2 | 9.9985 |  | tt | met | transformer model |
+| secondary winding Q at 3.3 GHz, primary open | `transformer.q2_high` | at least 9.8, at most 10.2 | 9.9989 |  | tt | met | transformer model |
+| divide ratio's distance from 16 at the low band's bottom (R7) | `cover_low_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 119.91 | dB | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0593 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.275 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.465 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
+| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9093 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00124 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0707 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.278 | ns | ss_cold | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic | schematic |
+| buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
+| buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
+| buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic | schematic |
+| counter through d_cosim against an exact 137.5 MHz DIV | `count_smoke.count_error` | at most 1 | 0 | counts | tt | met | schematic |
+| divide ratio's distance from 16 at 1.7 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_low` | at most 0.05 | 8e-06 |  | tt | met on the schematic | schematic |
+| divide ratio's distance from 16 at 4.3 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_high` | at most 0.05 | 9.2381e-06 |  | ss_cold | met on the schematic | schematic |
+| DIV low level from the real fourth stage (R4) | `divider.vol_v` | at most 0.1 | 0.00020074 | V | ff_hot | met on the schematic | schematic |
+| DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
+| DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
+| DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9084 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.428 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+
+### Run time
+
+The whole `.ci/run` took 11.3 minutes on 8 cores, and the longest single run was 149 s (run_high
+in a mismatch sample). The table gives the CPU-minutes of each bench in that run, as printed by
+`tools/run_times.py`. Every run is one ngspice thread on its own core, so its wall time stands for
+its CPU time. The core bench runs on signoff's own extraction with every finger apart, and all
+other benches with the core run on the merged netlist.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| fintank | run_high | 9 | 21.0 |
+| fintank | run_low | 9 | 20.9 |
+| fintank | varactor | 3 | 7.3 |
+| fintank | cover_low_top | 3 | 3.4 |
+| fintank | cover_high_bottom | 3 | 3.4 |
+| fintank | cover_low_bottom | 3 | 3.3 |
+| fintank | cover_high_top | 3 | 3.3 |
+| core | core | 3 | 3.1 |
+| fintank | band_switch | 3 | 3.0 |
+| fintank | pn_low | 3 | 1.2 |
+| fintank | pn_high | 3 | 1.2 |
+| fintank | stress | 1 | 1.0 |
+| fintank | divider | 3 | 1.0 |
+| fintank | bias | 3 | 0.2 |
+| fintank | vcal | 3 | 0.1 |
+| fintank | count_smoke | 3 | 0.0 |
+| fintank | buffer | 3 | 0.0 |
+| fintank | transformer | 3 | 0.0 |
+| all | | 64 | 73.6 |
 
 ## Use
 

@@ -53,6 +53,12 @@ Figures come from the schematic at tt unless a note says otherwise.
   parallel fingers into one multi-finger device and keeps every extracted capacitor, and signoff
   checks that this netlist matches the schematic. The merged and the finger-by-finger netlists
   agree to 0.1% in capacitance per side at codes 0, 8 and 15 (`.ac` at 3.3 GHz, development run).
+- **Tail current through the substrate ring.** The first drawn core returned each tail's current
+  through the 0.29 um metal 1 of its substrate ring and one 0.4 um metal 4 line down the axis, far
+  too narrow for up to 5 mA a tail. Each tail's source bar now has metal 3 over its metal 2 and
+  drops into two 2.6 um metal 4 VSS straps beside the control lines, which also take the fixed
+  MIMs' and the decoupling's bottom plates. The pair's drain bars were widened to 1.3 and 1.05 um
+  for their half of the tail current.
 - **Code lines beyond the rails.** With every control pin driven through 1 kohm, as a logic output
   drives it, the code lines held low rippled below VSS at twice the tank frequency. The off
   switches' overlap and the wiring couple the switch nodes to them, and D1 reached 6.2 mV below VSS
