@@ -15,7 +15,6 @@ from fintank import measure  # noqa: E402
 from oscillator import flatten, header, oscillator, read_subcircuits, run, vtune_range  # noqa: E402
 
 CODES = (0, 15)
-SETTLED_S = 10e-9
 
 # Nodes of the deck that oscillator() writes with no suffix
 CELLS = [("xcore", "fintank_core", ["vdd", "0", "p1p", "p1n", "s2p", "s2n", "vbp", "vbs", "d3", "d2", "d1", "d0", "vtune"]),
@@ -116,9 +115,9 @@ def main():
                 wave = work / f"stress_{band}_{code}_{tune:.2f}.txt"
                 run(DECK.format(circuit=circuit, nodes=" ".join(nodes), out=wave), work / f"stress_{band}_{code}.sp", wave)
                 time, columns = measure.read_wrdata(wave, len(nodes), single_scale=True)
-                settled = time > SETTLED_S
-                voltage = {node: column[settled] for node, column in zip(nodes, columns)}
-                voltage["0"] = np.zeros(np.count_nonzero(settled))
+                # the whole record counts, start-up included, since an overshoot there stresses as much
+                voltage = dict(zip(nodes, columns))
+                voltage["0"] = np.zeros_like(time)
 
                 for name, _, terminals in devices:
                     kind = kinds[name]

@@ -43,7 +43,8 @@ xcd1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FIXED CAPACITANCE
-* trimmed in running oscillators so that both bands sit on the band plan at VCAL
+* trimmed on the extracted core, which adds 0.28 to 0.34 pF a side of wiring, so that both bands
+* sit on the band plan at VCAL
 xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
 xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
 xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25

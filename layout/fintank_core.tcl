@@ -77,6 +77,7 @@ proc strips {cx fingers pitch first y1 y2} {
     }
 }
 
+# device sizes are those of ip/fintank_core.spice, which LVS holds this drawing to
 load fintank_core -silent
 drc off
 snap internal

@@ -44,7 +44,8 @@ in one substrate ring each, then the primary bank, its fixed MIMs, the secondary
 MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its switch, feeds and
 substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
 bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
-core measures about 227 by 272 um (61826 um2 in signoff's area figure).
+core measures about 227 by 272 um, 61826 um2 in signoff's area figure of the clean-clone CI run at
+111b456.
 
 ![Drawn core](doc/img/fintank_core_layout.png)
 
@@ -59,8 +60,8 @@ core measures about 227 by 272 um (61826 um2 in signoff's area figure).
 
 `make layout` writes `build/layout/fintank_core.gds`. `make extract` has signoff extract it and
 merges each MOS's parallel fingers (`tools/merge_fingers.py`), which keeps every extracted
-capacitor and makes the whole-circuit benches about four times faster. signoff checks that the
-merged netlist matches the schematic. `signoff/core.toml` judges DRC, LVS and the start-up row on
+capacitor and made run_high about four times faster at tt in development runs (see the design
+notes). signoff matches the merged netlist against the schematic in every run. `signoff/core.toml` judges DRC, LVS and the start-up row on
 the core alone from signoff's own extraction.
 
 ## Results
@@ -185,8 +186,8 @@ through ngspice's d_cosim. It prints frequency, tank amplitude, count and power 
 
 `make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
 1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
-signoff's verdicts to `doc/crossings.md`. It takes about 10 minutes with two simulations side by
-side.
+signoff's verdicts to `doc/crossings.md`. Its run at d028093 took 10.0 minutes with two simulations
+side by side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
 Verilog, Magic, netgen and KLayout, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
@@ -219,7 +220,7 @@ in `signoff/pending` with its reason.
 | EN | input | Enables the selected pair's tail |
 | BAND | input | 1 selects the high band, 0 the low band; changed only while EN is low |
 | D3 to D0 | input | Bank code, the same on both windings; code 15 gives the lowest frequency |
-| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 8% less at ss_cold (bias bench). The benches run the primary at code 3 and the secondary at code 1 |
+| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 111b456). The benches run the primary at code 3 and the secondary at code 1 |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock |

@@ -45,8 +45,8 @@ Figures come from the schematic at tt unless a note says otherwise.
   under the metal 5 sheets (51 fF to bit 3 alone). The high band at code 8 fell from 3.20 to 3.05 GHz (run_high at tt,
   development runs). We trimmed the fixed MIMs from 24.5 to 21.7 um on the primary and from 27.25 to
   24.25 um on the secondary, in the schematic and the layout together. The end codes at VCAL are
-  then 2.531, 1.924, 3.804 and 2.876 GHz at tt (cover benches, extracted core, development runs),
-  inside the budget of the frequency plan.
+  then 2.525 and 1.923 GHz in the low band and 3.793 and 2.875 GHz in the high band at tt (cover
+  benches, extracted core, clean-clone CI run at 111b456), inside the budget of the frequency plan.
 - **Run decks four times slower on the extracted core.** Magic extracts every finger as its own
   device, 528 in all against 111 in the schematic, and run_high took 10.3 minutes at tt against
   2.4 minutes once the fingers were merged (development runs). `make extract` merges each MOS's
@@ -54,11 +54,19 @@ Figures come from the schematic at tt unless a note says otherwise.
   checks that this netlist matches the schematic. The merged and the finger-by-finger netlists
   agree to 0.1% in capacitance per side at codes 0, 8 and 15 (`.ac` at 3.3 GHz, development run).
 - **Tail current through the substrate ring.** The first drawn core returned each tail's current
-  through the 0.29 um metal 1 of its substrate ring and one 0.4 um metal 4 line down the axis, far
-  too narrow for up to 5 mA a tail. Each tail's source bar now has metal 3 over its metal 2 and
+  through the 0.29 um metal 1 of its substrate ring and one 0.4 um metal 4 line down the axis, up
+  to 5 mA a tail through a fraction of a micron of metal. The kit's current density limits are not
+  on this machine, so the widths below are chosen by hand and no rule checks them. Each tail's source bar now has metal 3 over its metal 2 and
   drops into two 2.6 um metal 4 VSS straps beside the control lines, which also take the fixed
   MIMs' and the decoupling's bottom plates. The pair's drain bars were widened to 1.3 and 1.05 um
   for their half of the tail current.
+- **A start-up figure that a wrong mode could pass.** The core bench judged only the settling of
+  the primary's amplitude, which a band running in the other band's mode would settle just as
+  well. Its post script now takes each band's frequency and fails the run unless the high band
+  runs 1.35 to 1.65 times the low band (1.497 at tt, core bench, extracted core, development run).
+- **Stress taken after start-up only.** The stress bench dropped the first 10 ns of each record,
+  so an overshoot during start-up would not have counted. It now takes the whole record, and the
+  figures at ff_hot are unchanged (stress bench, extracted core, development run).
 - **Code lines beyond the rails.** With every control pin driven through 1 kohm, as a logic output
   drives it, the code lines held low rippled below VSS at twice the tank frequency. The off
   switches' overlap and the wiring couple the switch nodes to them, and D1 reached 6.2 mV below VSS
