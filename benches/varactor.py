@@ -21,7 +21,7 @@ ikick_high p1n_high p1p_high pwl(0 0 1n 0 1.05n 25u 1.1n 0)
 .control
 set num_threads=1
 save ckp_low ckn_low ckp_cal ckn_cal ckp_high ckn_high
-tran 5p 45n 0 5p
+tran 5p 37n 0 5p
 let low = v(ckp_low)-v(ckn_low)
 let cal = v(ckp_cal)-v(ckn_cal)
 let high = v(ckp_high)-v(ckn_high)
@@ -44,9 +44,9 @@ def main():
             wave = work / f"tune_{band}_{code}.txt"
             run(DECK.format(circuit=circuit, out=wave), work / f"tune_{band}_{code}.sp", wave)
             time, (low, cal, high) = measure.read_wrdata(wave, 3)
-            f_low = measure.frequency(time, low, start=30e-9, stop=time[-1])
-            f_cal = measure.frequency(time, cal, start=30e-9, stop=time[-1])
-            f_high = measure.frequency(time, high, start=30e-9, stop=time[-1])
+            f_low = measure.frequency(time, low, start=22e-9, stop=time[-1])
+            f_cal = measure.frequency(time, cal, start=22e-9, stop=time[-1])
+            f_high = measure.frequency(time, high, start=22e-9, stop=time[-1])
             # low VTUNE inverts the varactor, so it gives the highest capacitance and the lowest frequency
             down = (1 - f_low / f_cal) * 100
             up = (f_high / f_cal - 1) * 100

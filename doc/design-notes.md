@@ -67,6 +67,11 @@ Figures come from the schematic at tt unless a note says otherwise.
 - **Stress taken after start-up only.** The stress bench dropped the first 10 ns of each record,
   so an overshoot during start-up would not have counted. It now takes the whole record, and the
   figures at ff_hot are unchanged (stress bench, extracted core, development run).
+- **Varactor bench over the 3-minute aim.** Its six transients of three oscillators each took 192
+  to 205 s a corner in the clean-clone CI run at c4018ab. They now run to 37 ns instead of 45 ns
+  and take frequency from 22 ns, well after the 14.5 ns worst start-up. At ss_cold every frequency
+  moved by 0.4 MHz or less and both figures by at most 0.01 points (varactor bench, extracted core,
+  development run against that CI run).
 - **Code lines beyond the rails.** With every control pin driven through 1 kohm, as a logic output
   drives it, the code lines held low rippled below VSS at twice the tank frequency. The off
   switches' overlap and the wiring couple the switch nodes to them, and D1 reached 6.2 mV below VSS
