@@ -54,8 +54,8 @@ in ``signoff/pending`` under the part's key.
      - The window is an RTL parameter, 16 REF cycles (320 ns) in transistor benches and 256 in the
        product and the cal bench.
      - CI prints the wall time of every bench run from its run folder (``tools/run_times.py``).
-       In the clean-clone CI run on the extracted core the longest run took 149 s and the whole of
-       ``.ci/run`` 11.3 minutes on 8 cores.
+       In the clean-clone CI run on the extracted core at 5d81eb3 the longest run took 174 s and
+       the whole of ``.ci/run`` 12.1 minutes on 8 cores.
    * - R6
      - The closed-form mode equations are 0.5 to 1.7% off at Q = 10, which uses up the 1% model
        budget.

@@ -45,7 +45,7 @@ MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its s
 substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
 bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
 core measures about 227 by 272 um, 61826 um2 in signoff's area figure of the clean-clone CI run at
-111b456.
+5d81eb3.
 
 ![Drawn core](doc/img/fintank_core_layout.png)
 
@@ -66,7 +66,7 @@ the core alone from signoff's own extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 111b456, whose sign-off
+Every figure below comes from one clean-clone run of `.ci/run` at commit 5d81eb3, whose sign-off
 step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. The core is simulated from
 its extracted layout: the whole-circuit benches use `make extract`'s netlist with merged fingers,
 and the core's own row uses signoff's extraction as it stands. The bias cell, the buffer and the
@@ -123,8 +123,8 @@ mismatch, and the model, calibration, logic and flow rows have no bench yet. The
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 119.91 | dB | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0593 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.275 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.465 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.273 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.467 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
 | VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
 | largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9093 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
@@ -148,33 +148,33 @@ mismatch, and the model, calibration, logic and flow rows have no bench yet. The
 
 ### Run time
 
-The whole `.ci/run` took 11.3 minutes on 8 cores, and the longest single run was 149 s (run_high
-in a mismatch sample). The table gives the CPU-minutes of each bench in that run, as printed by
+The whole `.ci/run` took 12.1 minutes on 8 cores, and the longest single run was 174 s (run_high
+at tt). The table gives the CPU-minutes of each bench in that run, as printed by
 `tools/run_times.py`. Every run is one ngspice thread on its own core, so its wall time stands for
 its CPU time. The core bench runs on signoff's own extraction with every finger apart, and all
 other benches with the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | run_high | 9 | 21.0 |
-| fintank | run_low | 9 | 20.9 |
-| fintank | varactor | 3 | 7.3 |
-| fintank | cover_low_top | 3 | 3.4 |
-| fintank | cover_high_bottom | 3 | 3.4 |
-| fintank | cover_low_bottom | 3 | 3.3 |
-| fintank | cover_high_top | 3 | 3.3 |
-| core | core | 3 | 3.1 |
+| fintank | run_low | 9 | 23.3 |
+| fintank | run_high | 9 | 22.4 |
+| fintank | varactor | 3 | 6.1 |
+| fintank | cover_high_top | 3 | 4.3 |
+| fintank | cover_high_bottom | 3 | 4.0 |
+| fintank | cover_low_bottom | 3 | 4.0 |
+| fintank | cover_low_top | 3 | 3.8 |
+| core | core | 3 | 3.8 |
 | fintank | band_switch | 3 | 3.0 |
-| fintank | pn_low | 3 | 1.2 |
 | fintank | pn_high | 3 | 1.2 |
-| fintank | stress | 1 | 1.0 |
+| fintank | pn_low | 3 | 1.2 |
 | fintank | divider | 3 | 1.0 |
-| fintank | bias | 3 | 0.2 |
+| fintank | stress | 1 | 1.0 |
+| fintank | bias | 3 | 0.3 |
 | fintank | vcal | 3 | 0.1 |
 | fintank | count_smoke | 3 | 0.0 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 64 | 73.6 |
+| all | | 64 | 79.7 |
 
 ## Use
 
@@ -220,7 +220,7 @@ in `signoff/pending` with its reason.
 | EN | input | Enables the selected pair's tail |
 | BAND | input | 1 selects the high band, 0 the low band; changed only while EN is low |
 | D3 to D0 | input | Bank code, the same on both windings; code 15 gives the lowest frequency |
-| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 111b456). The benches run the primary at code 3 and the secondary at code 1 |
+| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 5d81eb3). The benches run the primary at code 3 and the secondary at code 1 |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock |
