@@ -9,10 +9,15 @@ all: main
 include rtl/rtl.mk
 
 # MAIN JOB
-# the whole circuit at typical in both bands: frequency, amplitude, count and power
+# the whole circuit at typical in both bands (frequency, amplitude, count and power), then the
+# calibration logic around the typical model, with a few of its targets shown
+MAIN := build/main
+
 main: rtl extract
-	$(SIGNOFF) sim signoff/fintank.toml run_low --corner tt --samples 0
-	$(SIGNOFF) sim signoff/fintank.toml run_high --corner tt --samples 0
+	$(SIGNOFF) sim signoff/fintank.toml run_low --corner tt --samples 0 --out $(MAIN)/run_low
+	$(SIGNOFF) sim signoff/fintank.toml run_high --corner tt --samples 0 --out $(MAIN)/run_high
+	$(SIGNOFF) sim signoff/fintank.toml cal --corner tt --samples 0 --out $(MAIN)/cal
+	@grep -h "^target" $(MAIN)/cal/spec/cal/tt/command.log
 
 gmid:
 	$(PYTHON) tools/gmid.py

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 Each finding below was worked through as a concrete case, and the plan was fixed before the first
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
 (layout, model, calibration logic and flow) added R13 to R18. Rows, benches and runs named in the
-last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. Where a part is not built yet, the case stands
-in ``signoff/pending`` under the part's key.
+last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
+met stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +24,19 @@ in ``signoff/pending`` under the part's key.
      - Every band change is a quench: EN low for at least 2 REF cycles, then BAND, then EN, then a
        wait of 8 REF cycles. The bias cell pulls both tail gates to VSS while EN is low.
      - Bench ``band_switch`` (low band at code 8, quench, high band), rows ``band_switch_reject``
-       and ``band_switch_freq``. The logic bench checks the sequence once the FSM is built.
+       and ``band_switch_freq``. Bench ``logic`` checks every quench of the calibration logic (EN
+       low for 2 REF cycles before BAND and D change, never a change while EN is high, 8 cycles
+       before the window), and the planted fault ``tests/faults/cal_band_while_enabled.patch``
+       fails ``logic_failures``.
    * - R2
      - Low-band code 0 at 2.47 GHz typical gives 2.359 GHz at ss_cold with the varactor at mid-range,
        so the 2.400 GHz target misses by 1.7%.
      - blocks the specification
      - End codes budgeted at mid-range varactor: code 0 at least 2.50 and 3.75 GHz, code 15 at most
        1.93 and 2.895 GHz at typical.
-     - The cover benches print ``freq_vcal_ghz`` (end code with VTUNE at VCAL). The cal bench at every
-       corner once the model and FSM are built.
+     - The cover benches print ``freq_vcal_ghz`` (end code with VTUNE at VCAL). Bench ``cal`` at
+       every corner runs the logic around that corner's model for all 202 targets, with 2.000, 2.400,
+       3.000 and 3.600 GHz among them, and lists every miss over 1.5% (row ``cal_error``).
    * - R3
      - With its gate on VTUNE the varactor's C-V centre is VDD - \|Vtp\|, so VTUNE = VDD/2 sits at 6%
        of the range at ss_cold and 94% at ff_hot.
@@ -62,7 +66,9 @@ in ``signoff/pending`` under the part's key.
      - blocks the specification
      - The model solves the zero phase of the admittance at the active pair's port from the full
        two-port.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - ``tests/test_model.py`` compares the model with an ngspice ``.ac`` of the transformer and ideal
+       capacitors at three capacitances (within 0.1%) and a lossless tank with the closed-form
+       coupled-resonator frequencies. Bench ``model`` at every corner, row ``model_error``.
    * - R7
      - The high band at code 0 reaches about 4.1 GHz at ff_hot and the low band at code 15 falls to
        1.79 GHz at ss_cold, outside the planned divider range.
@@ -92,7 +98,10 @@ in ``signoff/pending`` under the part's key.
      - blocks the specification
      - The core's capacitance on each winding at all 16 codes, fed to the calibration model, and a
        row on the smallest and largest code step with mismatch.
-     - Not built yet (``code_step`` in ``signoff/pending``).
+     - Bench ``code_step`` (16-code ``.ac`` of the extracted core and the model) at every corner and
+       in six mismatch samples, rows ``code_step_min``, ``code_step_max`` and their mismatch rows.
+       The planted fault ``tests/faults/bank_bits_swapped.patch`` swaps bits 1 and 2 of the secondary
+       bank in schematic and layout alike, which LVS cannot see, and fails ``code_step_min``.
    * - R11
      - With the varactor's gate on VTUNE and the tank at VDD plus the swing, VTUNE = 0.2 V puts 2.23 V
        across the oxide at ff_hot.
@@ -107,7 +116,9 @@ in ``signoff/pending`` under the part's key.
      - blocks the specification
      - Reset, START and TARGET ports. TARGET is in 5 MHz units, converted inside the logic at 1.6
        counts per unit for a 256-cycle window, and sampled only on START.
-     - Not built yet (``cal_logic`` in ``signoff/pending``).
+     - Bench ``logic``: ``tests/rtl/cal_tb.sv`` changes TARGET and raises START again in mid-search
+       and checks that the result does not move, and the conversion is checked at every band edge and
+       over all 202 targets (row ``logic_failures``).
    * - R13
      - A bank bit's bias pull-down has its gate on D3 at VDD = 1.98 V and its source on VSS, so the
        rule of 1.95 V across any two terminals fails by construction for every static gate.
@@ -122,14 +133,18 @@ in ``signoff/pending`` under the part's key.
      - blocks the specification
      - A bounded delay of one DIV period, with no hold check, on each synchroniser's first flop and
        the reset, the count bus's own exception, and a flow that fails on any other crossing.
-     - Not built yet (``flow`` in ``signoff/pending``).
+     - Bench ``flow`` (``flow/run.py``) prints each exception with its reason and fails on any other
+       path between REF and DIV (rows ``flow_slack_slow`` and ``flow_slack_fast``).
    * - R15
      - The model takes each winding's capacitance with both tails off, where the running pair's 30 to
        50 fF a side is missing, so the high band reads 0.6 to 1.0% high.
      - blocks the specification
      - The active pair's and the buffer's capacitance and conductance come from a block run at the
        model's amplitude and frequency, added to the tails-off tank.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - Bench ``model`` drives each band's pair and the buffer with a sine at the model's swing and
+       frequency through 5 ohm, adds the fundamental's capacitance to the tails-off tank, and compares
+       with short transistor runs of the core with its buffer at codes 0, 8 and 15 (row
+       ``model_error``).
    * - R16
      - The extracted core makes each whole-circuit deck 1.5 to 2 times slower, which pushes CI past
        30 minutes.
@@ -144,7 +159,8 @@ in ``signoff/pending`` under the part's key.
        DIV-domain path with under 10% slack at 100 C can fail cold.
      - degrades margin
      - The flow times both libraries and prints the worse slack as slack_slow_ns.
-     - Not built yet (``flow`` in ``signoff/pending``).
+     - Bench ``flow`` times the routed logic at ss_100C_1v60 and ss_n40C_1v60 and prints the worse as
+       ``slack_slow_ns`` (row ``flow_slack_slow``).
    * - R18
      - The core's own bench had no buffer, whose 60 fF a side is 3% of the primary at high-band
        code 0, so the core row would be judged on a faster tank than the product's.

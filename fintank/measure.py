@@ -232,3 +232,27 @@ def average(time, signal, start=None, stop=None):
     if time.size < 2 or time[-1] <= time[0]:
         raise ValueError("fewer than two samples in the interval")
     return float(np.sum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
+
+def fundamental(time, signal, frequency_hz, start=None, stop=None):
+    """Complex amplitude of the tone at frequency_hz, A e^(j phi) for A cos(w t + phi), over whole periods of [start, stop].
+
+    The interval is cut to a whole number of periods from its start, and the projection is integrated by
+    the trapezoidal rule, so the time step may be uneven.
+    """
+    if not frequency_hz > 0:
+        raise ValueError("frequency must be positive")
+    time, signal = _interval(time, signal, start, stop)
+    if time.size < 2:
+        raise ValueError("fewer than two samples in the interval")
+    periods = math.floor((time[-1] - time[0]) * frequency_hz + 1e-9)
+    if periods < 1:
+        raise ValueError("the interval holds less than one period")
+    end = time[0] + periods / frequency_hz
+    inside = time < end
+    grid = np.append(time[inside], end)
+    values = np.append(signal[inside], np.interp(end, time, signal))
+    projection = values * np.exp(-2j * math.pi * frequency_hz * grid)
+    integral = np.sum(0.5 * (projection[1:] + projection[:-1]) * np.diff(grid))
+    return complex(2 * integral / (end - grid[0]))

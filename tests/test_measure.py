@@ -158,3 +158,28 @@ def test_average_refuses_empty_interval():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(ValueError):
         measure.average(time, np.ones_like(time), 2e-9, 3e-9)
+
+
+# FUNDAMENTAL
+def test_fundamental_of_shifted_cosine_on_uneven_steps():
+    time = np.sort(np.concatenate([np.linspace(0, 10e-9, 3001), np.linspace(1e-9, 9e-9, 777)]))
+    signal = 0.3 + 0.8 * np.cos(2 * np.pi * 2.2e9 * time + 0.6) + 0.2 * np.cos(2 * np.pi * 4.4e9 * time)
+    tone = measure.fundamental(time, signal, 2.2e9)
+    assert abs(tone) == pytest.approx(0.8, rel=1e-3)
+    assert np.angle(tone) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_fundamental_picks_the_asked_tone_in_both_orders():
+    time = np.linspace(0, 20e-9, 8001)
+    for first, second in ((0.5, 0.1), (0.1, 0.5)):
+        signal = first * np.cos(2 * np.pi * 2e9 * time) + second * np.cos(2 * np.pi * 3e9 * time)
+        assert abs(measure.fundamental(time, signal, 2e9)) == pytest.approx(first, rel=1e-3)
+        assert abs(measure.fundamental(time, signal, 3e9)) == pytest.approx(second, rel=1e-3)
+
+
+def test_fundamental_refuses_short_or_empty_interval():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.fundamental(time, np.cos(2 * np.pi * 0.5e9 * time), 0.5e9)
+    with pytest.raises(ValueError):
+        measure.fundamental(time, np.cos(time), 3e9, start=2e-9)

@@ -35,6 +35,15 @@ def source(config, bench):
         return "extracted core, signoff's own netlist; bias, buffer and divider schematic"
     if bench["name"] == "transformer":
         return "transformer model"
+    own = {
+        "model": "model against short transistor runs; extracted core, fingers merged; bias and buffer schematic",
+        "code_step": "model from the extracted core's capacitance at all 16 codes, fingers merged",
+        "cal": "model from block runs of the extracted core, fingers merged; logic in Icarus",
+        "logic": "logic in Icarus around the typical model table",
+        "flow": "logic routed by the stock OpenROAD flow, sky130hd",
+    }
+    if bench["name"] in own:
+        return own[bench["name"]]
     if "deck" in bench:
         uses_core = re.search(r"ip/fintank\.spice|fintank_core", deck_text(ROOT / bench["deck"]))
     else:

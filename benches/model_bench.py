@@ -1,0 +1,109 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from fintank import measure, model  # noqa: E402
+from oscillator import header, oscillator, run  # noqa: E402
+from pn import SMALL_SIGNAL, noise_densities  # noqa: E402
+from tank import corner_tank, running_additions, tank_at  # noqa: E402
+
+CODES = (0, 8, 15)
+OFFSET_HZ = 1e6
+
+# The core with its buffer and the buffer's next-stage load, three codes side by side, from a 1 mV kick.
+TRANSISTORS = """model check, transistors
+{circuit}
+{kicks}
+.control
+set num_threads=1
+save {saves}
+tran 5p 40n 0 5p
+{lets}
+wrdata {out} {vectors}
+.endc
+.end
+"""
+
+
+def transistor_runs(work, band):
+    port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
+    circuit = header() + "".join(oscillator(f"_{code}", band, code) for code in CODES)
+    kicks = "\n".join(f"ikick_{code} p1n_{code} p1p_{code} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for code in CODES)
+    saves = " ".join(f"{port_p}_{code} {port_n}_{code}" for code in CODES)
+    lets = "\n".join(f"let tank_{code} = v({port_p}_{code})-v({port_n}_{code})" for code in CODES)
+    out = work / f"transistors_{band}.txt"
+    run(TRANSISTORS.format(circuit=circuit, kicks=kicks, saves=saves, lets=lets, out=out,
+                           vectors=" ".join(f"tank_{code}" for code in CODES)), work / f"transistors_{band}.sp", out)
+    time, tanks = measure.read_wrdata(out, len(CODES))
+    result = {}
+    for code, tank in zip(CODES, tanks):
+        result[code] = {"frequency_hz": measure.frequency(time, tank, start=25e-9, stop=time[-1]),
+                        "swing_v": measure.amplitude(time, tank, start=30e-9, stop=time[-1])}
+    return result
+
+
+def noise_factor(work, band, code, frequency):
+    """Total over tank noise at the output from .noise at the balanced bias point of the running oscillator."""
+    port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
+    out = work / f"noise_{band}.txt"
+    deck = SMALL_SIGNAL.format(circuit=header() + oscillator("", band, code), port_p=port_p, port_n=port_n,
+                               start=0.9 * frequency, stop=1.1 * frequency, f0=frequency,
+                               out_ac=work / f"noise_ac_{band}.txt", out_noise=out)
+    run(deck, work / f"noise_{band}.sp", out)
+    densities = noise_densities(out)
+    tank_noise = sum(value ** 2 for name, value in densities.items() if re.match(r"^onoise_r\.xt\.r\w+$", name))
+    if tank_noise <= 0:
+        raise ValueError("no tank resistor noise found in the noise analysis")
+    return densities["onoise_spectrum"] ** 2 / tank_noise
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    tank_data = corner_tank(work)
+    running = running_additions(work, tank_data)
+    print(f"vcal {tank_data['vcal']:.4f} V")
+
+    errors = []
+    for band in ("low", "high"):
+        other_band = "high" if band == "low" else "low"
+        block = running[band]
+        added = block["added"]
+        print(f"{band} band block run: tail {block['tail_a'] * 1e3:.3f} mA, pair current {block['pair_current_a'] * 1e3:.3f} mA "
+              f"at {block['drive_swing_v']:.3f} V, added primary {added[1][0] * 1e15:.1f} fF {added[1][1] * 1e3:.3f} mS, "
+              f"secondary {added[2][0] * 1e15:.1f} fF {added[2][1] * 1e3:.3f} mS")
+        transistors = transistor_runs(work, band)
+        factor = noise_factor(work, band, 8, block["frequency_hz"])
+        worst_pn = worst_reject = None
+        for code in CODES:
+            tank = tank_at(code, tank_data["tables"], tank_data["frequency"], tank_data["transformer"], added)
+            mode = tank.mode(band)
+            # the other mode as the running pair's port sees it
+            other = tank.mode_at(band, tank.mode(other_band).frequency_hz)
+            swing = model.amplitude(block["pair_current_a"], mode)
+            reject = model.rejection_db(mode, other)
+            pn = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k)
+            measured = transistors[code]
+            error = (mode.frequency_hz / measured["frequency_hz"] - 1) * 100
+            errors.append(abs(error))
+            worst_pn = pn if worst_pn is None else max(worst_pn, pn)
+            worst_reject = reject if worst_reject is None else min(worst_reject, reject)
+            print(f"{band} code {code}: model {mode.frequency_hz / 1e9:.4f} GHz, transistors "
+                  f"{measured['frequency_hz'] / 1e9:.4f} GHz, error {error:+.3f} %; swing model {swing:.3f} V, "
+                  f"transistors {measured['swing_v']:.3f} V; Q {mode.q_loaded:.2f}, {1 / mode.conductance:.1f} ohm; "
+                  f"other mode {other.frequency_hz / 1e9:.4f} GHz, rejection {reject:.2f} dB; F {factor:.2f}, "
+                  f"Leeson {pn:.2f} dBc/Hz")
+        print(f"{band}_swing_v = {model.amplitude(block['pair_current_a'], tank_at(8, tank_data['tables'], tank_data['frequency'], tank_data['transformer'], added).mode(band)):.4f}")
+        print(f"{band}_reject_db = {worst_reject:.3f}")
+        print(f"{band}_pn_dbc = {worst_pn:.2f}")
+    print(f"error_pct = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -177,3 +177,28 @@ Figures come from the schematic at tt unless a note says otherwise.
   the buffer), a tail node or a bank switch node between MIM and switch. The stress bench picks them
   by these nets rather than by instance names, so it reads the schematic and the extracted core
   alike. Body terminals are not compared, since the swing only reverse-biases the junctions.
+
+## Model and calibration
+
+- **The far mode has no zero phase at a port.** With the windings' loss, the secondary's admittance
+  often never crosses zero phase near the high mode, so a model that asked for two resonances at
+  each port stopped. Each band now takes only its own resonance, the highest one at the primary's
+  port for the high band and the lowest at the secondary's for the low band. The other mode's
+  frequency for the rejection figure is taken at its own port.
+- **The driven block run lost its vectors.** ngspice's `linearize` with a vector name builds a plot
+  holding that vector alone, so the port currents were gone. The deck calls `linearize` with no
+  argument.
+- **Running pair and buffer.** The driven block runs add 13 fF in all to the primary's differential
+  capacitance in the high band at tt (pair and buffer, development run of the model bench on the
+  extracted core), rather than the 30 to 50 fF a side that the plan expected from the pair alone.
+  With these added the model is within 0.32% of the transistor runs at tt, 0.41% at ss_cold and
+  0.28% at ff_hot (model bench, development runs on the extracted core).
+- **Code step at ss_cold.** The largest step between neighbouring codes is 2.406% at ss_cold against
+  the 2.3% budget (code_step bench, extracted core, development run), at the step from code 1 to
+  code 2 in the high band. At cap high the MIMs are 11.5% larger while the MOS and wiring parasitics
+  are not, so the bank is a larger share of the tank and every step grows by about 5% against tt
+  (2.287%). Half a step and one count still give 1.36%, inside the 1.5% of the calibration.
+- **Simultaneous BAND and EN edges in the table oscillator.** With BAND moved into the cycle in
+  which EN rises, Icarus ran the two updates in either order, and the first version of the table
+  oscillator then saw no change while enabled. It now treats a BAND change in the same time step as
+  EN rising as a change while enabled, and the logic bench catches that slip.
