@@ -2,11 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main gmid layout extract layout-png test pytest check signoff crossings clean
+.PHONY: all main gmid layout extract layout-png datasheet-plots test pytest check signoff crossings clean
 
 all: main
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # MAIN JOB
 # the whole circuit at typical in both bands (frequency, amplitude, count and power), then the
@@ -44,6 +45,10 @@ build/extracted/fintank_core_merged.spice: build/layout/fintank_core.gds ip/fint
 # the committed plot of the drawn core, made again after a layout change
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
+
+# the datasheet's plots, from the run folders of a signoff run on signoff/fintank.toml
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py
 
 # TESTS
 test: pytest rtl-test

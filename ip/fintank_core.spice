@@ -44,26 +44,29 @@ xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FIXED CAPACITANCE
 * trimmed on the extracted core, which adds 0.28 to 0.34 pF a side of wiring, so that both bands
-* sit on the band plan at VCAL
-xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
-xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
-xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
-xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+* sit on the band plan at VCAL, with code 0 at ss_cold and code 15 at ff_hot about equally far
+* inside their targets
+xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53
+xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53
+xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=25.11 l=25.11
+xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=25.11 l=25.11
 .ends fintank_core
 
 * BANK UNITS
 * a bit is MIM, switch, MIM across the winding; its switch nodes sit at VSS when on and at VDD/2
 * when off, so an off switch never forward-biases its junctions or sees more than the swing plus VDD/2
 .subckt fintank_bank_unit_primary TP TN A B
-* one step of the 15 that span code 0 to code 15, about 89 fF a side
-xca TP A sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
-xcb TN B sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
+* one step of the 15 that span code 0 to code 15, about 90 fF a side at tt. The MIMs run 11.5%
+* high at ss_cold while the wiring does not, so the unit is held small enough that the first
+* steps stay below 2.25% there
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=6.54 l=6.54
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=6.54 l=6.54
 .ends fintank_bank_unit_primary
 
 .subckt fintank_bank_unit_secondary TP TN A B
 * the secondary's step keeps its capacitance in ratio with the primary's at every code
-xca TP A sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
-xcb TN B sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
+xca TP A sky130_fd_pr__cap_mim_m3_1 w=7.04 l=7.04
+xcb TN B sky130_fd_pr__cap_mim_m3_1 w=7.04 l=7.04
 .ends fintank_bank_unit_secondary
 
 * BIT BIAS

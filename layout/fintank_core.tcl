@@ -293,8 +293,9 @@ proc bank {tag TP TN unit pitch finger wire} {
     rect metal5 $left [expr {$y0+6.0}] -8.0 [expr {$y0-40.0}]
     rect metal5 8.0 [expr {$y0+6.0}] [expr {-$left}] [expr {$y0-40.0}]
 }
-bank primary P1P P1N 6.66 8.52 4 0
-bank secondary S2P S2N 7.17 9.03 4.5 [expr {$S2-75.0}]
+# the unit pitch is the MIM plus 1.86 um, so the bottom plates of a bit row abut
+bank primary P1P P1N 6.54 8.40 4 0
+bank secondary S2P S2N 7.04 8.90 4.5 [expr {$S2-75.0}]
 
 # FIXED CAPACITORS
 # bottom plates run to the VSS line on metal 3 under the control lines
@@ -309,8 +310,8 @@ proc fixed {tag x y unit} {
     rect metal3 [expr {-$inner}] [expr {$y-1.0}] $inner [expr {$y+1.0}]
     stack 0 $y 3 4 0.6
 }
-fixed p $P1 $yfixed(primary) 21.7
-fixed s $S2 $yfixed(secondary) 24.25
+fixed p $P1 $yfixed(primary) 22.53
+fixed s $S2 $yfixed(secondary) 25.11
 
 # BIT BIAS
 # one divider a bit for both banks, right of the control lines

@@ -43,21 +43,29 @@ module fintank_counter #(
   logic                   window_meta, window_sync;
   logic                   window_seen;         // echo back to REF
   logic [COUNT_WIDTH-1:0] div_count;
+  logic                   div_full;            // div_count has saturated
 
+  // The saturation flag is registered one count ahead, so the increment's
+  // enable comes straight from a flop. With the all-ones compare in series
+  // with the incrementer the DIV path missed 3.7 ns at ss_n40C_1v60.
   always_ff @(posedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
       window_meta <= 1'b0;
       window_sync <= 1'b0;
       window_seen <= 1'b0;
       div_count   <= '0;
+      div_full    <= 1'b0;
     end else begin
       window_meta <= window;
       window_sync <= window_meta;
       window_seen <= window_sync;
-      if (window_sync && !window_seen)
+      if (window_sync && !window_seen) begin
         div_count <= COUNT_WIDTH'(1);
-      else if (window_sync && !(&div_count))
+        div_full  <= 1'b0;
+      end else if (window_sync && !div_full) begin
         div_count <= div_count + 1'b1;
+        div_full  <= div_count == {{(COUNT_WIDTH-1){1'b1}}, 1'b0};
+      end
     end
 
   // REF DOMAIN

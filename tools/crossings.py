@@ -16,7 +16,8 @@ JOBS = 2
 
 # BENCHES
 # The cover benches are as short as band_switch, and each end of both bands is at risk at one of
-# the cap crossings, so all four run.
+# the cap crossings, so all four run. The code step grows with the cap corner and the calibration
+# error with the band ends, so both run too.
 BENCHES = {
     "bias": "bias cell",
     "vcal": "bias cell",
@@ -26,6 +27,8 @@ BENCHES = {
     "cover_low_top": "whole circuit, low band, code 0",
     "cover_high_bottom": "whole circuit, high band, code 15",
     "cover_high_top": "whole circuit, high band, code 0",
+    "code_step": "core's capacitance at all 16 codes, with the model",
+    "cal": "calibration logic around the model",
 }
 
 FIGURE = re.compile(r"(\w+)=([^,\s]+)")

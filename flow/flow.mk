@@ -1,0 +1,6 @@
+PYTHON ?= python3
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py

@@ -27,9 +27,9 @@ chapter 5.
  +----------------+----------------------------------> CKP,CKN clock out
           |      v
           |  +----------------------------+  DIV   +-----------------------------+
-          +->| fintank_divider (/16, C2C) |------->| window counter (rtl/)       |
-             +----------------------------+        | REF 50 MHz                  |
-                                                   +-----------------------------+
+          +->| fintank_divider (/16, C2C) |------->| fintank_cal (rtl/)          |--> EN, BAND, D[3:0],
+             +----------------------------+        | window counter, REF 50 MHz  |    CAL_BUSY, CAL_DONE,
+                                                   +-----------------------------+    CAL_FAIL
 ```
 
 ## Drawn core
@@ -63,6 +63,25 @@ merges each MOS's parallel fingers (`tools/merge_fingers.py`), which keeps every
 capacitor and made run_high about four times faster at tt in development runs (see the design
 notes). signoff matches the merged netlist against the schematic in every run. `signoff/core.toml` judges DRC, LVS and the start-up row on
 the core alone from signoff's own extraction.
+
+## Model and calibration
+
+`fintank/model.py` finds each band at the zero phase of the admittance at its own pair's port,
+from the transformer's full two-port with its series and shunt loss and a measured load on each
+port. The transformer comes from its netlist. Each port's load is the extracted core's admittance
+at all 16 codes with both tails off and VTUNE at VCAL (one `.ac`), plus what the running pair and
+the buffer add, taken from the fundamental of a block run driven at the model's own swing and
+frequency. The same parameters give the swing of the current-limited pair, the rejection of the
+other mode and the Leeson estimate. `benches/tank.py` makes these block runs at each corner for
+the model, code-step and calibration benches. `tests/test_model.py` checks the model against an
+ngspice `.ac` of the transformer with ideal capacitors and against the closed-form
+coupled-resonator frequencies.
+
+`rtl/fintank_cal.sv` is the calibration logic. It picks the band from TARGET, binary-searches the
+code, keeps the closer of two neighbouring codes, and quenches the oscillator for every new
+setting. The calibration bench runs it in Icarus around each corner's model table for every 5 MHz
+target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for sky130hd.
+`doc/datasheet.md` has the pins, the calibration sequence, every row with its source and the plots.
 
 ## Results
 
@@ -179,10 +198,14 @@ other benches with the core run on the merged netlist.
 ## Use
 
 `make` runs the main job: the whole circuit at typical in both bands, with the counter in Icarus
-through ngspice's d_cosim. It prints frequency, tank amplitude, count and power for each band.
-`make check` builds the counter and the drawn core, runs the pytest and Icarus tests, and then
-`signoff run` on every configuration in `signoff/`. `make gmid` regenerates the gm/ID tables in
-`doc/gmid/` from which the devices are sized. `make layout-png` redraws the plot of the core.
+through ngspice's d_cosim, then the calibration logic around the typical model. It prints
+frequency, tank amplitude, count and power for each band, and the band, code and error of six
+targets at the ends and middles of both bands. `make check` builds the counter and the drawn core,
+runs the pytest and Icarus tests, and then `signoff run` on every configuration in `signoff/`.
+`make flow` runs the OpenROAD flow on the calibration logic alone. `make gmid` regenerates the
+gm/ID tables in `doc/gmid/` from which the devices are sized. `make layout-png` redraws the plot of
+the core, and `make datasheet-plots` redraws the datasheet's plots from the run folders of a
+`signoff run` on `signoff/fintank.toml`.
 
 `make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
 1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
@@ -190,7 +213,7 @@ signoff's verdicts to `doc/crossings.md`. Its run at d028093 took 10.0 minutes w
 side by side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
-Verilog, Magic, netgen and KLayout, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
+Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
 `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` holds every figure to the limits in
 `signoff/fintank.limits.toml` and `signoff/core.limits.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands
@@ -202,14 +225,15 @@ in `signoff/pending` with its reason.
 |---|---|
 | `ip/` | One block a file as a SPICE subcircuit, the transformer model and the top level `fintank` |
 | `benches/` | ngspice decks, their post scripts and the command benches |
-| `rtl/` | The window counter and its d_cosim probe in SystemVerilog |
-| `fintank/` | Measurement code: frequency, tone ratio, settling, levels and the Leeson estimate |
-| `tests/` | pytest tests, the Icarus counter bench, planted faults and test inputs |
+| `rtl/` | The calibration logic, the window counter and its d_cosim probe in SystemVerilog |
+| `flow/` | The script that runs the stock OpenROAD flow on the calibration logic, its design config and constraints |
+| `fintank/` | The tank model, and measurement code: frequency, tone ratio, settling, levels, fundamental and the Leeson estimate |
+| `tests/` | pytest tests, the Icarus benches of the counter and the calibration logic, planted faults and test inputs |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `layout/` | The Magic script that draws the core |
 | `crossings/` | The configuration of the four crossings, run outside CI |
-| `doc/` | Design review table, design notes, crossings, gm/ID tables and plots |
-| `tools/` | Generators for the gm/ID tables, the results table, the crossings note and the layout plot, the finger merge and the run times |
+| `doc/` | Datasheet, design review table, design notes, crossings, gm/ID tables and plots |
+| `tools/` | Generators for the gm/ID tables, the results table, the crossings note, the layout plot and the datasheet's plots, the finger merge and the run times |
 
 ## Ports of fintank
 

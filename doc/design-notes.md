@@ -47,6 +47,7 @@ Figures come from the schematic at tt unless a note says otherwise.
   24.25 um on the secondary, in the schematic and the layout together. The end codes at VCAL are
   then 2.525 and 1.923 GHz in the low band and 3.793 and 2.875 GHz in the high band at tt (cover
   benches, extracted core, clean-clone CI run at 111b456), inside the budget of the frequency plan.
+  The code-step note below moved them again.
 - **Run decks four times slower on the extracted core.** Magic extracts every finger as its own
   device, 528 in all against 111 in the schematic, and run_high took 10.3 minutes at tt against
   2.4 minutes once the fingers were merged (development runs). `make extract` merges each MOS's
@@ -193,12 +194,26 @@ Figures come from the schematic at tt unless a note says otherwise.
   extracted core), rather than the 30 to 50 fF a side that the plan expected from the pair alone.
   With these added the model is within 0.32% of the transistor runs at tt, 0.41% at ss_cold and
   0.28% at ff_hot (model bench, development runs on the extracted core).
-- **Code step at ss_cold.** The largest step between neighbouring codes is 2.406% at ss_cold against
-  the 2.3% budget (code_step bench, extracted core, development run), at the step from code 1 to
-  code 2 in the high band. At cap high the MIMs are 11.5% larger while the MOS and wiring parasitics
-  are not, so the bank is a larger share of the tank and every step grows by about 5% against tt
-  (2.287%). Half a step and one count still give 1.36%, inside the 1.5% of the calibration.
+- **Code step at ss_cold.** The largest step between neighbouring codes was 2.406% at ss_cold
+  against the 2.3% budget (code_step bench, extracted core, development run), at the step from code
+  1 to code 2 in the high band. At cap high the MIMs are 11.5% larger while the MOS and wiring
+  parasitics are not, so the bank is a larger share of the tank and every step grew by about 5%
+  against tt (2.287%). With C = F + code x U the first step is about U/2F, so we shrank the bank unit
+  from 6.66 to 6.54 um on the primary and from 7.17 to 7.04 um on the secondary, and grew the fixed
+  MIMs from 21.7 to 22.53 um and from 24.25 to 25.11 um, in the schematic and the layout together.
+  A first try with fixed MIMs of 22.33 and 24.90 um gave 2.261% and left the low band's code 15 at
+  ff_hot 1.16% above 2.0 GHz. The second gave 2.240% at ss_cold, 2.130% at tt and 2.005% at
+  ff_hot, with each band end at VCAL 0.64 to 0.87% inside its target (code_step and cal benches,
+  extracted core, development runs).
 - **Simultaneous BAND and EN edges in the table oscillator.** With BAND moved into the cycle in
   which EN rises, Icarus ran the two updates in either order, and the first version of the table
   oscillator then saw no change while enabled. It now treats a BAND change in the same time step as
   EN rising as a change while enabled, and the logic bench catches that slip.
+- **DIV counter slow at ss_n40C_1v60.** The stock flow closed the counter at 3.7 ns at ss_100C_1v60
+  with 0.43 ns to spare, but at ss_n40C_1v60 it missed by 0.016 ns (flow bench, development run).
+  The path ran from `div_count` through the all-ones compare of the saturation and the incrementer
+  into the count's mux, from a reset flop with 0.82 ns of clock to Q. The saturation flag is now a
+  register set one count ahead, so the increment's enable comes straight from a flop. The worse slow
+  slack then became 0.170 ns, a hold check at ss_n40C_1v60, with 0.459 ns of setup slack there
+  (flow bench, development run).
+
