@@ -81,12 +81,14 @@ def main():
         transistors = transistor_runs(work, band)
         factor = noise_factor(work, band, 8, block["frequency_hz"])
         worst_pn = worst_reject = None
+        swings = {}
         for code in CODES:
             tank = tank_at(code, tank_data["tables"], tank_data["frequency"], tank_data["transformer"], added)
             mode = tank.mode(band)
             # the other mode as the running pair's port sees it
             other = tank.mode_at(band, tank.mode(other_band).frequency_hz)
             swing = model.amplitude(block["pair_current_a"], mode)
+            swings[code] = swing
             reject = model.rejection_db(mode, other)
             pn = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k)
             measured = transistors[code]
@@ -99,7 +101,8 @@ def main():
                   f"transistors {measured['swing_v']:.3f} V; Q {mode.q_loaded:.2f}, {1 / mode.conductance:.1f} ohm; "
                   f"other mode {other.frequency_hz / 1e9:.4f} GHz, rejection {reject:.2f} dB; F {factor:.2f}, "
                   f"Leeson {pn:.2f} dBc/Hz")
-        print(f"{band}_swing_v = {model.amplitude(block['pair_current_a'], tank_at(8, tank_data['tables'], tank_data['frequency'], tank_data['transformer'], added).mode(band)):.4f}")
+        print(f"{band}_swing_v = {swings[8]:.4f}")
+        print(f"{band}_transistor_swing_v = {transistors[8]['swing_v']:.4f}")
         print(f"{band}_reject_db = {worst_reject:.3f}")
         print(f"{band}_pn_dbc = {worst_pn:.2f}")
     print(f"error_pct = {max(errors):.4f}")

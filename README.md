@@ -209,7 +209,7 @@ the core, and `make datasheet-plots` redraws the datasheet's plots from the run 
 
 `make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
 1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
-signoff's verdicts to `doc/crossings.md`. Its run at d028093 took 10.0 minutes with two simulations
+signoff's verdicts to `doc/crossings.md`. Its run at b1d270e took 15.1 minutes with two simulations
 side by side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus

@@ -86,6 +86,10 @@ Figures come from the schematic at tt unless a note says otherwise.
   With ff and cap high, cover_high_top gave 3.7633 GHz at 110 C and 1.62 V against 3.7826 GHz at
   -40 C (cover benches, schematic core, development runs). ss_cap_low is therefore set at 1.98 V,
   -40 C and res high, and ff_cap_high at 1.62 V, 110 C and res low.
+- **Code step and calibration at the crossings.** The code-step and calibration benches now run at
+  the crossings too. After the bank retrim the largest step is 2.286% at ff_cap_high, the closest
+  to the 2.3% budget of any corner, and the calibration error is at most 1.163% (ss_hot), with no
+  miss over 1.5% (crossings run at b1d270e, extracted core).
 
 ## Bias and buffer
 
