@@ -58,8 +58,8 @@ met stands in ``signoff/pending`` with its figure.
      - The window is an RTL parameter, 16 REF cycles (320 ns) in transistor benches and 256 in the
        product and the cal bench.
      - CI prints the wall time of every bench run from its run folder (``tools/run_times.py``).
-       In the clean-clone CI run on the extracted core at 5d81eb3 the longest run took 174 s and
-       the whole of ``.ci/run`` 12.1 minutes on 8 cores.
+       In the clean-clone CI run on the extracted core at 35e19d7 the longest ngspice run took
+       180 s and the whole of ``.ci/run`` 16.4 minutes on 8 cores.
    * - R6
      - The closed-form mode equations are 0.5 to 1.7% off at Q = 10, which uses up the 1% model
        budget.
@@ -151,7 +151,9 @@ met stands in ``signoff/pending`` with its figure.
      - blocks the CI time limit
      - Run decks end shortly after the count is read. The whole-circuit benches simulate the
        extracted core with each MOS's parallel fingers merged (``make extract``), and every control
-       pin is driven through a source resistance. The README keeps CPU-minutes per bench.
+       pin is driven through a source resistance. The model bench compares with 40 ns runs of the
+       core and buffer alone, and the code-step rows and the bank fault use a bench that runs only
+       the 16-code ``.ac``. The README keeps CPU-minutes per bench.
      - CI prints every run's time (``tools/run_times.py``), and the README's table holds the
        CPU-minutes of each bench measured on the extracted core.
    * - R17
@@ -160,7 +162,9 @@ met stands in ``signoff/pending`` with its figure.
      - degrades margin
      - The flow times both libraries and prints the worse slack as slack_slow_ns.
      - Bench ``flow`` times the routed logic at ss_100C_1v60 and ss_n40C_1v60 and prints the worse as
-       ``slack_slow_ns`` (row ``flow_slack_slow``).
+       ``slack_slow_ns`` (row ``flow_slack_slow``). It first found the counter 0.016 ns short at
+       ss_n40C_1v60 while ss_100C_1v60 passed, and after the fix in the design notes the worse slow
+       slack is 0.170 ns (clean-clone CI run at 35e19d7).
    * - R18
      - The core's own bench had no buffer, whose 60 fF a side is 3% of the primary at high-band
        code 0, so the core row would be judged on a faster tank than the product's.

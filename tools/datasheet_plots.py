@@ -76,11 +76,12 @@ def plot_startup(spec, out):
     for bench, column, colour in (("run_low", 2, "tab:blue"), ("run_high", 1, "tab:red")):
         time, signals = measure.read_wrdata(run_folder(spec, bench, "tt") / "run_wave.txt", 4)
         tank = signals[column]
-        axes.plot(time * 1e9, tank, color=colour, linewidth=0.3, alpha=0.5)
         crossings = measure.rising_crossings(time, tank)
-        envelope = [measure.amplitude(time, tank, start=first, stop=second)
-                    for first, second in zip(crossings[:-1], crossings[1:])]
-        axes.plot(crossings[1:] * 1e9, envelope, color=colour, label=f"{bench}: {'secondary' if column == 2 else 'primary'} envelope")
+        envelope = np.array([measure.amplitude(time, tank, start=first, stop=second)
+                             for first, second in zip(crossings[:-1], crossings[1:])])
+        axes.fill_between(crossings[1:] * 1e9, -envelope, envelope, color=colour, alpha=0.15, linewidth=0)
+        axes.plot(crossings[1:] * 1e9, envelope, color=colour,
+                  label=f"{bench}: {'secondary' if column == 2 else 'primary'} envelope")
     axes.set_xlim(0, 60)
     axes.set_xlabel("time (ns), EN at 5 ns")
     axes.set_ylabel("differential tank voltage (V)")

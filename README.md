@@ -45,7 +45,7 @@ MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its s
 substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
 bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
 core measures about 227 by 272 um, 61826 um2 in signoff's area figure of the clean-clone CI run at
-5d81eb3.
+35e19d7.
 
 ![Drawn core](doc/img/fintank_core_layout.png)
 
@@ -85,52 +85,53 @@ target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 5d81eb3, whose sign-off
+Every figure below comes from one clean-clone run of `.ci/run` at commit 35e19d7, whose sign-off
 step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. The core is simulated from
-its extracted layout: the whole-circuit benches use `make extract`'s netlist with merged fingers,
-and the core's own row uses signoff's extraction as it stands. The bias cell, the buffer and the
-divider are simulated from their schematics, and the transformer rows come from the lumped
-transformer model alone. The Source column says which. signoff words a row as met on the schematic
-whenever any block in its bench is still a schematic, so that word covers the extracted core too.
-Each row gives the worst over tt, ss_cold and ff_hot, or over the six fixed-seed mismatch samples
-where the row asks for them, and names the bench figure behind it. Phase noise is a Leeson estimate
-from `.noise` device densities and the loaded tank, not a periodic noise analysis. The table was
-written by `tools/results_table.py` from the run's `spec/table.md` files.
+its extracted layout: the whole-circuit benches and the model's block runs use `make extract`'s
+netlist with merged fingers, and the core's own row uses signoff's extraction as it stands. The bias
+cell, the buffer and the divider are simulated from their schematics, and the transformer rows come
+from the lumped transformer model alone. The Source column says which, and whether a figure comes
+from the model. signoff words a row as met on the schematic whenever any block in its bench is still
+a schematic, so that word covers the extracted core too. Each row gives the worst over tt, ss_cold
+and ff_hot, or over the six fixed-seed mismatch samples where the row asks for them, and names the
+bench figure behind it. Phase noise is a Leeson estimate from `.noise` device densities and the
+loaded tank, not a periodic noise analysis. The table was written by `tools/results_table.py` from
+the run's `spec/table.md` files.
 
-`signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
-full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
-`SIGNOFF OPEN`: every locked transistor row is met on the extracted core at every corner and in
-mismatch, and the model, calibration, logic and flow rows have no bench yet. They stand in
-`signoff/pending` with their reasons.
+Both configurations end in `SIGNOFF PASS`. `signoff/core.toml` has zero DRC errors in the KLayout
+deck and in Magic's full rules, an LVS match, and the layout fault caught by LVS.
+`signoff/fintank.toml` meets every row at every corner and in mismatch, and catches its three
+planted faults: a divider latch of the wrong polarity, bits 1 and 2 of the secondary bank swapped
+in schematic and layout alike, and BAND changed in the cycle in which EN rises.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9496 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.5343 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9137 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.8109 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.484 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.041 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.37 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 119.11 | dB | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.159 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.115 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.897 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.194 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.854 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.135 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.051 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9423 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.478 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9035 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7257 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.859 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 12.785 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.55 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 110.16 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.438 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.475 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.608 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.592 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.565 | counts | tt sample 3 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.545 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.052 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.095 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.37 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.05 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -119.93 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
-| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 |  | % |  | not measured | none |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 |  | % |  | not measured | none |
-| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 |  | checks |  | not measured | none |
-| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 |  | outputs |  | not measured | none |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 |  | ns |  | not measured | none |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 |  | ns |  | not measured | none |
-| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 |  | violations |  | not measured | none |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.69 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.46 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -120.24 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3662 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1185 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
+| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
 | primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
@@ -140,15 +141,15 @@ mismatch, and the model, calibration, logic and flow rows have no bench yet. The
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 119.91 | dB | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0593 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.273 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.467 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.16 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0309 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.249 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.452 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
 | VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
-| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9093 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00124 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0707 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9091 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00118 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0709 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.278 | ns | ss_cold | met on the schematic | schematic |
 | active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic | schematic |
 | bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic | schematic |
@@ -162,38 +163,49 @@ mismatch, and the model, calibration, logic and flow rows have no bench yet. The
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9084 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.428 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9012 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2172 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2398 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2762 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1325 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.816 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 
 ### Run time
 
-The whole `.ci/run` took 12.1 minutes on 8 cores, and the longest single run was 174 s (run_high
-at tt). The table gives the CPU-minutes of each bench in that run, as printed by
-`tools/run_times.py`. Every run is one ngspice thread on its own core, so its wall time stands for
-its CPU time. The core bench runs on signoff's own extraction with every finger apart, and all
-other benches with the core run on the merged netlist.
+The whole `.ci/run` took 16.4 minutes on 8 cores, and the longest single run was 217 s (the flow
+bench). The longest ngspice run took 180 s (run_high in one mismatch sample at tt). The table gives
+the minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's
+wall time. Every ngspice run is one thread on its own core, so its wall time stands for its CPU
+time. The flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice its 3.6 minutes. The
+core bench runs on signoff's own extraction with every finger apart, and all other benches with
+the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | run_low | 9 | 23.3 |
-| fintank | run_high | 9 | 22.4 |
-| fintank | varactor | 3 | 6.1 |
-| fintank | cover_high_top | 3 | 4.3 |
-| fintank | cover_high_bottom | 3 | 4.0 |
-| fintank | cover_low_bottom | 3 | 4.0 |
-| fintank | cover_low_top | 3 | 3.8 |
-| core | core | 3 | 3.8 |
-| fintank | band_switch | 3 | 3.0 |
-| fintank | pn_high | 3 | 1.2 |
-| fintank | pn_low | 3 | 1.2 |
-| fintank | divider | 3 | 1.0 |
-| fintank | stress | 1 | 1.0 |
-| fintank | bias | 3 | 0.3 |
+| fintank | run_high | 9 | 24.6 |
+| fintank | run_low | 9 | 23.8 |
+| fintank | varactor | 3 | 8.5 |
+| fintank | model | 3 | 7.1 |
+| fintank | cal | 3 | 4.6 |
+| fintank | cover_low_top | 3 | 4.3 |
+| fintank | cover_high_top | 3 | 4.2 |
+| fintank | cover_low_bottom | 3 | 4.1 |
+| fintank | band_switch | 3 | 4.1 |
+| core | core | 3 | 4.0 |
+| fintank | cover_high_bottom | 3 | 3.9 |
+| fintank | flow | 1 | 3.6 |
+| fintank | pn_high | 3 | 1.5 |
+| fintank | divider | 3 | 1.5 |
+| fintank | stress | 1 | 1.5 |
+| fintank | pn_low | 3 | 1.4 |
+| fintank | code_step | 9 | 0.5 |
+| fintank | bias | 3 | 0.4 |
+| fintank | logic | 1 | 0.3 |
 | fintank | vcal | 3 | 0.1 |
-| fintank | count_smoke | 3 | 0.0 |
+| fintank | count_smoke | 3 | 0.1 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 64 | 79.7 |
+| all | | 81 | 104.2 |
 
 ## Use
 
@@ -213,7 +225,7 @@ signoff's verdicts to `doc/crossings.md`. Its run at b1d270e took 15.1 minutes w
 side by side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
-Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
+Verilog 13 (Icarus 12 cannot compile the table oscillator of the logic benches), Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at
 `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` holds every figure to the limits in
 `signoff/fintank.limits.toml` and `signoff/core.limits.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands
@@ -244,7 +256,7 @@ in `signoff/pending` with its reason.
 | EN | input | Enables the selected pair's tail |
 | BAND | input | 1 selects the high band, 0 the low band; changed only while EN is low |
 | D3 to D0 | input | Bank code, the same on both windings; code 15 gives the lowest frequency |
-| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 5d81eb3). The benches run the primary at code 3 and the secondary at code 1 |
+| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 35e19d7). The benches run the primary at code 3 and the secondary at code 1 |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock |

@@ -53,21 +53,136 @@ A calibration runs as follows:
 - The code found and the code above it are both counted, and the closer one is kept. On a tie the
   code found is kept.
 - Every probe is a quench. EN falls, BAND and D change two REF cycles later, EN rises one cycle
-  after that, and the counter starts eight REF cycles after EN. The high band is bistable, so a band
+  after that, and the counter is started eight REF cycles after EN rises. Its window opens two
+  cycles later. The high band is bistable, so a band
   change made while the oscillator runs could keep the low mode.
 - A window is 256 REF cycles (5.12 us), which gives 1.6 counts per 5 MHz unit. The target is
   compared as count x 160 against TARGET x 256, with no rounding.
 - A window whose DIV has stopped ends by timeout, and a count outside 1.7 to 4.3 GHz is refused.
   Either ends in CAL_FAIL with EN low.
 
-The longest calibration in the logic bench took 1654 REF cycles (33.1 us). Synthesis with Yosys
-for sky130hd gives {{cells}} cells.
+The longest calibration in the logic bench took 1653 REF cycles (33.1 us) around the typical model
+table. The stock OpenROAD flow for sky130hd places and routes the logic with its counter in 985
+cells (8954 um2 without fill and taps), with no routing, DRC or antenna violation. Its worst slack,
+with a 5% derate, REF at 20 ns and DIV at 3.7 ns, is 0.170 ns at the slow corners (a hold check at
+ss_n40C_1v60, whose setup slack is 0.459 ns) and 0.131 ns at ff_n40C_1v95. REF and DIV cross only
+at the window level, its echo, the reset and the handshaked count bus, each with its own bounded
+delay in `flow/fintank_cal.sdc`. The slack comes from the flow's own parasitic extraction at one
+RC corner.
 
 ## Performance
 
-{{results}}
+Every figure in this section comes from one clean-clone run of `.ci/run` at commit 35e19d7, whose
+sign-off step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. Both ended in
+`SIGNOFF PASS`. The core is simulated from its extracted layout with each MOS's parallel fingers
+merged, except in the core's own row, which uses signoff's extraction as it stands. The bias cell,
+the buffer and the divider are simulated from their schematics, so signoff words every row that
+holds them "met on the schematic". The Source column says which. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 110 C, res and cap low). Each
+row gives the worst over the corners it names, or over six fixed-seed mismatch samples where it
+asks for them. Phase noise is a Leeson estimate from `.noise` device densities and the loaded tank,
+not a periodic noise analysis. The table was written by `tools/results_table.py` from the run's
+`spec/table.md` files.
+
+| Row | Figure | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|---|
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9423 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.478 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9035 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7257 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.859 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 12.785 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.55 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 110.16 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.438 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.475 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.608 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.592 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.565 | counts | tt sample 3 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.545 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.052 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.095 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.69 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.46 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -120.24 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3662 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1185 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
+| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
+| primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
+| primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
+| secondary winding Q at 2.2 GHz, primary open | `transformer.q2_low` | at least 9.8, at most 10.2 | 9.9985 |  | tt | met | transformer model |
+| secondary winding Q at 3.3 GHz, primary open | `transformer.q2_high` | at least 9.8, at most 10.2 | 9.9989 |  | tt | met | transformer model |
+| divide ratio's distance from 16 at the low band's bottom (R7) | `cover_low_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.16 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0309 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.249 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.452 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
+| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9091 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00118 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0709 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.278 | ns | ss_cold | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic | schematic |
+| buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
+| buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
+| buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic | schematic |
+| counter through d_cosim against an exact 137.5 MHz DIV | `count_smoke.count_error` | at most 1 | 0 | counts | tt | met | schematic |
+| divide ratio's distance from 16 at 1.7 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_low` | at most 0.05 | 8e-06 |  | tt | met on the schematic | schematic |
+| divide ratio's distance from 16 at 4.3 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_high` | at most 0.05 | 9.2381e-06 |  | ss_cold | met on the schematic | schematic |
+| DIV low level from the real fourth stage (R4) | `divider.vol_v` | at most 0.1 | 0.00020074 | V | ff_hot | met on the schematic | schematic |
+| DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
+| DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
+| DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9012 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2172 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2398 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2762 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1325 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.816 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+
+### Model against the transistors
+
+The model bench compares the model with short transistor runs of the core with its buffer (40 ns
+from a 1 mV kick) with VTUNE at VCAL. The table gives the worst of codes 0, 8 and 15 at each
+corner. The model's swing is at code 8, and the phase noise is the worst code of the Leeson
+estimate, beside the phase-noise bench, which runs its own transistor oscillator. Both come from
+the same CI run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Frequency error, worst of both bands (%) | 0.314 | 0.366 | 0.269 |
+| Low band swing at code 8, model / transistors (V, differential peak) | 0.537 / 0.538 | 0.459 / 0.460 | 0.597 / 0.597 |
+| High band swing at code 8, model / transistors (V, differential peak) | 0.513 / 0.509 | 0.432 / 0.428 | 0.573 / 0.568 |
+| Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -120.21 / -120.24 | -120.43 / -120.48 | -119.68 / -119.69 |
+| High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -116.72 / -116.90 | -116.59 / -116.75 | -116.42 / -116.46 |
+| Low band rejection of the other mode, model, worst code (dB) | 16.35 | 16.48 | 16.25 |
+| High band rejection of the other mode, model, worst code (dB) | 9.16 | 8.99 | 9.25 |
+
+The model's rejection is the other mode's loss at the running pair's port over half the
+conductance that the saturated pair offers it, so it is positive whenever the other mode decays.
+It is not the tone ratio of the run benches, whose FFT after settling gives more than 100 dB.
+The swing of the model follows a current-limited pair, which reads up to 7% low at code 0 and
+up to 5% high at code 15 against the transistors.
 
 ## Plots
+
+`tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same CI
+run at 35e19d7. The frequency against code is the model's table at each corner, from block runs of
+the extracted core, as the calibration bench uses it. The start-up is the tank voltage of run_low
+and run_high at tt, the whole circuit with the extracted core. The phase noise is the Leeson curve
+of the worst code from the phase-noise benches at tt, and the calibration error is the model's
+frequency at the code that the logic chose for every target at each corner. The drawn core is the
+layout that `make layout` writes.
 
 ![Frequency against code](img/datasheet_freq_code.png)
 
