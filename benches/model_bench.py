@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from fintank import measure, model  # noqa: E402
 from oscillator import header, oscillator, run  # noqa: E402
-from pn import SMALL_SIGNAL, noise_densities  # noqa: E402
+from pn import SMALL_SIGNAL, noise_densities, tank_noise_factor  # noqa: E402
 from tank import corner_tank, running_additions, tank_at  # noqa: E402
 
 CODES = (0, 8, 15)
@@ -56,11 +55,7 @@ def noise_factor(work, band, code, frequency):
                                start=0.9 * frequency, stop=1.1 * frequency, f0=frequency,
                                out_ac=work / f"noise_ac_{band}.txt", out_noise=out)
     run(deck, work / f"noise_{band}.sp", out)
-    densities = noise_densities(out)
-    tank_noise = sum(value ** 2 for name, value in densities.items() if re.match(r"^onoise_r\.xt\.r\w+$", name))
-    if tank_noise <= 0:
-        raise ValueError("no tank resistor noise found in the noise analysis")
-    return densities["onoise_spectrum"] ** 2 / tank_noise
+    return tank_noise_factor(noise_densities(out))
 
 
 def main():

@@ -28,8 +28,8 @@ cfilter{tag} vcal{tag} 0 10p
 CONTROL_PINS = ("en", "band", "d3", "d2", "d1", "d0", "tp2", "tp1", "tp0", "ts2", "ts1", "ts0")
 
 
-def oscillator(tag, band, code, enable=True, tune=None, primary_tail=3, secondary_tail=1):
-    """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm.
+def control_lines(tag, band, code, enable=True, primary_tail=3, secondary_tail=1):
+    """Every control pin of one copy driven to VSS or VDD through 1 kohm.
 
     The default tail codes are the operating point that benches/tail_codes.inc gives the decks.
     """
@@ -37,8 +37,13 @@ def oscillator(tag, band, code, enable=True, tune=None, primary_tail=3, secondar
     high.update({f"d{bit}": bool(code >> bit & 1) for bit in range(4)})
     high.update({f"tp{bit}": bool(primary_tail >> bit & 1) for bit in range(3)})
     high.update({f"ts{bit}": bool(secondary_tail >> bit & 1) for bit in range(3)})
-    controls = "\n".join(f"v{pin}{tag} {pin}_src{tag} 0 {'{vdd}' if high[pin] else '0'}\n"
-                         f"r{pin}{tag} {pin}_src{tag} {pin}{tag} 1k" for pin in CONTROL_PINS)
+    return "\n".join(f"v{pin}{tag} {pin}_src{tag} 0 {'{vdd}' if high[pin] else '0'}\n"
+                     f"r{pin}{tag} {pin}_src{tag} {pin}{tag} 1k" for pin in CONTROL_PINS)
+
+
+def oscillator(tag, band, code, enable=True, tune=None, primary_tail=3, secondary_tail=1):
+    """Netlist of one copy; tune=None holds VTUNE at VCAL, otherwise VTUNE is driven to that voltage through 1 kohm."""
+    controls = control_lines(tag, band, code, enable, primary_tail, secondary_tail)
     if tune is None:
         tune_lines = f"rfilter{tag} vcal{tag} vtune{tag} 1k"
     else:

@@ -61,6 +61,15 @@ def noise_densities(path):
     return densities
 
 
+def tank_noise_factor(densities):
+    """F as the total output noise over the part that the transformer's resistors make."""
+    tank_noise = sum(value ** 2 for name, value in densities.items()
+                     if re.match(r"^onoise_r\.xt\.r\w+$", name))
+    if tank_noise <= 0:
+        raise ValueError("no tank resistor noise found in the noise analysis")
+    return densities["onoise_spectrum"] ** 2 / tank_noise
+
+
 def estimate(code, band, work):
     port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
 
@@ -89,13 +98,7 @@ def estimate(code, band, work):
     running = header() + oscillator("", band, code)
     run(SMALL_SIGNAL.format(circuit=running, port_p=port_p, port_n=port_n, start=0.8 * f0, stop=1.2 * f0,
                             f0=f0, out_ac=work / "unused_ac.txt", out_noise=noise_path), work / f"noise_{band}_{code}.sp", noise_path)
-    densities = noise_densities(noise_path)
-    total = densities["onoise_spectrum"] ** 2
-    tank_noise = sum(value ** 2 for name, value in densities.items()
-                     if re.match(r"^onoise_r\.xt\.r\w+$", name))
-    if tank_noise <= 0:
-        raise ValueError("no tank resistor noise found in the noise analysis")
-    noise_factor = total / tank_noise
+    noise_factor = tank_noise_factor(noise_densities(noise_path))
 
     power = leeson.tank_power(amplitude, resistance)
     pn = leeson.phase_noise_dbc(OFFSET_HZ, f0, q_loaded, power, noise_factor,

@@ -10,14 +10,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from fintank import measure, model  # noqa: E402
-from oscillator import CONTROL_PINS, header, run  # noqa: E402
+from oscillator import control_lines, header, run  # noqa: E402
 
 CODES = range(16)
 AC_START_HZ = 1.2e9
 AC_STOP_HZ = 5.0e9
 AC_POINTS = 39
 TRANSFORMER = ROOT / "ip" / "fintank_transformer.spice"
-TAIL_CODES = {"tp": 3, "ts": 1}   # the operating point of benches/tail_codes.inc
 SOURCE_OHM = 5.0
 
 # Both tails off, VTUNE at VCAL through the loop filter's 1 kohm, and each tank node fed from VDD by a
@@ -60,6 +59,8 @@ destroy all
 
 # The band's pair running, its tail on, the buffer with its next-stage load, and both ports driven by
 # sines of the mode's swing and phase through 5 ohm. Zero-volt sources split off the buffer's current.
+# The chokes above and these sources are measuring fixtures on the core's ports, where the transformer
+# sits in the product.
 DRIVEN = """driven pair and buffer
 {header}
 xbias vdd 0 iref en band tp2 tp1 tp0 ts2 ts1 ts0 vbp vbs vbb vbd vcal fintank_bias
@@ -100,15 +101,6 @@ wrdata {out} v1 v2 i1p i1n i2p i2n ibp ibn
 """
 
 
-def controls(band, code, enable):
-    high = {"en": enable, "band": band == "high"}
-    high.update({f"d{bit}": bool(code >> bit & 1) for bit in range(4)})
-    for prefix, tail in TAIL_CODES.items():
-        high.update({f"{prefix}{bit}": bool(tail >> bit & 1) for bit in range(3)})
-    return "\n".join(f"v{pin} {pin}_src 0 {'{vdd}' if high[pin] else '0'}\nr{pin} {pin}_src {pin} 1k"
-                     for pin in CONTROL_PINS)
-
-
 def core_admittance(work, vdd):
     """Each port's admittance table at every code with both tails off, and VCAL: ({code: (Y1, Y2)}, frequencies, vcal)."""
     sweeps = []
@@ -121,7 +113,7 @@ def core_admittance(work, vdd):
             sweeps.append(SWEEP.format(**levels, port1=int(port == 1), port2=int(port == 2), points=AC_POINTS,
                                        start=AC_START_HZ, stop=AC_STOP_HZ, plus=plus, minus=minus, out=out))
     vcal_out = work / "vcal.txt"
-    deck = CORE_AC.format(header=header(), controls=controls("low", 0, enable=False), vcal_out=vcal_out,
+    deck = CORE_AC.format(header=header(), controls=control_lines("", "low", 0, enable=False), vcal_out=vcal_out,
                           sweeps="".join(sweeps))
     run(deck, work / "core_ac.sp", files[15, 2])
     vcal = read_figure(vcal_out, "vcal_v")
@@ -164,7 +156,7 @@ def driven(work, name, band, code, frequency, swing, ratio):
     period = 1 / frequency
     stop = 12e-9 + 20 * period
     out = work / f"driven_{name}.txt"
-    deck = DRIVEN.format(header=header(), controls=controls(band, code, enable=True), frequency=f"{frequency:.6g}",
+    deck = DRIVEN.format(header=header(), controls=control_lines("", band, code, enable=True), frequency=f"{frequency:.6g}",
                          half1=f"{peaks[1] / 2:.6g}", half2=f"{peaks[2] / 2:.6g}",
                          phase1=f"{phases[1]:.4f}", phase1_opposite=f"{phases[1] + 180:.4f}",
                          phase2=f"{phases[2]:.4f}", phase2_opposite=f"{phases[2] + 180:.4f}",

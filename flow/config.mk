@@ -19,8 +19,8 @@ export SLOW_LIB_FILES = $(FINTANK_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(FINTANK_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The flow repairs at ss_100C_1v60 only, where the DIV counter is about 0.45 ns faster than at
-# ss_n40C_1v60.
+# The flow repairs at ss_100C_1v60 only, and the DIV counter is slower at ss_n40C_1v60 (0.77 against
+# 0.46 ns of setup slack in the flow bench), so the repair keeps a margin for the cold corner.
 export SETUP_SLACK_MARGIN = 0.7
 
 # FLOORPLAN

@@ -70,8 +70,8 @@ the core alone from signoff's own extraction.
 from the transformer's full two-port with its series and shunt loss and a measured load on each
 port. The transformer comes from its netlist. Each port's load is the extracted core's admittance
 at all 16 codes with both tails off and VTUNE at VCAL (one `.ac`), plus what the running pair and
-the buffer add, taken from the fundamental of a block run driven at the model's own swing and
-frequency. The same parameters give the swing of the current-limited pair, the rejection of the
+the buffer add, taken from the fundamental of a block run at code 8 driven at the model's own swing
+and frequency. The same parameters give the swing of the current-limited pair, the rejection of the
 other mode and the Leeson estimate. `benches/tank.py` makes these block runs at each corner for
 the model, code-step and calibration benches. `tests/test_model.py` checks the model against an
 ngspice `.ac` of the transformer with ideal capacitors and against the closed-form

@@ -17,16 +17,19 @@ searches band and code against the 50 MHz reference before the PLL takes over.
 | EN | input | Enables the selected pair's tail. Both tails are off while EN is low |
 | BAND | input | 1 selects the high band, 0 the low band. It may change only while EN is low |
 | D3 to D0 | input | Bank code on both windings. Code 15 gives the lowest frequency |
-| TP2 to TP0 | input | Primary tail current code, 3 in operation (3.9 mA at tt) |
-| TS2 to TS0 | input | Secondary tail current code, 1 in operation (2.8 mA at tt) |
+| TP2 to TP0 | input | Primary tail current code, 3 in operation |
+| TS2 to TS0 | input | Secondary tail current code, 1 in operation |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | The VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock, for a load of 100 fF per side |
 | DIV | output | Clock divided by 16, CMOS levels, to the calibration logic |
 
 The lower end of VTUNE keeps the varactor's oxide within its rating at the top of the tank swing, so
-the PLL's loop filter must never drive VTUNE below it. The tail codes above hold the swing near 0.4 V
-per side at the fast, hot corner, which keeps every device that the tank drives within 1.95 V.
+the PLL's loop filter must never drive VTUNE below it. At the tail codes above, the tails carry 3.91
+and 2.84 mA at tt, and the tank swings at most 0.84 V differential peak (0.42 V a side) at ff_hot, in
+the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The largest voltage across any device that the tank drives is then 1.909 V
+at ff_hot, against 1.95 V. These come from the model bench's block and transistor runs and from the
+stress bench, on the extracted core, in the CI run at 35e19d7 that the performance section names.
 
 ## Calibration logic
 
@@ -154,9 +157,12 @@ not a periodic noise analysis. The table was written by `tools/results_table.py`
 
 The model bench compares the model with short transistor runs of the core with its buffer (40 ns
 from a 1 mV kick) with VTUNE at VCAL. The table gives the worst of codes 0, 8 and 15 at each
-corner. The model's swing is at code 8, and the phase noise is the worst code of the Leeson
-estimate, beside the phase-noise bench, which runs its own transistor oscillator. Both come from
-the same CI run.
+corner. The running pair's and the buffer's capacitance come from one driven block run at code 8
+in each band and are added at every code, so codes 0 and 15 test the model away from the point at
+which it was fitted. The model's swing is at code 8. Its phase noise is the worst code of the
+Leeson estimate, with the noise factor from one `.noise` at code 8, beside the phase-noise bench,
+which runs its own transistor oscillator and `.noise` at each code. Both come from the same CI
+run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
