@@ -2,6 +2,7 @@
 * DEVICE UNDER TEST
 .include $ROOT/ip/fintank.spice
 .include $ROOT/ip/fintank_transformer.spice
+.include $ROOT/ip/fintank_leads.spice
 xdut vdd 0 iref en bandp d3 d2 d1 d0 tp2 tp1 tp0 ts2 ts1 ts0 vtune vcal ckp ckn div fintank
 
 * SUPPLY AND REFERENCE CURRENT

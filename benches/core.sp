@@ -1,5 +1,6 @@
 * core: start-up of fintank_core in both bands with its transformer, bias, buffer and divider
 .include $ROOT/ip/fintank_transformer.spice
+.include $ROOT/ip/fintank_leads.spice
 .include $ROOT/ip/fintank_bias.spice
 .include $ROOT/ip/fintank_buffer.spice
 .include $ROOT/ip/fintank_divider.spice
@@ -8,7 +9,8 @@
 
 * OSCILLATOR
 xbias vdd 0 iref en bandp tp2 tp1 tp0 ts2 ts1 ts0 vbp vbs vbb vbd vcal fintank_bias
-xcore vdd 0 p1p p1n s2p s2n vbp vbs d3 d2 d1 d0 vtune fintank_core
+xcore vdd 0 c1p c1n c2p c2n vbp vbs d3 d2 d1 d0 vtune fintank_core
+xleads p1p p1n s2p s2n c1p c1n c2p c2n fintank_leads
 xtank p1p p1n s2p s2n vdd fintank_transformer
 xbuffer vdd 0 p1p p1n vbb ckp ckn fintank_buffer
 xdivider vdd 0 ckp ckn vbd div fintank_divider

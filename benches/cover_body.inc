@@ -2,6 +2,7 @@
 * xend has VTUNE at the end of its range, xcal has VTUNE held at its own VCAL
 .include $ROOT/ip/fintank.spice
 .include $ROOT/ip/fintank_transformer.spice
+.include $ROOT/ip/fintank_leads.spice
 xend vdd 0 iref_end en bandp bit3 bit2 bit1 bit0 tp2 tp1 tp0 ts2 ts1 ts0 vtune_end vcal_end ckp ckn div fintank
 xcal vdd 0 iref_cal en bandp bit3 bit2 bit1 bit0 tp2 tp1 tp0 ts2 ts1 ts0 vtune_cal vcal_cal ckp_cal ckn_cal div_cal fintank
 

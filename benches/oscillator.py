@@ -8,12 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# One oscillator: bias, core, transformer and buffer with its next-stage load.
+# One oscillator: bias, core, the core's leads, transformer and buffer with its next-stage load.
 # Node names carry a suffix so that several copies can share one deck.
 OSCILLATOR = """
 xbias{tag} vdd 0 iref{tag} en{tag} band{tag} tp2{tag} tp1{tag} tp0{tag} ts2{tag} ts1{tag} ts0{tag} vbp{tag} vbs{tag} vbb{tag} vbd{tag} vcal{tag} fintank_bias
 iref{tag} vdd iref{tag} 100u
-xcore{tag} vdd 0 p1p{tag} p1n{tag} s2p{tag} s2n{tag} vbp{tag} vbs{tag} d3{tag} d2{tag} d1{tag} d0{tag} vtune{tag} fintank_core
+xcore{tag} vdd 0 c1p{tag} c1n{tag} c2p{tag} c2n{tag} vbp{tag} vbs{tag} d3{tag} d2{tag} d1{tag} d0{tag} vtune{tag} fintank_core
+xleads{tag} p1p{tag} p1n{tag} s2p{tag} s2n{tag} c1p{tag} c1n{tag} c2p{tag} c2n{tag} fintank_leads
 xt{tag} p1p{tag} p1n{tag} s2p{tag} s2n{tag} vdd fintank_transformer
 xbuffer{tag} vdd 0 p1p{tag} p1n{tag} vbb{tag} ckp{tag} ckn{tag} fintank_buffer
 * divider input and clock output load
@@ -52,9 +53,9 @@ def oscillator(tag, band, code, enable=True, tune=None, primary_tail=3, secondar
 
 
 def header():
-    """Models, corner and cells that signoff hands to a command bench, and the transformer model."""
+    """Models, corner and cells that signoff hands to a command bench, the transformer model and the core's leads."""
     return (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".include {ROOT}/ip/fintank_transformer.spice\nvdd vdd 0 {{vdd}}\n")
+            f".include {ROOT}/ip/fintank_transformer.spice\n.include {ROOT}/ip/fintank_leads.spice\nvdd vdd 0 {{vdd}}\n")
 
 
 def vtune_range(vdd):

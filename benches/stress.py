@@ -17,13 +17,15 @@ from oscillator import flatten, header, oscillator, read_subcircuits, run, vtune
 CODES = (0, 15)
 
 # Nodes of the deck that oscillator() writes with no suffix
-CELLS = [("xcore", "fintank_core", ["vdd", "0", "p1p", "p1n", "s2p", "s2n", "vbp", "vbs", "d3", "d2", "d1", "d0", "vtune"]),
+CELLS = [("xcore", "fintank_core", ["vdd", "0", "c1p", "c1n", "c2p", "c2n", "vbp", "vbs", "d3", "d2", "d1", "d0", "vtune"]),
          ("xbuffer", "fintank_buffer", ["vdd", "0", "p1p", "p1n", "vbb", "ckp", "ckn"])]
 
 # SWING-DRIVEN NETS
-# The buffer's inputs are the primary's nodes. Inner nets are matched on the last part of their name, which is
-# the same in the schematic (xcore.xbankp.a0) and in the flat extracted netlist (xcore.xbankp_a0).
-TANK_NETS = {"p1p", "p1n", "s2p", "s2n"}
+# The buffer's inputs are the primary's pins, on the far side of the leads from the core's own tank nodes. Inner
+# nets are matched on the last part of their name, which is the same in the schematic (xcore.xbankp.a0) and in the
+# flat extracted netlist (xcore.xbankp_a0).
+CORE_TANK_NETS = {"c1p", "c1n", "c2p", "c2n"}
+TANK_NETS = CORE_TANK_NETS | {"p1p", "p1n", "s2p", "s2n"}
 TAIL_NET = re.compile(r"^(tailp|tails)$")
 SWITCH_NET = re.compile(r"^[ab][0-3]$")
 KINDS = ("pair", "tail", "bank switch", "varactor", "buffer input")
@@ -94,8 +96,8 @@ def main():
     if missing:
         sys.exit(f"no swing-driven device found of kind: {', '.join(missing)}")
     touched = {net for name, _, terminals in devices if kinds[name] in ("pair", "varactor") for net in terminals}
-    if not TANK_NETS <= touched:
-        sys.exit(f"no pair or varactor on {', '.join(sorted(TANK_NETS - touched))}")
+    if not CORE_TANK_NETS <= touched:
+        sys.exit(f"no pair or varactor on {', '.join(sorted(CORE_TANK_NETS - touched))}")
     rail_nets = sorted(net for net in nets if net != "0" and not swing_net(net))
     nodes = sorted(nets - {"0"} | {"vdd"})
     print(f"{len(devices)} MOS devices, {sum(kind is not None for kind in kinds.values())} driven by the swing, "

@@ -17,6 +17,7 @@ AC_START_HZ = 1.2e9
 AC_STOP_HZ = 5.0e9
 AC_POINTS = 39
 TRANSFORMER = ROOT / "ip" / "fintank_transformer.spice"
+LEADS = ROOT / "ip" / "fintank_leads.spice"
 SOURCE_OHM = 5.0
 
 # Both tails off, VTUNE at VCAL through the loop filter's 1 kohm, and each tank node fed from VDD by a
@@ -59,8 +60,9 @@ destroy all
 
 # The band's pair running, its tail on, the buffer with its next-stage load, and both ports driven by
 # sines of the mode's swing and phase through 5 ohm. Zero-volt sources split off the buffer's current.
-# The chokes above and these sources are measuring fixtures on the core's ports, where the transformer
-# sits in the product.
+# The chokes above and these sources are measuring fixtures on the core's ports, where the leads and the
+# transformer sit in the product. The buffer hangs on the core's nodes here and on the winding pins in the
+# product. The swings at the two ends of a lead differ by 1 to 4%, which moves the buffer's 30 fF by under 1.5 fF.
 DRIVEN = """driven pair and buffer
 {header}
 xbias vdd 0 iref en band tp2 tp1 tp0 ts2 ts1 ts0 vbp vbs vbb vbd vcal fintank_bias
@@ -182,7 +184,7 @@ def driven(work, name, band, code, frequency, swing, ratio):
 def corner_tank(work):
     """The tails-off part of the model at this corner: transformer, port admittance tables and VCAL."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    transformer = model.read_transformer(TRANSFORMER)
+    transformer = model.read_transformer(TRANSFORMER, leads=LEADS)
     tables, frequency, vcal = core_admittance(work, vdd)
     return {"transformer": transformer, "tables": tables, "frequency": frequency, "vcal": vcal}
 

@@ -64,15 +64,38 @@ class Transformer:
                           for column in range(2)] for plus, minus in ports])
 
 
-def read_transformer(path, subcircuit="fintank_transformer"):
-    """The transformer from its SPICE subcircuit, with VDD as the reference node."""
+def read_transformer(path, leads=None, subcircuit="fintank_transformer"):
+    """The transformer from its SPICE subcircuit, with VDD as the reference node.
+
+    With leads (the path of fintank_leads), each winding pin reaches the core's own node through its series lead,
+    and the two-port is the one that the core sees.
+    """
+    pins = ["p1p", "p1n", "s2p", "s2n", "vdd"]
+    if leads is None:
+        return read_network(path, subcircuit, {pin: pin for pin in pins})
+    network = read_network(path, subcircuit, {pin: pin if pin == "vdd" else f"pin.{pin}" for pin in pins})
+    wiring = read_network(leads, "fintank_leads", {**{pin: f"pin.{pin}" for pin in pins[:4]},
+                                                  "c1p": "p1p", "c1n": "p1n", "c2p": "s2p", "c2n": "s2n"})
+    network.resistors += wiring.resistors
+    network.inductors += wiring.inductors
+    network.couplings += wiring.couplings
+    network.nodes = sorted(set(network.nodes) | set(wiring.nodes))
+    return network
+
+
+def read_network(path, subcircuit, pins):
+    """Resistors, inductors and couplings of one subcircuit, its pins renamed by pins and inner nodes kept apart."""
     text = Path(path).read_text().lower()
     found = re.search(rf"^\.subckt\s+{subcircuit}\s+(.*?)$(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL)
     if not found:
         raise ValueError(f"no subcircuit {subcircuit} in {path}")
-    pins = found.group(1).split()
-    if sorted(pins) != ["p1n", "p1p", "s2n", "s2p", "vdd"]:
-        raise ValueError(f"unexpected pins of {subcircuit}: {pins}")
+    ports = found.group(1).split()
+    if sorted(ports) != sorted(pins):
+        raise ValueError(f"unexpected pins of {subcircuit}: {ports}")
+
+    def node(name):
+        return pins.get(name, f"{subcircuit}.{name}")
+
     network = Transformer(nodes=[])
     for line in found.group(2).splitlines():
         words = line.split()
@@ -80,11 +103,11 @@ def read_transformer(path, subcircuit="fintank_transformer"):
             continue
         kind = words[0][0]
         if kind == "r" and len(words) == 4:
-            network.resistors.append((words[1], words[2], spice_number(words[3])))
+            network.resistors.append((node(words[1]), node(words[2]), spice_number(words[3])))
         elif kind == "l" and len(words) == 4:
-            network.inductors.append((words[0], words[1], words[2], spice_number(words[3])))
+            network.inductors.append((f"{subcircuit}.{words[0]}", node(words[1]), node(words[2]), spice_number(words[3])))
         elif kind == "k" and len(words) == 4:
-            network.couplings.append((words[1], words[2], float(words[3])))
+            network.couplings.append((f"{subcircuit}.{words[1]}", f"{subcircuit}.{words[2]}", float(words[3])))
         else:
             raise ValueError(f"cannot read this line of {subcircuit}: {line.strip()}")
     nodes = {node for _, a, b, _ in network.inductors for node in (a, b)}

@@ -9,25 +9,30 @@ from fintank import model
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSFORMER = ROOT / "ip" / "fintank_transformer.spice"
+LEADS = ROOT / "ip" / "fintank_leads.spice"
 
 # differential capacitance on each winding, near codes 0, 8 and 15 with the secondary's step in ratio
 CAPACITANCES = ((0.95e-12, 1.10e-12), (1.30e-12, 1.49e-12), (1.62e-12, 1.86e-12))
 
 
-def passive_tank(primary_f, secondary_f, conductance=0.0):
-    transformer = model.read_transformer(TRANSFORMER)
+def passive_tank(primary_f, secondary_f, conductance=0.0, leads=None):
+    transformer = model.read_transformer(TRANSFORMER, leads=leads)
     return model.Tank(transformer, model.PortLoad(capacitance=primary_f, conductance=conductance),
                       model.PortLoad(capacitance=secondary_f, conductance=conductance))
 
 
-def ac_zero_phase(tmp_path, primary_f, secondary_f, port, near_hz, conductance=0.0):
-    """Zero-phase frequency of the port impedance from an ngspice .ac of the transformer and ideal loads."""
+def ac_zero_phase(tmp_path, primary_f, secondary_f, port, near_hz, conductance=0.0, leads=False):
+    """Zero-phase frequency of the port impedance from an ngspice .ac of the transformer, its leads if asked, and ideal loads."""
     plus, minus = ("p1p", "p1n") if port == 1 else ("s2p", "s2n")
     resistor = f"rg1 p1p p1n {1 / conductance}\nrg2 s2p s2n {1 / conductance}" if conductance else ""
+    if leads:
+        wiring = f".include {LEADS}\nxt t1p t1n t2p t2n vdd fintank_transformer\nxl t1p t1n t2p t2n p1p p1n s2p s2n fintank_leads"
+    else:
+        wiring = "xt p1p p1n s2p s2n vdd fintank_transformer"
     out = tmp_path / f"zero_phase_{port}.txt"
     deck = f"""passive tank
 .include {TRANSFORMER}
-xt p1p p1n s2p s2n vdd fintank_transformer
+{wiring}
 vdd vdd 0 0
 c1 p1p p1n {primary_f}
 c2 s2p s2n {secondary_f}
@@ -67,6 +72,35 @@ def test_modes_with_shunt_loss_agree_with_passive_ac(tmp_path):
         predicted = tank.mode(band).frequency_hz
         simulated = ac_zero_phase(tmp_path, 1.30e-12, 1.49e-12, model.BANDS[band], predicted, conductance=1e-3)
         assert predicted == pytest.approx(simulated, rel=1e-3)
+
+
+@pytest.mark.parametrize("primary_f, secondary_f", CAPACITANCES)
+def test_modes_with_leads_agree_with_passive_ac(tmp_path, primary_f, secondary_f):
+    tank = passive_tank(primary_f, secondary_f, conductance=1e-3, leads=LEADS)
+    bare = passive_tank(primary_f, secondary_f, conductance=1e-3)
+    for band in ("high", "low"):
+        predicted = tank.mode(band).frequency_hz
+        simulated = ac_zero_phase(tmp_path, primary_f, secondary_f, model.BANDS[band], predicted, conductance=1e-3,
+                                  leads=True)
+        assert predicted == pytest.approx(simulated, rel=1e-4)
+        # the leads add to each winding and not to the mutual inductance, so both modes fall
+        assert predicted < bare.mode(band).frequency_hz
+
+
+def test_leads_add_in_series_with_each_winding():
+    omega = 2 * math.pi * 1e8
+    bare = model.read_transformer(TRANSFORMER).z(omega)
+    wired = model.read_transformer(TRANSFORMER, leads=LEADS).z(omega)
+    leads = model.read_network(LEADS, "fintank_leads", {pin: pin for pin in
+                                                        ("p1p", "p1n", "s2p", "s2n", "c1p", "c1n", "c2p", "c2n")})
+    series = {(a, b): henry for _, a, b, henry in leads.inductors}
+    resistance = {a: ohm for a, b, ohm in leads.resistors}
+    assert len(series) == 4 and len(resistance) == 4
+    for port, (plus, minus) in enumerate((("p1p", "p1n"), ("s2p", "s2n"))):
+        added = sum(henry for (a, b), henry in series.items() if b in (f"c{port + 1}p", f"c{port + 1}n"))
+        assert (wired[port, port] - bare[port, port]).imag / omega == pytest.approx(added, rel=1e-6)
+        assert (wired[port, port] - bare[port, port]).real == pytest.approx(resistance[plus] + resistance[minus], rel=1e-6)
+    assert wired[0, 1] == pytest.approx(bare[0, 1], rel=1e-9)
 
 
 def lossless_transformer():
