@@ -31,7 +31,8 @@ wrdata {out} {vectors}
 
 
 def transistor_runs(work, band):
-    port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
+    # the core's own nodes, behind the leads, where the model takes its swing
+    port_p, port_n = ("c1p", "c1n") if band == "high" else ("c2p", "c2n")
     circuit = header() + "".join(oscillator(f"_{code}", band, code) for code in CODES)
     kicks = "\n".join(f"ikick_{code} p1n_{code} p1p_{code} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for code in CODES)
     saves = " ".join(f"{port_p}_{code} {port_n}_{code}" for code in CODES)
