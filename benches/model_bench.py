@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from fintank import measure, model  # noqa: E402
 from oscillator import header, oscillator, run  # noqa: E402
-from pn import SMALL_SIGNAL, noise_densities, tank_noise_factor  # noqa: E402
+import pn  # noqa: E402
 from tank import corner_tank, running_additions, tank_at  # noqa: E402
 
 CODES = (0, 8, 15)
@@ -47,15 +47,9 @@ def transistor_runs(work, band):
     return result
 
 
-def noise_factor(work, band, code, frequency):
-    """Total over tank noise at the output from .noise at the balanced bias point of the running oscillator."""
-    port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
-    out = work / f"noise_{band}.txt"
-    deck = SMALL_SIGNAL.format(circuit=header() + oscillator("", band, code), port_p=port_p, port_n=port_n,
-                               start=0.9 * frequency, stop=1.1 * frequency, f0=frequency,
-                               out_ac=work / f"noise_ac_{band}.txt", out_noise=out)
-    run(deck, work / f"noise_{band}.sp", out)
-    return tank_noise_factor(noise_densities(out))
+def noise_terms(work, band, code, frequency, temperature_k):
+    """F with the tail term and the flicker corner, from the same runs and functions as the pn benches."""
+    return pn.noise_terms(work, band, code, frequency, temperature_k, f"model_{band}_{code}")
 
 
 def main():
@@ -74,7 +68,8 @@ def main():
               f"at {block['drive_swing_v']:.3f} V, added primary {added[1][0] * 1e15:.1f} fF {added[1][1] * 1e3:.3f} mS, "
               f"secondary {added[2][0] * 1e15:.1f} fF {added[2][1] * 1e3:.3f} mS")
         transistors = transistor_runs(work, band)
-        factor = noise_factor(work, band, 8, block["frequency_hz"])
+        noise = noise_terms(work, band, 8, block["frequency_hz"], temperature_k)
+        factor = noise["noise_factor"]
         worst_pn = worst_reject = None
         swings = {}
         for code in CODES:
@@ -85,7 +80,7 @@ def main():
             swing = model.amplitude(block["pair_current_a"], mode)
             swings[code] = swing
             reject = model.rejection_db(mode, other)
-            pn = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k)
+            pn = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, noise["flicker_corner_hz"])
             measured = transistors[code]
             error = (mode.frequency_hz / measured["frequency_hz"] - 1) * 100
             errors.append(abs(error))
@@ -95,7 +90,7 @@ def main():
                   f"{measured['frequency_hz'] / 1e9:.4f} GHz, error {error:+.3f} %; swing model {swing:.3f} V, "
                   f"transistors {measured['swing_v']:.3f} V; Q {mode.q_loaded:.2f}, {1 / mode.conductance:.1f} ohm; "
                   f"other mode {other.frequency_hz / 1e9:.4f} GHz, rejection {reject:.2f} dB; F {factor:.2f}, "
-                  f"Leeson {pn:.2f} dBc/Hz")
+                  f"flicker corner {noise['flicker_corner_hz'] / 1e3:.1f} kHz, Leeson estimate {pn:.2f} dBc/Hz")
         print(f"{band}_swing_v = {swings[8]:.4f}")
         print(f"{band}_transistor_swing_v = {transistors[8]['swing_v']:.4f}")
         print(f"{band}_reject_db = {worst_reject:.3f}")

@@ -1,3 +1,7 @@
+import math
+import re
+from dataclasses import dataclass, field
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23  # J/K
@@ -43,3 +47,141 @@ def phase_noise_dbc(offset_hz, carrier_hz, q_loaded, signal_power_w, noise_facto
 def noise_factor_from_db(noise_figure_db):
     """Noise factor as a ratio from a noise figure in dB."""
     return 10.0 ** (noise_figure_db / 10.0)
+
+
+# NOISE PRINT
+# ngspice 45 prints a resistor's parts after an underscore and a BSIM4 device's after a dot.
+PART_SUFFIXES = {
+    "_": {"thermal", "1overf"},
+    ".": {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"},
+}
+SUM_TOLERANCE = 0.01
+
+
+@dataclass
+class NoisePrint:
+    """One frequency of a .noise run: the totals and every device's own output noise, once."""
+
+    frequency_hz: float
+    inoise: float                                  # A/rtHz or V/rtHz, as the input source
+    onoise: float                                  # V/rtHz at the output
+    devices: dict                                  # device entry: its total output noise
+    parts: dict = field(default_factory=dict)      # device entry: {part: output noise}
+
+    def input_referred(self, output_density):
+        """An output density moved to the input through the same transfer as the total."""
+        return output_density * self.inoise / self.onoise
+
+
+def split_part(name, names):
+    """(device, part) when name is a part of another entry, otherwise None."""
+    for separator, suffixes in PART_SUFFIXES.items():
+        device, found, part = name.rpartition(separator)
+        if found and device in names:
+            if part not in suffixes:
+                raise ValueError(f"unknown noise part {part!r} of {device}")
+            return device, part
+    return None
+
+
+def read_noise_print(text):
+    """Every line of a `print all` of a noise1 plot at one frequency."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*([-+]?\d+(?:\.\d+)?[eE][-+]?\d+)\s*", line)
+        if not found:
+            raise ValueError(f"cannot read this line of the noise print: {line.strip()[:80]}")
+        if found.group(1) in values:
+            raise ValueError(f"{found.group(1)} printed twice")
+        values[found.group(1)] = float(found.group(2))
+    return noise_print(values)
+
+
+def read_noise_sweep(text):
+    """Every point of a noise1 plot written as an ASCII raw file, one NoisePrint a frequency."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + number].split()[1] for number in range(count)]
+        numbers = " ".join(lines[lines.index("Values:", start + count) + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"cannot read the raw file header: {error}") from None
+    if count < 1 or points < 1 or len(numbers) != points * (count + 1):
+        raise ValueError(f"{len(numbers)} numbers in the raw file for {points} points of {count} vectors")
+    sweep = []
+    for point in range(points):
+        row = numbers[point * (count + 1):(point + 1) * (count + 1)]
+        if int(row[0]) != point:
+            raise ValueError(f"point {row[0]} where {point} was due in the raw file")
+        sweep.append(noise_print({name: float(value) for name, value in zip(names, row[1:])}))
+    return sweep
+
+
+def noise_print(values):
+    """Device totals and their parts, refused unless the totals add up to onoise in power."""
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise ValueError(f"no {name} in the noise print")
+    entries = {name for name in values if name.startswith("onoise") and name != "onoise_spectrum"}
+    devices, parts = {}, {}
+    for name in sorted(entries):
+        owner = split_part(name, entries)
+        if owner:
+            parts.setdefault(owner[0], {})[owner[1]] = values[name]
+        else:
+            devices[name] = values[name]
+    if not devices:
+        raise ValueError("no device entries in the noise print")
+    if values["inoise_spectrum"] <= 0 or values["onoise_spectrum"] <= 0:
+        raise ValueError("no noise in the noise print")
+
+    # each total against its parts, and the totals against the output
+    for device, found in parts.items():
+        if not math.isclose(devices[device] ** 2, sum(value ** 2 for value in found.values()),
+                            rel_tol=SUM_TOLERANCE, abs_tol=1e-60):
+            raise ValueError(f"the parts of {device} do not add up to its total")
+    total = sum(value ** 2 for value in devices.values())
+    if not math.isclose(total, values["onoise_spectrum"] ** 2, rel_tol=SUM_TOLERANCE):
+        raise ValueError(f"device entries add up to {math.sqrt(total):.4e} against onoise_spectrum "
+                         f"{values['onoise_spectrum']:.4e}")
+    return NoisePrint(values["frequency"], values["inoise_spectrum"], values["onoise_spectrum"], devices, parts)
+
+
+# NOISE FACTOR
+def noise_factor(inoise_a, resistance_ohm, temperature_k):
+    """Total noise current at the port over the noise current of the tank's whole loss, 4 k T / R."""
+    if inoise_a <= 0 or resistance_ohm <= 0 or temperature_k <= 0:
+        raise ValueError("noise, resistance and temperature must be positive")
+    return inoise_a ** 2 * resistance_ohm / (4.0 * BOLTZMANN * temperature_k)
+
+
+def tail_noise_factor(gamma_gm_s, resistance_ohm):
+    """Rael and Abidi's tail term, gamma (4/9) gm R, from the tank's differential resistance.
+
+    Their R is one side's resistance, from a drain to the centre tap, so half of the differential
+    resistance that the port's .ac gives.
+    """
+    if gamma_gm_s < 0 or resistance_ohm <= 0:
+        raise ValueError("tail gamma gm must not be negative and resistance must be positive")
+    return gamma_gm_s * 4.0 / 9.0 * resistance_ohm / 2.0
+
+
+def flicker_corner(frequency_hz, flicker_density, white_density):
+    """Frequency where the flicker density falls to the white density, log-log between points."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    ratio = np.asarray(flicker_density, dtype=float) / np.asarray(white_density, dtype=float)
+    if frequency.size < 2 or frequency.shape != ratio.shape or np.any(frequency <= 0) or np.any(ratio <= 0) \
+            or not np.all(np.isfinite(ratio)):
+        raise ValueError("flicker corner needs positive, finite spectra on one frequency grid")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise")
+    above = ratio >= 1.0
+    if not above[0] or above[-1]:
+        raise ValueError(f"no flicker corner between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
+    last = int(np.nonzero(above)[0][-1])
+    low, high = np.log(frequency[last:last + 2]), np.log(ratio[last:last + 2])
+    return float(np.exp(low[0] + (0.0 - high[0]) * (low[1] - low[0]) / (high[1] - high[0])))

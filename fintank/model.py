@@ -237,8 +237,11 @@ def rejection_db(wanted, other):
     return 20 * math.log10(other.conductance / (wanted.conductance / 2))
 
 
-def phase_noise_dbc(mode, swing, noise_factor, offset_hz, temperature_k):
-    """Leeson estimate at offset_hz from the mode's loaded Q and the signal power in its resistance."""
+def phase_noise_dbc(mode, swing, noise_factor, offset_hz, temperature_k, flicker_corner_hz):
+    """Leeson estimate at offset_hz from the mode's loaded Q and the signal power in its resistance.
+
+    noise_factor carries the tail's term, as the pn benches print it.
+    """
     power = leeson.tank_power(swing, 1 / mode.conductance)
     return leeson.phase_noise_dbc(offset_hz, mode.frequency_hz, mode.q_loaded, power, noise_factor,
-                                  temperature_k=temperature_k)
+                                  temperature_k=temperature_k, flicker_corner_hz=flicker_corner_hz)

@@ -43,3 +43,17 @@ def test_refuses_non_positive(argument):
     values[argument] = 0.0
     with pytest.raises(ValueError):
         leeson.phase_noise_dbc(**values)
+
+
+def test_flicker_corner_at_the_offset_doubles_the_noise():
+    plain = leeson.phase_noise_dbc(1e6, 2.2e9, 8.0, 8.181818e-4, 2.0)
+    corner = leeson.phase_noise_dbc(1e6, 2.2e9, 8.0, 8.181818e-4, 2.0, flicker_corner_hz=1e6)
+    assert corner - plain == pytest.approx(10 * math.log10(2.0), abs=1e-6)
+
+
+def test_thirty_db_a_decade_below_the_corner():
+    # 1 + 137.5^2 at 1 MHz and 1 + 1375^2 at 100 kHz, with (1 + 50) and (1 + 500) for a 50 MHz corner
+    values = leeson.phase_noise_dbc(np.array([1e5, 1e6]), 2.2e9, 8.0, 8.181818e-4, 2.0, flicker_corner_hz=5e7)
+    expected = 10 * math.log10((1 + 1375.0 ** 2) * 501 / ((1 + 137.5 ** 2) * 51))
+    assert values[0] - values[1] == pytest.approx(expected, abs=1e-6)
+    assert expected == pytest.approx(29.92, abs=0.01)

@@ -96,23 +96,31 @@ def plot_phase_noise(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     offsets = np.logspace(4, 8, 200)
     pattern = (r"code (\d+): ([-0-9.]+) dBc/Hz at ([0-9.]+) GHz, Q ([0-9.]+), ([0-9.]+) V peak, "
-               r"([0-9.]+) ohm, F ([0-9.]+)")
+               r"([0-9.]+) ohm, F ([0-9.]+), with tail ([0-9.]+), flicker corner ([0-9.]+) kHz")
     for band, colour in (("low", "tab:blue"), ("high", "tab:red")):
         log = (run_folder(spec, f"pn_{band}", "tt") / "command.log").read_text()
         lines = [match.groups() for match in re.finditer(pattern, log)]
         if not lines:
             sys.exit(f"no estimate lines in the pn_{band} log")
-        code, _, carrier, q, swing, resistance, factor = max(lines, key=lambda line: float(line[1]))
+        code, _, carrier, q, swing, resistance, plain, factor, corner = max(lines, key=lambda line: float(line[1]))
         power = leeson.tank_power(float(swing), float(resistance))
+        corner_hz = float(corner) * 1e3
         curve = leeson.phase_noise_dbc(offsets, float(carrier) * 1e9, float(q), power, float(factor),
+                                       temperature_k=300.15, flicker_corner_hz=corner_hz)
+        white = leeson.phase_noise_dbc(offsets, float(carrier) * 1e9, float(q), power, float(plain),
                                        temperature_k=300.15)
-        axes.semilogx(offsets, curve, color=colour, label=f"{band} band, code {code}, {float(carrier):.3f} GHz")
+        axes.semilogx(offsets, curve, color=colour,
+                      label=f"{band} band, code {code}, {float(carrier):.3f} GHz, 1/f$^3$ below {corner_hz / 1e6:.2g} MHz")
+        axes.semilogx(offsets, white, color=colour, linewidth=0.6, linestyle=":",
+                      label=f"{band} band without the tail term and flicker")
+        if offsets[0] < corner_hz < offsets[-1]:
+            axes.axvline(corner_hz, color=colour, linewidth=0.5, linestyle="--")
     axes.axhline(-108, color="grey", linewidth=0.8, linestyle="--", label="-108 dBc/Hz at 1 MHz")
     axes.axvline(1e6, color="grey", linewidth=0.5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title("Leeson estimate from .noise at tt, worst code (not a periodic noise analysis)", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     axes.grid(alpha=0.3, which="both")
     save(figure, out / "datasheet_phase_noise.png")
 
