@@ -221,3 +221,80 @@ Figures come from the schematic at tt unless a note says otherwise.
   slack then became 0.170 ns, a hold check at ss_n40C_1v60, with 0.459 ns of setup slack there
   (flow bench, development run).
 
+
+## Phase-noise estimate
+
+The pn benches and the model give a Leeson estimate (D. B. Leeson, *A simple model of feedback
+oscillator noise spectrum*, Proceedings of the IEEE, 1966), not a periodic noise analysis:
+
+    L(fm) = 10 log10[ (2 F k T / Ps) (1 + (f0 / (2 Q fm))^2) (1 + fc / fm) ],   Ps = V0^2 / (2 R)
+
+V0 is the differential peak swing of the transient, and R and Q come from an `.ac` of the port with
+both tails off. R therefore holds every passive loss on the port: transformer, banks, varactors,
+buffer input and any lead model placed between the transformer and the core.
+
+- **White noise factor.** `.noise` of the running core at the balanced bias point, with the port's
+  test current source as the input, gives `inoise_spectrum`, the total noise current at the port.
+  F0 = inoise^2 / (4 k T / R) at the corner's temperature. No device is named, so the noise of the
+  leads lands in F0 and their loss in R.
+- **Tail term.** At the balanced bias point the tail's noise is common mode and drops out of
+  `.noise`, while the switching pair mixes the tail's noise near 2 f0 down beside the carrier. We
+  add the tail's term of Rael and Abidi (*Physical processes of phase noise in differential LC
+  oscillators*, Custom Integrated Circuits Conference, 2000, section on the tail current source):
+  F = F0 + gamma (4/9) gm,tail (R / 2). gamma gm,tail is the tail's channel noise S_id / (4 k T),
+  from the tail's `id` entry in a `.noise` of its own node at 100 MHz (30.7 mS at tt in the high
+  band against 17.2 mS of gm at the same bias point, so gamma is near 1.8). The paper's R is the
+  resistance of one side, drain to centre tap, which is half of the differential R of the port.
+- **Flicker corner.** fc is where the tail's 1/f noise density equals the rest of its noise, from a
+  `.noise` sweep of 1 kHz to 1 GHz at the running bias point. The pair's corner is printed as well
+  but not used, because the pair's slow noise meets a winding shorted at its centre tap and moves
+  both switching instants alike. The tail's slow noise moves the swing, which the varactors and the
+  pair's capacitance turn into frequency.
+
+We could not reach the paper's text with our tools, so the reading of R is ours. Their pair term
+4 gamma I R / (pi V0) and the current-limited swing V0 = 4 I R / pi fit a centre-tapped NMOS tank
+only with V0 differential and R per side. Counting the sidebands of a hard-switching pair ourselves
+(fundamental and third harmonic of the switching) gives 32 / (9 pi^2) = 0.36 in place of 4/9 = 0.44
+on the same R. We keep the paper's coefficient, the larger one.
+
+Note that Leeson's fc stands for the corner of the phase noise, while ours is the tail's own
+corner. An ISF or periodic noise analysis would scale it down by how much of the slow noise reaches
+the phase. Until then the estimate at 1 MHz is a bound, not a prediction.
+
+Results of `signoff sim signoff/fintank.toml pn_low` and `pn_high` (extracted core with schematic
+bias and buffer, development runs), worst of codes 0, 8 and 15:
+
+| Band, corner | pn_dbc | Without tail and fc | F0 | F | fc, tail (pair) | Q | V0 | R |
+|---|---|---|---|---|---|---|---|---|
+| low, tt (code 8) | -100.14 | -118.35 | 4.96 | 6.78 | 47 MHz (250 MHz) | 8.10 | 0.538 V | 299.5 ohm |
+| low, ff_hot (code 8) | -100.75 | -117.83 | 4.67 | 6.44 | 36 MHz (181 MHz) | 8.03 | 0.597 V | 311.2 ohm |
+| low, ss_cold (code 8) | -99.52 | -118.63 | 4.95 | 6.81 | 58 MHz (297 MHz) | 7.98 | 0.460 V | 281.8 ohm |
+| high, tt (code 15) | -96.61 | -115.22 | 3.90 | 5.15 | 54 MHz (302 MHz) | 6.76 | 0.420 V | 183.3 ohm |
+| high, ff_hot (code 15) | -97.17 | -114.74 | 3.82 | 5.05 | 42 MHz (233 MHz) | 6.91 | 0.474 V | 196.5 ohm |
+| high, ss_cold (code 15) | -95.77 | -115.17 | 3.75 | 5.01 | 64 MHz (348 MHz) | 6.44 | 0.344 V | 167.2 ohm |
+
+Every row misses -108 dBc/Hz by 7 to 12 dB, and the flicker corner alone costs 16 to 18 dB at
+1 MHz. Without the tail term and the corner the estimate sits 6.7 to 10.6 dB below the limit. Of F0, the pair at the balanced
+bias point gives 2.8 to 5.3, the tank's resistors 0.72 to 0.89, the banks 0.08 to 0.23 and the
+varactors below 0.05. The passive groups add up to about 1, as they must. The pair's share is
+pessimistic, because `.noise` holds the pair at balance, where its gm is largest, for the whole
+cycle. The model bench at tt gives -100.11 and -96.39 dBc/Hz with the same F and fc (development
+run).
+
+### Failures met
+
+- **Tank noise counted twice.** ngspice 45 prints each resistor's noise as a total and again as
+  its `_thermal` and `_1overf` parts, and each BSIM4 device's as a total and as `.id`, `.1overf`,
+  `.rd`, `.rs`, `.rg`, `.igs`, `.igd`, `.igb` and the body resistors. The pattern that summed the
+  transformer's resistors matched both the total and `_thermal`, so F was halved and every
+  estimate, the model's included, was 3 dB optimistic. The reader now keeps one entry a device,
+  refuses a part it does not know, and checks that the totals add up to `onoise_spectrum` within 1%
+  in power.
+- **F against the transformer alone.** The old F divided the total by the transformer's resistor
+  noise, while Ps used R with the banks' and varactors' loss in it. Their noise was counted as
+  excess noise and their loss as tank loss. F is now referred to 4 k T / R with the same R.
+- **No per-device entries in a sweep.** A `.noise` sweep without the points-per-summary argument
+  writes only `inoise_spectrum` and `onoise_spectrum`. The sweeps end in `1`.
+- **Tail gamma at 1 GHz.** Taken from the top of the sweep, gamma gm read 1% high, because the tail
+  node's capacitance makes the test current and the channel noise see different transfers there.
+  It is taken at 100 MHz.
