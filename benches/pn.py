@@ -18,7 +18,6 @@ from oscillator import flatten, header, oscillator, read_subcircuits, run  # noq
 OFFSET_HZ = 1e6
 CODES = (0, 8, 15)
 SWEEP = "dec 10 1k 1g 1"
-CORE_CONNECTIONS = "vdd 0 p1p p1n s2p s2n vbp vbs d3 d2 d1 d0 vtune".split()
 GROUPS = ("tank resistors", "pair", "tail", "banks", "varactors", "buffer", "bias", "control pins", "other")
 
 TRANSIENT = """pn transient
@@ -68,12 +67,18 @@ write {out} all
 
 # DEVICES OF THE RUNNING OSCILLATOR
 def core_devices(band):
-    """The active pair's and tail's instance names below xcore, and the tail's drain node, from their connections."""
+    """The active pair's and tail's instance names below xcore, and the tail's drain node, from their connections.
+
+    The core's nets are taken from its instance line, so a lead model between the transformer and
+    the core moves nothing here.
+    """
+    line = next(line for line in oscillator("", band, 8).splitlines() if line.startswith("xcore "))
+    connections = line.split()[1:-1]
     subcircuits = read_subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    devices, _ = flatten(subcircuits, "fintank_core", "xcore", CORE_CONNECTIONS)
-    ports = {"p1p", "p1n"} if band == "high" else {"s2p", "s2n"}
-    all_ports = {"p1p", "p1n", "s2p", "s2n"}
-    bias = "vbp" if band == "high" else "vbs"
+    devices, _ = flatten(subcircuits, "fintank_core", "xcore", connections)
+    ground, all_ports, bias_pins = connections[1], set(connections[2:6]), connections[6:8]
+    ports = set(connections[2:4]) if band == "high" else set(connections[4:6])
+    bias = bias_pins[0] if band == "high" else bias_pins[1]
     pair, pairs, tails, varactors = [], [], [], []
     tail = node = None
     for name, model_name, (drain, gate, source, _) in devices:
@@ -83,10 +88,10 @@ def core_devices(band):
             pairs.append(name)
             if gate in ports:
                 pair.append(name)
-        elif gate in ("vbp", "vbs"):
+        elif gate in bias_pins:
             tails.append(name)
             if gate == bias:
-                tail, node = name, drain if source == "0" else source
+                tail, node = name, drain if source == ground else source
     if len(pair) != 2 or tail is None:
         raise ValueError(f"found {len(pair)} pair devices and tail {tail} on the {band} band's port")
     return {"pair": pair, "pairs": pairs, "tail": tail, "tails": tails, "varactors": varactors, "tail_node": node}
@@ -190,6 +195,7 @@ def noise_terms(work, band, code, f0, temperature_k, tag):
     run(LOW_FREQUENCY.format(circuit=running, plus=core["tail_node"], minus="0", output=f"v({core['tail_node']})",
                              sweep=SWEEP, out=tail_path), work / f"tail_sweep_{tag}.sp", tail_path)
     tail_sweep = leeson.read_noise_sweep(tail_path.read_text())
+
     # The pair's slow noise meets a winding shorted by its centre tap and shifts both switching
     # instants alike, so the tail's corner is the one that sets the 1/f^3 region. The pair's is printed.
     pair_corner = corner_of(pair_sweep, core["pair"])
