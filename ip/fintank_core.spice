@@ -43,13 +43,15 @@ xcd1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FIXED CAPACITANCE
-* trimmed on the extracted core, which adds 0.28 to 0.34 pF a side of wiring, so that both bands
-* sit on the band plan at VCAL, with code 0 at ss_cold and code 15 at ff_hot about equally far
-* inside their targets
-xcfp1 P1P VSS sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53
-xcfp2 P1N VSS sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53
-xcfs1 S2P VSS sky130_fd_pr__cap_mim_m3_1 w=25.11 l=25.11
-xcfs2 S2N VSS sky130_fd_pr__cap_mim_m3_1 w=25.11 l=25.11
+* two MIMs in anti-parallel across each winding, so the tank current does not return through VSS;
+* each is a quarter of the area of the single-ended MIM it replaces (side halved from 22.53 and
+* 25.11 um), which keeps the differential capacitance. The earlier MIM was trimmed on the extracted
+* core so that both bands sat on the band plan at VCAL; this size is to be retrimmed for the new
+* floorplan and its lead model
+xcfp1 P1P P1N sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
+xcfp2 P1N P1P sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
+xcfs1 S2P S2N sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56
+xcfs2 S2N S2P sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56
 .ends fintank_core
 
 * BANK UNITS

@@ -1,8 +1,12 @@
 # HELPERS
-# coordinates are in um, x = 0 is the axis of symmetry and the transformer edge is at y = 0
+# coordinates are in um with the transformer edge at y = 0; each winding is drawn about its own
+# axis, which sits at x = ox of the core
+set ox 0.0
 proc f {value} { return [format %.3f $value] }
 
 proc rect {layer x1 y1 x2 y2} {
+    set x1 [expr {$x1+$::ox}]
+    set x2 [expr {$x2+$::ox}]
     box [f [expr {min($x1,$x2)}]]um [f [expr {min($y1,$y2)}]]um [f [expr {max($x1,$x2)}]]um [f [expr {max($y1,$y2)}]]um
     paint $layer
 }
@@ -47,7 +51,7 @@ proc device {name generator cx cy flip args} {
     set bounds [box values]
     set width [expr {([lindex $bounds 2]-[lindex $bounds 0])*0.005}]
     set height [expr {([lindex $bounds 3]-[lindex $bounds 1])*0.005}]
-    move to [f [expr {$cx-$width/2.0}]]um [f [expr {$cy-$height/2.0}]]um
+    move to [f [expr {$cx+$::ox-$width/2.0}]]um [f [expr {$cy-$height/2.0}]]um
     if {$flip} { sideways }
     select clear
 }
@@ -83,37 +87,43 @@ drc off
 snap internal
 
 # FLOORPLAN
-set P1 40.0                 ;# primary winding pins and wires at x = -P1 and +P1
-set S2 90.0                 ;# secondary winding pins and wires, outside both banks
-set bus 6.0                 ;# tank wire width on metal 5
+# the windings sit side by side, primary left and secondary right, each mirrored about its own axis
+set axis(primary) -87.0
+set axis(secondary) 72.0
+set pinedge 4.6             ;# inner edge of each winding's pins and metal 5 sheets
+set pinwidth 12.0
 set ytop 0.0
-set yvaractor -11.0
-set yprimary -25.0
-set ysecondary -42.0
-set ybank(primary) -60.0
-set yfixed(primary) -118.0
-set ybank(secondary) -146.0
-set yfixed(secondary) -205.0
-set ybias -245.0
-set ybottom -272.0
-set xvtune -115.0
+set yvaractor -8.2
+set yfixed {-12.0 -27.0}
+set ybank -40.0
+set ypair -90.0
+set ysheet -88.0            ;# lower end of the metal 5 sheets, below the pairs' drain exits
+set ytrack -100.0           ;# first horizontal control track
+set yvss -110.0             ;# upper edge of the VSS bus
+set ybias -137.0
+set ybottom -164.0
+set xvtune -9.6
 
-# control lines on metal 4 along the axis, from the bottom edge
+# fixed capacitance across each winding: two MIMs of this side in anti-parallel, a quarter of the
+# area each of the earlier single-ended MIM, for the same differential capacitance
+set fixedside(primary) 11.27
+set fixedside(secondary) 12.56
+
+# control lines on metal 4, 0.8 um apart about each axis and about x = 0
 set column {VBP -4.0 D3 -3.2 D2 -2.4 D1 -1.6 D0 -0.8 VSS 0.0 bias0 0.8 bias1 1.6 bias2 2.4 bias3 3.2 VBS 4.0}
 proc column {net} { global column; return [dict get $column $net] }
-
-# TANK WIRES
-foreach {net x bottom} [list P1P -$P1 $yfixed(primary) P1N $P1 $yfixed(primary) S2P -$S2 $yfixed(secondary) S2N $S2 $yfixed(secondary)] {
-    rect metal5 [expr {$x-$bus/2}] [expr {$bottom-14.0}] [expr {$x+$bus/2}] $ytop
-    pin $net metal5 [expr {$x-$bus/2}] [expr {$ytop-2.0}] [expr {$x+$bus/2}] $ytop
-}
+set tracks {VBP VBS D3 D2 D1 D0 bias3 bias2 bias1 bias0}
+proc track {net} { global tracks ytrack; return [expr {$ytrack-0.9*[lsearch $tracks $net]}] }
 
 # VARACTORS
-# each side in its own n-well, whose tap ring is the body and sits on the tank node with the channel
-proc varactor {name net cx cy fingers} {
-    global yvaractor xvtune
+# each side in its own n-well, whose tap ring is the body and sits on the tank node with the channel,
+# inside a substrate ring; the gates reach the VTUNE strap above through metal 2 at both ends
+proc varactor {name cx fingers} {
+    global yvaractor
+    set cy $yvaractor
     device $name sky130_fd_pr__pfet_01v8 $cx $cy 0 w 5 l 0.25 nf $fingers guard 1 viagl 100 viagr 100
     set half [expr {$fingers*0.27}]
+    set outline [expr {$fingers*0.27+0.835}]
     # channel and body
     rect metal2 [expr {$cx-$half-0.9}] [expr {$cy-2.0}] [expr {$cx+$half+0.9}] [expr {$cy+2.0}]
     rect metal3 [expr {$cx-$half}] [expr {$cy-2.0}] [expr {$cx+$half}] [expr {$cy+2.0}]
@@ -126,35 +136,31 @@ proc varactor {name net cx cy fingers} {
     for {set x [expr {$cx-$half+1.0}]} {$x < $cx+$half-0.5} {set x [expr {$x+2.0}]} {
         rect via2 [expr {$x-0.3}] [expr {$cy-1.8}] [expr {$x+0.3}] [expr {$cy+1.8}]
     }
-    rect metal4 [expr {$cx-3.0}] [expr {$cy-1.8}] [expr {$cx+3.0}] [expr {$cy+1.8}]
-    rect via3 [expr {$cx-2.8}] [expr {$cy-1.6}] [expr {$cx+2.8}] [expr {$cy+1.6}]
-    rect via4 [expr {$cx-2.6}] [expr {$cy-1.4}] [expr {$cx+2.6}] [expr {$cy+1.4}]
+    rect metal4 [expr {$cx-6.0}] [expr {$cy-1.8}] [expr {$cx+6.0}] [expr {$cy+1.8}]
+    rect via3 [expr {$cx-5.8}] [expr {$cy-1.6}] [expr {$cx+5.8}] [expr {$cy+1.6}]
+    rect via4 [expr {$cx-5.6}] [expr {$cy-1.4}] [expr {$cx+5.6}] [expr {$cy+1.4}]
     # gates, contacted alternately above and below the channel
     foreach side {-1 1} {
         set y [expr {$cy+$side*2.82}]
         rect metal1 [expr {$cx-$half}] [expr {$y-0.115}] [expr {$cx+$half}] [expr {$y+0.115}]
-        rect metal2 [expr {$cx-$half}] [expr {$y-0.2}] [expr {$cx+$half+2.0}] [expr {$y+0.2}]
+        rect metal2 [expr {$cx-$half-2.2}] [expr {$y-0.2}] [expr {$cx+$half+2.2}] [expr {$y+0.2}]
         for {set x [expr {$cx-$half+0.4}]} {$x < $cx+$half} {set x [expr {$x+3.0}]} {
             via1 [expr {$x-0.3}] [expr {$y-0.13}] [expr {$x+0.3}] [expr {$y+0.13}] 0.06 0.0
         }
     }
-    rect metal2 [expr {$cx+$half+1.6}] [expr {$cy-3.02}] [expr {$cx+$half+2.0}] [expr {$yvaractor+5.7}]
-    rect metal2 [expr {$cx+$half+1.6}] [expr {$yvaractor+5.3}] $xvtune [expr {$yvaractor+5.7}]
+    foreach side {-1 1} {
+        set x1 [expr {$cx+$side*($half+1.2)}]
+        set x2 [expr {$cx+$side*($half+2.2)}]
+        rect metal2 $x1 [expr {$cy-3.02}] $x2 [expr {$cy+7.8}]
+        rect via2 $x1 [expr {$cy+5.0}] $x2 [expr {$cy+7.6}]
+    }
+    ring [expr {$cx-$outline-0.91}] [expr {$cy-4.51}] [expr {$cx+$outline+0.91}] [expr {$cy+4.51}]
 }
-varactor xvp1 P1P -$P1 $yvaractor 60
-varactor xvs1 S2P -$S2 $yvaractor 68
-varactor xvp2 P1N $P1 $yvaractor 60
-varactor xvs2 S2N $S2 $yvaractor 68
-rect metal2 $xvtune [expr {$yvaractor+5.3}] [expr {$S2+22.0}] [expr {$yvaractor+5.7}]
-stack $xvtune [expr {$yvaractor+5.5}] 2 4
-rect metal4 [expr {$xvtune-0.3}] $ybottom [expr {$xvtune+0.3}] [expr {$yvaractor+5.8}]
-pin VTUNE metal4 [expr {$xvtune-0.3}] $ybottom [expr {$xvtune+0.3}] [expr {$ybottom+1.0}]
 
 # PAIRS AND TAILS
 # ABBA halves of 8 fingers with a dummy at each end, the tail beneath, all in one substrate ring;
 # A drains on DP and is gated by DN, B the other way
-proc pair {tag yc DP DN tailbias} {
-    global P1 S2
+proc pair {tag yc tailbias} {
     set yp [expr {$yc+3.5}]
     set yt [expr {$yc-3.5}]
     set halves {A -6.9 B -2.3 B 2.3 A 6.9}
@@ -188,10 +194,17 @@ proc pair {tag yc DP DN tailbias} {
         rect metal1 [expr {$cx-0.63}] [expr {$yp-3.0}] [expr {$cx+0.63}] [expr {$yp+3.0}]
         rect metal1 [expr {$cx > 0 ? $cx : -11.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 11.4 : $cx}] [expr {$yp+0.5}]
     }
-    # drain bars carry half the tail current, up to 2.5 mA, to their exits
-    rect metal2 -13.05 [expr {$yp+1.15}] 9.0 [expr {$yp+2.45}]
-    rect metal2 -9.0 [expr {$yp-0.05}] 13.05 [expr {$yp+1.0}]
+    # drain bars, alike and mirrored, out to via arrays beyond the ring
+    rect metal2 -16.6 [expr {$yp+1.15}] 9.0 [expr {$yp+2.2}]
+    rect metal2 -9.0 [expr {$yp-0.05}] 16.6 [expr {$yp+1.0}]
     rect metal2 -9.0 [expr {$yp-2.2}] 9.0 [expr {$yp-0.2}]
+    foreach {side y1 y2} [list -1 [expr {$yp+1.15}] [expr {$yp+2.2}] 1 [expr {$yp-0.05}] [expr {$yp+1.0}]] {
+        set ym [expr {($y1+$y2)/2.0}]
+        rect via2 [expr {$side*13.4}] $y1 [expr {$side*16.4}] $y2
+        rect via3 [expr {$side*13.4}] $y1 [expr {$side*16.4}] $y2
+        rect metal4 [expr {$side*12.9}] [expr {$ym-2.0}] [expr {$side*16.9}] [expr {$ym+2.0}]
+        rect via4 [expr {$side*13.1}] [expr {$ym-1.8}] [expr {$side*16.7}] [expr {$ym+1.8}]
+    }
     # tail: drains up to the pair's sources, sources to the ring, gate to its bias line
     device x${tag}tail sky130_fd_pr__nfet_01v8 0 $yt 0 w 4 l 0.5 nf 24 guard 0
     strips 0 24 0.79 1 [expr {$yt+0.3}] [expr {$yt+1.7}]
@@ -215,23 +228,13 @@ proc pair {tag yc DP DN tailbias} {
     rect metal4 [expr {$xbias-0.2}] [expr {$yt-2.6}] [expr {$xbias+0.2}] [expr {$yt-2.16}]
     ring -11.6 [expr {$yt-3.3}] 11.6 [expr {$yp+3.7}]
     stack 0 [expr {$yt-3.3+0.205}] 1 4 0.4
-    # drains out to the winding wires
-    set x [expr {$tag == "p" ? $P1 : $S2}]
-    stack -12.6 [expr {$yp+1.7}] 2 4 0.9
-    stack 12.6 [expr {$yp+0.5}] 2 4 0.9
-    rect metal4 [expr {-$x-1.0}] [expr {$yp+0.7}] -12.15 [expr {$yp+2.7}]
-    rect metal4 12.15 [expr {$yp-0.5}] [expr {$x+1.0}] [expr {$yp+1.5}]
-    stack [expr {-$x}] [expr {$yp+1.7}] 4 5
-    stack $x [expr {$yp+0.5}] 4 5
 }
-pair p $yprimary P1P P1N VBP
-pair s $ysecondary S2P S2N VBS
 
 # BANKS
 # one MIM unit drawn and mirrored about the axis, bit rows 12 um apart, switch and feeds on the axis
-proc bank {tag TP TN unit pitch finger wire} {
+proc bank {tag unit pitch finger} {
     global ybank
-    set y0 $ybank($tag)
+    set y0 $ybank
     set plate [expr {$unit/2.0+0.93}]
     set first [expr {7.6+$plate}]
     set rows {3 0 2 1 1 2 0 3}
@@ -288,30 +291,92 @@ proc bank {tag TP TN unit pitch finger wire} {
         tap -1.5 [expr {$yr-3.75}] 1.5 [expr {$yr-3.25}]
         stack 0 [expr {$yr-3.5}] 1 4 0.5
     }
-    # winding side of every unit on a metal 5 sheet joined to its winding wire
-    set left [expr {-($first+7*$pitch+$plate)-$wire}]
-    rect metal5 $left [expr {$y0+6.0}] -8.0 [expr {$y0-40.0}]
-    rect metal5 8.0 [expr {$y0+6.0}] [expr {-$left}] [expr {$y0-40.0}]
 }
-# the unit pitch is the MIM plus 1.86 um, so the bottom plates of a bit row abut
-bank primary P1P P1N 6.54 8.40 4 0
-bank secondary S2P S2N 7.04 8.90 4.5 [expr {$S2-75.0}]
 
-# FIXED CAPACITORS
-# bottom plates run to the VSS line on metal 3 under the control lines
-proc fixed {tag x y unit} {
-    foreach side {-1 1} {
-        device xcf${tag}[expr {$side > 0}] sky130_fd_pr__cap_mim_m3_1 [expr {$side*$x}] $y [expr {$side > 0}] w $unit l $unit
-        set xc [expr {$side*($x+0.73)}]
-        rect metal4 [expr {$xc-1.4}] [expr {$y+$unit/2.0-1.0}] [expr {$xc+1.4}] [expr {$y+$unit/2.0+2.0}]
-        via via4 $xc [expr {$y+$unit/2.0+1.1}] 1.6 1.6
+# FIXED CAPACITANCE
+# the P-side MIM in the upper row and the N-side MIM in the lower, each with its top plate into its
+# own sheet and its bottom plate carried across the axis on metal 3 into the other sheet
+proc fixed {tag unit} {
+    global yfixed pinedge
+    set outline [expr {$unit+1.86}]
+    foreach side {-1 1} y $yfixed number {1 2} {
+        set cx [expr {$side*($outline/2.0+0.5)}]
+        device xcf${tag}$number sky130_fd_pr__cap_mim_m3_1 $cx $y [expr {$side > 0}] w $unit l $unit
+        set xc [expr {$cx+$side*0.73}]
+        set top [expr {$y+$unit/2.0}]
+        rect metal4 [expr {$xc-$unit/2.0}] [expr {$top-1.0}] [expr {$xc+$unit/2.0}] [expr {$top+2.0}]
+        set inner [expr {-$side*min($unit/2.0-0.2, $side*$xc-$pinedge-0.4)}]
+        rect via4 [expr {$xc+$side*($unit/2.0-0.2)}] [expr {$top+0.3}] [expr {$xc+$inner}] [expr {$top+1.9}]
+        set y1 [expr {$y-$unit/2.0}]
+        set y2 [expr {$y+$unit/2.0}]
+        rect metal3 [expr {$side*1.5}] $y1 [expr {-$side*12.5}] $y2
+        rect metal4 [expr {-$side*5.5}] $y1 [expr {-$side*12.5}] $y2
+        rect via3 [expr {-$side*5.7}] [expr {$y1+0.2}] [expr {-$side*12.3}] [expr {$y2-0.2}]
+        rect via4 [expr {-$side*5.7}] [expr {$y1+0.3}] [expr {-$side*12.3}] [expr {$y2-0.3}]
     }
-    set inner [expr {$x-$unit/2.0-0.6}]
-    rect metal3 [expr {-$inner}] [expr {$y-1.0}] $inner [expr {$y+1.0}]
-    stack 0 $y 3 4 0.6
 }
-fixed p $P1 $yfixed(primary) 22.53
-fixed s $S2 $yfixed(secondary) 25.11
+
+# WINDINGS
+proc winding {tag P N fingers unit pitch finger tailbias} {
+    global axis pinedge pinwidth ytop ysheet ypair ybank yvss fixedside column
+    set ::ox $axis($tag)
+    set edge [dict get {primary 74.8 secondary 78.8} $tag]
+    foreach {net side} [list $P -1 $N 1] {
+        rect metal5 [expr {$side*$pinedge}] $ysheet [expr {$side*$edge}] $ytop
+        pin $net metal5 [expr {$side*$pinedge}] [expr {$ytop-2.0}] [expr {$side*($pinedge+$pinwidth)}] $ytop
+    }
+    set offset [expr {$pinedge+$pinwidth+3.8+$fingers*0.27+0.835}]
+    varactor xv[string index $tag 0]1 [expr {-$offset}] $fingers
+    varactor xv[string index $tag 0]2 $offset $fingers
+    fixed [string index $tag 0] $fixedside($tag)
+    bank $tag $unit $pitch $finger
+    pair [string index $tag 0] $ypair $tailbias
+
+    # column lines from the tracks up to their rows and the tail gate
+    set yt [expr {$ypair-3.5}]
+    foreach net {D3 D2 D1 D0 bias3 bias2 bias1 bias0 VBP VBS} {
+        if {$net in {VBP VBS} && $net ne $tailbias} { continue }
+        set bit [string index $net end]
+        switch -glob $net {
+            D* { set top [expr {$ybank-12.0*(3-$bit)+2.6}] }
+            bias* { set top [expr {$ybank-12.0*(3-$bit)-4.5}] }
+            default { set top [expr {$yt-2.16}] }
+        }
+        set x [column $net]
+        rect metal4 [expr {$x-0.2}] [track $net] [expr {$x+0.2}] $top
+        stack $x [track $net] 3 4 0.4
+    }
+    rect metal4 -0.2 [expr {$yt-3.3}] 0.2 [expr {$ybank-3.5}]
+
+    # tail return on two straps down to the VSS bus
+    foreach side {-1 1} {
+        rect metal4 [expr {$side*4.6}] [expr {$yvss-4.0}] [expr {$side*7.2}] [expr {$yt-0.2}]
+        rect via3 [expr {$side*4.8}] [expr {$yvss-3.8}] [expr {$side*7.0}] [expr {$yvss-0.2}]
+    }
+    set ::ox 0.0
+}
+winding primary P1P P1N 60 6.54 8.40 4 VBP
+winding secondary S2P S2N 68 7.04 8.90 4.5 VBS
+
+# VTUNE
+# one metal 3 strap over every varactor, down to its pin on metal 4 between the windings
+set left [expr {$axis(primary)-($pinedge+$pinwidth+3.8+60*0.54+0.835)-2.2}]
+set right [expr {$axis(secondary)+($pinedge+$pinwidth+3.8+68*0.54+0.835)+2.2}]
+rect metal3 $left [expr {$yvaractor+4.8}] $right [expr {$yvaractor+7.8}]
+rect metal4 [expr {$xvtune-0.8}] $ybottom [expr {$xvtune+0.8}] [expr {$yvaractor+7.8}]
+rect via3 [expr {$xvtune-0.6}] [expr {$yvaractor+5.0}] [expr {$xvtune+0.6}] [expr {$yvaractor+7.6}]
+pin VTUNE metal4 [expr {$xvtune-0.8}] $ybottom [expr {$xvtune+0.8}] [expr {$ybottom+1.0}]
+
+# CONTROL TRACKS AND VSS BUS
+# metal 3 from one winding's column to the other, through the pin column at x = 0
+set xleft [expr {$axis(primary)-8.0}]
+set xright [expr {$axis(secondary)+8.0}]
+foreach net $tracks {
+    set y [track $net]
+    rect metal3 $xleft [expr {$y-0.2}] $xright [expr {$y+0.2}]
+    stack [column $net] $y 3 4 0.4
+}
+rect metal3 $xleft [expr {$yvss-4.0}] $xright $yvss
 
 # BIT BIAS
 # one divider a bit for both banks, right of the control lines
@@ -327,7 +392,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     stack $x $y 1 3 0.4
     rect metal3 [column bias$bit] [expr {$y-0.2}] $x [expr {$y+0.2}]
     stack [column bias$bit] $y 3 4 0.4
-    rect metal4 [expr {[column bias$bit]-0.2}] $y [expr {[column bias$bit]+0.2}] [expr {$::ybank(primary)-12.0*(3-$bit)-4.5}]
+    rect metal4 [expr {[column bias$bit]-0.2}] $y [expr {[column bias$bit]+0.2}] [track bias$bit]
     # code bit to the pull-down gate
     set y [expr {$ybias+3.4+0.9*$bit}]
     stack [column D$bit] $y 3 4 0.4
@@ -363,31 +428,21 @@ for {set bit 0} {$bit < 4} {incr bit} {
     stack [column D$bit] $y 3 4 0.4
 }
 rect metal3 -89.0 [expr {$ydecouple-1.0}] 7.2 [expr {$ydecouple+1.0}]
-stack 0 $ydecouple 3 4 0.6
 
 # VSS STRAPS
-# the tails' return, up to 10 mA in all, on two 2.6 um metal 4 straps beside the control lines
+# both tails' return, up to 12.4 mA, from the bus down two 2.6 um metal 4 straps to the VSS pins
 foreach side {-1 1} {
-    rect metal4 [expr {$side*4.6}] [expr {$ybottom+1.0}] [expr {$side*7.2}] [expr {$yprimary-3.5-0.2}]
-    foreach y [list $yfixed(primary) $yfixed(secondary) $ydecouple] {
-        via via3 [expr {$side*5.9}] $y 2.2 1.6
-    }
-    via via3 [expr {$side*5.9}] [expr {$ybottom+1.5}] 2.2 0.6
+    rect metal4 [expr {$side*4.6}] $ybottom [expr {$side*7.2}] $yvss
+    rect via3 [expr {$side*4.8}] [expr {$yvss-3.8}] [expr {$side*7.0}] [expr {$yvss-0.2}]
+    via via3 [expr {$side*5.9}] $ydecouple 2.2 1.6
+    pin VSS metal4 [expr {$side*4.6}] $ybottom [expr {$side*7.2}] [expr {$ybottom+1.0}]
 }
 stack 5.9 [expr {$ybias-21.5}] 2 4 1.2
-rect metal3 -7.2 [expr {$ybottom+1.2}] 7.2 [expr {$ybottom+1.8}]
-stack 0 [expr {$ybottom+1.5}] 3 4 0.4
 
 # CONTROL LINES
 foreach {net x} $column {
-    if {[string match bias* $net]} { continue }
-    switch $net {
-        VBP { set top [expr {$yprimary-3.5-2.6}] }
-        VBS { set top [expr {$ysecondary-3.5-2.6}] }
-        VSS { set top [expr {$yprimary-3.5-3.1}] }
-        default { set top [expr {$ybank(primary)-12.0*(3-[string index $net 1])+2.6}] }
-    }
-    rect metal4 [expr {$x-0.2}] $ybottom [expr {$x+0.2}] $top
+    if {[string match bias* $net] || $net eq "VSS"} { continue }
+    rect metal4 [expr {$x-0.2}] $ybottom [expr {$x+0.2}] [track $net]
     pin $net metal4 [expr {$x-0.2}] $ybottom [expr {$x+0.2}] [expr {$ybottom+1.0}]
 }
 
