@@ -332,14 +332,13 @@ proc winding {tag P N fingers unit pitch finger tailbias} {
     bank $tag $unit $pitch $finger
     pair [string index $tag 0] $ypair $tailbias
 
-    # column lines from the tracks up to their rows and the tail gate
+    # column lines from the tracks up through every bank row, and to the tail gate
     set yt [expr {$ypair-3.5}]
     foreach net {D3 D2 D1 D0 bias3 bias2 bias1 bias0 VBP VBS} {
         if {$net in {VBP VBS} && $net ne $tailbias} { continue }
-        set bit [string index $net end]
         switch -glob $net {
-            D* { set top [expr {$ybank-12.0*(3-$bit)+2.6}] }
-            bias* { set top [expr {$ybank-12.0*(3-$bit)-4.5}] }
+            D* { set top [expr {$ybank+2.6}] }
+            bias* { set top [expr {$ybank-4.5}] }
             default { set top [expr {$yt-2.16}] }
         }
         set x [column $net]
