@@ -258,10 +258,11 @@ proc bank {tag unit pitch finger} {
         strips 0 $fingers 0.48 1 [expr {$yr-1.5}] [expr {$yr-0.4}]
         rect metal2 -7.4 [expr {$yr+0.3}] [expr {$half+0.35}] [expr {$yr+1.6}]
         rect metal2 [expr {-$half-0.35}] [expr {$yr-1.6}] 7.4 [expr {$yr-0.3}]
-        rect metal3 -7.7 [expr {$yr+0.3}] -6.6 [expr {$yr+1.6}]
-        rect metal3 6.6 [expr {$yr-1.6}] 7.7 [expr {$yr-0.3}]
-        via via2 -7.1 [expr {$yr+0.95}] 0.4 1.0
-        via via2 7.1 [expr {$yr-0.95}] 0.4 1.0
+        # switch nodes up to the bottom plates through via 2 arrays along the bars
+        rect metal3 -7.7 [expr {$yr+0.3}] -3.6 [expr {$yr+1.6}]
+        rect metal3 3.6 [expr {$yr-1.6}] 7.7 [expr {$yr-0.3}]
+        rect via2 -7.3 [expr {$yr+0.35}] -3.8 [expr {$yr+1.55}]
+        rect via2 3.8 [expr {$yr-1.55}] 7.3 [expr {$yr-0.35}]
         # gate bars joined at the left end, and the code bit from its line
         set join [expr {-$half-0.6}]
         set pad [expr {$finger/2.0+0.16}]
