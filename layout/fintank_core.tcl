@@ -169,13 +169,13 @@ proc pair {tag yc tailbias} {
         device x${tag}$index sky130_fd_pr__nfet_01v8 $cx $yp 0 w 5 l 0.15 nf 8 guard 0
         incr index
         # sources on the tail bar, drains on their own bars
-        strips $cx 8 0.48 0 [expr {$yp-2.1}] [expr {$yp-0.3}]
+        strips $cx 8 0.48 0 [expr {$yp-2.3}] [expr {$yp-0.6}]
         if {$role == "A"} {
-            strips $cx 8 0.48 1 [expr {$yp+1.3}] [expr {$yp+2.1}]
-            set gate [expr {$yp+0.5}]
+            strips $cx 8 0.48 1 [expr {$yp+1.3}] [expr {$yp+2.36}]
+            set gate [expr {$yp+0.42}]
         } else {
-            strips $cx 8 0.48 1 [expr {$yp+0.1}] [expr {$yp+0.9}]
-            set gate [expr {$yp+1.7}]
+            strips $cx 8 0.48 1 [expr {$yp-0.11}] [expr {$yp+0.95}]
+            set gate [expr {$yp+1.83}]
         }
         # gate bars above and below, tied through metal 3 to the other side's drain bar
         foreach side {-1 1} {
@@ -195,10 +195,10 @@ proc pair {tag yc tailbias} {
         rect metal1 [expr {$cx > 0 ? $cx : -11.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 11.4 : $cx}] [expr {$yp+0.5}]
     }
     # drain bars, alike and mirrored, out to via arrays beyond the ring
-    rect metal2 -16.6 [expr {$yp+1.15}] 9.0 [expr {$yp+2.2}]
-    rect metal2 -9.0 [expr {$yp-0.05}] 16.6 [expr {$yp+1.0}]
-    rect metal2 -9.0 [expr {$yp-2.2}] 9.0 [expr {$yp-0.2}]
-    foreach {side y1 y2} [list -1 [expr {$yp+1.15}] [expr {$yp+2.2}] 1 [expr {$yp-0.05}] [expr {$yp+1.0}]] {
+    rect metal2 -16.6 [expr {$yp+1.2}] 9.0 [expr {$yp+2.46}]
+    rect metal2 -9.0 [expr {$yp-0.21}] 16.6 [expr {$yp+1.05}]
+    rect metal2 -9.0 [expr {$yp-2.4}] 9.0 [expr {$yp-0.4}]
+    foreach {side y1 y2} [list -1 [expr {$yp+1.2}] [expr {$yp+2.46}] 1 [expr {$yp-0.21}] [expr {$yp+1.05}]] {
         set ym [expr {($y1+$y2)/2.0}]
         rect via2 [expr {$side*13.4}] $y1 [expr {$side*16.4}] $y2
         rect via3 [expr {$side*13.4}] $y1 [expr {$side*16.4}] $y2
@@ -218,9 +218,9 @@ proc pair {tag yc tailbias} {
     foreach side {-1 1} { rect via3 [expr {$side*4.8}] [expr {$yt-1.6}] [expr {$side*7.0}] [expr {$yt-0.3}] }
     rect metal1 -9.6 [expr {$yt-2.6}] 9.6 [expr {$yt-2.16}]
     foreach cx {-8.6 -4.6 0.0 4.6 8.6} {
-        rect metal3 [expr {$cx-0.3}] [expr {$yt+0.2}] [expr {$cx+0.3}] [expr {$yp-0.2}]
-        via via2 $cx [expr {$yt+1.0}] 0.4 1.2
-        via via2 $cx [expr {$yp-1.2}] 0.4 1.6
+        rect metal3 [expr {$cx-0.7}] [expr {$yt+0.2}] [expr {$cx+0.7}] [expr {$yp-0.4}]
+        rect via2 [expr {$cx-0.6}] [expr {$yt+0.25}] [expr {$cx+0.6}] [expr {$yt+1.75}]
+        rect via2 [expr {$cx-0.6}] [expr {$yp-2.35}] [expr {$cx+0.6}] [expr {$yp-0.45}]
     }
     set xbias [column $tailbias]
     via1 [expr {$xbias-0.13}] [expr {$yt-2.51}] [expr {$xbias+0.13}] [expr {$yt-2.25}] 0.06 0.0
