@@ -94,7 +94,7 @@ set pinedge 4.6             ;# inner edge of each winding's pins and metal 5 she
 set pinwidth 12.0
 set ytop 0.0
 set yvaractor -8.2
-set yfixed {-12.0 -27.0}
+set yfixed {-12.5 -27.5}
 set ybank -40.0
 set ypair -90.0
 set ysheet -88.0            ;# lower end of the metal 5 sheets, below the pairs' drain exits
@@ -117,7 +117,8 @@ proc track {net} { global tracks ytrack; return [expr {$ytrack-0.9*[lsearch $tra
 
 # VARACTORS
 # each side in its own n-well, whose tap ring is the body and sits on the tank node with the channel,
-# inside a substrate ring; the gates reach the VTUNE strap above through metal 2 at both ends
+# inside a substrate ring. The upper gate bar lies under the VTUNE strap along its whole length, and
+# the lower one reaches the strap through metal 2 at both ends
 proc varactor {name cx fingers} {
     global yvaractor
     set cy $yvaractor
@@ -143,16 +144,17 @@ proc varactor {name cx fingers} {
     foreach side {-1 1} {
         set y [expr {$cy+$side*2.82}]
         rect metal1 [expr {$cx-$half}] [expr {$y-0.115}] [expr {$cx+$half}] [expr {$y+0.115}]
-        rect metal2 [expr {$cx-$half-2.2}] [expr {$y-0.2}] [expr {$cx+$half+2.2}] [expr {$y+0.2}]
-        for {set x [expr {$cx-$half+0.4}]} {$x < $cx+$half} {set x [expr {$x+3.0}]} {
+        rect metal2 [expr {$cx-$half-3.2}] [expr {$y-$side*0.2}] [expr {$cx+$half+3.2}] [expr {$y+$side*1.58}]
+        for {set x [expr {$cx-$half+0.4}]} {$x < $cx+$half} {set x [expr {$x+1.5}]} {
             via1 [expr {$x-0.3}] [expr {$y-0.13}] [expr {$x+0.3}] [expr {$y+0.13}] 0.06 0.0
         }
     }
+    rect via2 [expr {$cx-$half}] [expr {$cy+3.7}] [expr {$cx+$half}] [expr {$cy+4.3}]
     foreach side {-1 1} {
         set x1 [expr {$cx+$side*($half+1.2)}]
-        set x2 [expr {$cx+$side*($half+2.2)}]
-        rect metal2 $x1 [expr {$cy-3.02}] $x2 [expr {$cy+7.8}]
-        rect via2 $x1 [expr {$cy+5.0}] $x2 [expr {$cy+7.6}]
+        set x2 [expr {$cx+$side*($half+3.2)}]
+        rect metal2 $x1 [expr {$cy-4.2}] $x2 [expr {$cy+7.8}]
+        rect via2 $x1 [expr {$cy+3.7}] $x2 [expr {$cy+7.6}]
     }
     ring [expr {$cx-$outline-0.91}] [expr {$cy-4.51}] [expr {$cx+$outline+0.91}] [expr {$cy+4.51}]
 }
@@ -360,11 +362,11 @@ winding secondary S2P S2N 68 7.04 8.90 4.5 VBS
 
 # VTUNE
 # one metal 3 strap over every varactor, down to its pin on metal 4 between the windings
-set left [expr {$axis(primary)-($pinedge+$pinwidth+3.8+60*0.54+0.835)-2.2}]
-set right [expr {$axis(secondary)+($pinedge+$pinwidth+3.8+68*0.54+0.835)+2.2}]
-rect metal3 $left [expr {$yvaractor+4.8}] $right [expr {$yvaractor+7.8}]
+set left [expr {$axis(primary)-($pinedge+$pinwidth+3.8+60*0.54+0.835)-3.2}]
+set right [expr {$axis(secondary)+($pinedge+$pinwidth+3.8+68*0.54+0.835)+3.2}]
+rect metal3 $left [expr {$yvaractor+3.6}] $right [expr {$yvaractor+7.8}]
 rect metal4 [expr {$xvtune-0.8}] $ybottom [expr {$xvtune+0.8}] [expr {$yvaractor+7.8}]
-rect via3 [expr {$xvtune-0.6}] [expr {$yvaractor+5.0}] [expr {$xvtune+0.6}] [expr {$yvaractor+7.6}]
+rect via3 [expr {$xvtune-0.6}] [expr {$yvaractor+3.8}] [expr {$xvtune+0.6}] [expr {$yvaractor+7.6}]
 pin VTUNE metal4 [expr {$xvtune-0.8}] $ybottom [expr {$xvtune+0.8}] [expr {$ybottom+1.0}]
 
 # CONTROL TRACKS AND VSS BUS

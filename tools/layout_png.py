@@ -42,8 +42,11 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
+    box = view.cellview(index).layout().top_cell().dbbox()
+    width = 900
+    height = max(200, round(width * box.height() / box.width()))
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 700, 820)
+    view.save_image(str(png), width, height)
     print(f"wrote {png}")
 
 
