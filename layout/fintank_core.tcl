@@ -256,15 +256,15 @@ proc bank {tag unit pitch finger} {
         # switch: even strips on the a side, odd strips on the b side
         device x${tag}s$bit sky130_fd_pr__nfet_01v8 0 $yr 0 w $finger l 0.15 nf $fingers guard 0
         set half [expr {$fingers*0.24}]
-        strips 0 $fingers 0.48 0 [expr {$yr+0.4}] [expr {$yr+1.5}]
-        strips 0 $fingers 0.48 1 [expr {$yr-1.5}] [expr {$yr-0.4}]
-        rect metal2 -7.4 [expr {$yr+0.3}] [expr {$half+0.35}] [expr {$yr+1.6}]
-        rect metal2 [expr {-$half-0.35}] [expr {$yr-1.6}] 7.4 [expr {$yr-0.3}]
-        # switch nodes up to the bottom plates through via 2 arrays along the bars
-        rect metal3 -7.7 [expr {$yr+0.3}] -3.6 [expr {$yr+1.6}]
-        rect metal3 3.6 [expr {$yr-1.6}] 7.7 [expr {$yr-0.3}]
-        rect via2 -7.3 [expr {$yr+0.35}] -3.8 [expr {$yr+1.55}]
-        rect via2 3.8 [expr {$yr-1.55}] 7.3 [expr {$yr-0.35}]
+        strips 0 $fingers 0.48 0 [expr {$yr+0.35}] [expr {$yr+1.9}]
+        strips 0 $fingers 0.48 1 [expr {$yr-1.9}] [expr {$yr-0.35}]
+        rect metal2 -7.4 [expr {$yr+0.3}] [expr {$half+0.35}] [expr {$yr+1.92}]
+        rect metal2 [expr {-$half-0.35}] [expr {$yr-1.92}] 7.4 [expr {$yr-0.3}]
+        # switch nodes out to the bottom plates on metal 3 over each bar, with via 2 all along it
+        rect metal3 -7.7 [expr {$yr+0.3}] [expr {$half+0.35}] [expr {$yr+1.75}]
+        rect metal3 [expr {-$half-0.35}] [expr {$yr-1.75}] 7.7 [expr {$yr-0.3}]
+        rect via2 -7.3 [expr {$yr+0.35}] [expr {$half+0.2}] [expr {$yr+1.7}]
+        rect via2 [expr {-$half-0.2}] [expr {$yr-1.7}] 7.3 [expr {$yr-0.35}]
         # gate bars joined at the left end, and the code bit from its line
         set join [expr {-$half-0.6}]
         set pad [expr {$finger/2.0+0.16}]
