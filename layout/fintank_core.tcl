@@ -96,12 +96,12 @@ set ytop 0.0
 set yvaractor -8.2
 set yfixed {-12.5 -27.5}
 set ybank -40.0
-set ypair -90.0
-set ysheet -88.0            ;# lower end of the metal 5 sheets, below the pairs' drain exits
-set ytrack -100.0           ;# first horizontal control track
-set yvss -110.0             ;# upper edge of the VSS bus
-set ybias -137.0
-set ybottom -164.0
+set ypair -99.0
+set ysheet -98.0            ;# lower end of the metal 5 sheets, below the pairs' drain exits
+set ytrack -109.0           ;# first horizontal control track
+set yvss -119.0             ;# upper edge of the VSS bus
+set ybias -146.0
+set ybottom -173.0
 set xvtune -9.6
 
 # fixed capacitance across each winding: two MIMs of this side in anti-parallel, a quarter of the
@@ -179,16 +179,19 @@ proc pair {tag yc tailbias} {
             strips $cx 8 0.48 1 [expr {$yp-0.11}] [expr {$yp+0.95}]
             set gate [expr {$yp+1.83}]
         }
-        # gate bars above and below, tied through metal 3 to the other side's drain bar
+        # gate bars above and below, tied through metal 4 to the other side's drain bar
         foreach side {-1 1} {
             set y [expr {$yp+$side*2.88}]
             rect metal1 [expr {$cx-1.9}] [expr {$y-0.22}] [expr {$cx+1.9}] [expr {$y+0.22}]
             rect metal2 [expr {$cx-0.7}] [expr {$y-0.26}] [expr {$cx+0.3}] [expr {$y+0.26}]
             via via1 [expr {$cx-0.45}] $y 0.26 0.26
             via via2 $cx $y 0.4 0.4
+            via via3 $cx $y 0.4 0.4
+            rect metal3 [expr {$cx-0.3}] [expr {$y-0.25}] [expr {$cx+0.3}] [expr {$y+0.25}]
         }
-        rect metal3 [expr {$cx-0.25}] [expr {$yp-3.14}] [expr {$cx+0.25}] [expr {$yp+3.14}]
+        rect metal4 [expr {$cx-0.2}] [expr {$yp-3.08}] [expr {$cx+0.2}] [expr {$yp+3.08}]
         via via2 $cx $gate 0.4 0.4
+        via via3 $cx $gate 0.4 0.4
     }
     # dummies, every terminal on the ring
     foreach cx {-10.06 10.06} {
@@ -196,9 +199,14 @@ proc pair {tag yc tailbias} {
         rect metal1 [expr {$cx-0.63}] [expr {$yp-3.0}] [expr {$cx+0.63}] [expr {$yp+3.0}]
         rect metal1 [expr {$cx > 0 ? $cx : -11.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 11.4 : $cx}] [expr {$yp+0.5}]
     }
-    # drain bars, alike and mirrored, out to via arrays beyond the ring
+    # drain bars, alike and mirrored, on metal 2 and 3 with via 2 along them, out to via arrays
+    # beyond the ring
     rect metal2 -16.6 [expr {$yp+1.2}] 9.0 [expr {$yp+2.46}]
     rect metal2 -9.0 [expr {$yp-0.21}] 16.6 [expr {$yp+1.05}]
+    rect metal3 -16.6 [expr {$yp+1.2}] 9.0 [expr {$yp+2.3}]
+    rect metal3 -9.0 [expr {$yp-0.21}] 16.6 [expr {$yp+0.9}]
+    rect via2 -16.4 [expr {$yp+1.25}] 8.8 [expr {$yp+2.25}]
+    rect via2 -8.8 [expr {$yp-0.16}] 16.4 [expr {$yp+0.85}]
     rect metal2 -9.0 [expr {$yp-2.4}] 9.0 [expr {$yp-0.4}]
     foreach {side y1 y2} [list -1 [expr {$yp+1.2}] [expr {$yp+2.46}] 1 [expr {$yp-0.21}] [expr {$yp+1.05}]] {
         set ym [expr {($y1+$y2)/2.0}]
@@ -220,16 +228,16 @@ proc pair {tag yc tailbias} {
     foreach side {-1 1} { rect via3 [expr {$side*4.8}] [expr {$yt-1.6}] [expr {$side*7.0}] [expr {$yt-0.3}] }
     rect metal1 -9.6 [expr {$yt-2.6}] 9.6 [expr {$yt-2.16}]
     foreach cx {-8.6 -4.6 0.0 4.6 8.6} {
-        rect metal3 [expr {$cx-0.7}] [expr {$yt+0.2}] [expr {$cx+0.7}] [expr {$yp-0.4}]
+        rect metal3 [expr {$cx-0.7}] [expr {$yt+0.2}] [expr {$cx+0.7}] [expr {$yp-0.55}]
         rect via2 [expr {$cx-0.6}] [expr {$yt+0.25}] [expr {$cx+0.6}] [expr {$yt+1.75}]
-        rect via2 [expr {$cx-0.6}] [expr {$yp-2.35}] [expr {$cx+0.6}] [expr {$yp-0.45}]
+        rect via2 [expr {$cx-0.6}] [expr {$yp-2.35}] [expr {$cx+0.6}] [expr {$yp-0.6}]
     }
     set xbias [column $tailbias]
     via1 [expr {$xbias-0.13}] [expr {$yt-2.51}] [expr {$xbias+0.13}] [expr {$yt-2.25}] 0.06 0.0
     stack $xbias [expr {$yt-2.38}] 2 4 0.44
     rect metal4 [expr {$xbias-0.2}] [expr {$yt-2.6}] [expr {$xbias+0.2}] [expr {$yt-2.16}]
     ring -11.6 [expr {$yt-3.3}] 11.6 [expr {$yp+3.7}]
-    stack 0 [expr {$yt-3.3+0.205}] 1 4 0.4
+    stack 0 [expr {$yp+3.7-0.205}] 1 4 0.4
 }
 
 # BANKS
@@ -335,20 +343,26 @@ proc winding {tag P N fingers unit pitch finger tailbias} {
     bank $tag $unit $pitch $finger
     pair [string index $tag 0] $ypair $tailbias
 
-    # column lines from the tracks up through every bank row, and to the tail gate
+    # tail gate line from its track
     set yt [expr {$ypair-3.5}]
-    foreach net {D3 D2 D1 D0 bias3 bias2 bias1 bias0 VBP VBS} {
-        if {$net in {VBP VBS} && $net ne $tailbias} { continue }
-        switch -glob $net {
-            D* { set top [expr {$ybank+2.6}] }
-            bias* { set top [expr {$ybank-4.5}] }
-            default { set top [expr {$yt-2.16}] }
-        }
+    set x [column $tailbias]
+    rect metal4 [expr {$x-0.2}] [track $tailbias] [expr {$x+0.2}] [expr {$yt-2.16}]
+    stack $x [track $tailbias] 3 4 0.4
+
+    # code and bias lines from the tracks up beside the pair, across above it on metal 3, and up
+    # through every bank row; the pair's gate ties take metal 4 over the pair
+    foreach net {D3 D2 D1 D0 bias0 bias1 bias2 bias3} outside {-19.6 -20.4 -21.2 -22.0 19.6 20.4 21.2 22.0} jog {0 1 2 3 4 5 6 7} {
+        set y [expr {$ypair+16.0-0.9*$jog}]
         set x [column $net]
-        rect metal4 [expr {$x-0.2}] [track $net] [expr {$x+0.2}] $top
-        stack $x [track $net] 3 4 0.4
+        set top [expr {[string match D* $net] ? $ybank+2.6 : $ybank-4.5}]
+        rect metal4 [expr {$outside-0.2}] [track $net] [expr {$outside+0.2}] $y
+        stack $outside [track $net] 3 4 0.4
+        stack $outside $y 3 4 0.4
+        rect metal3 $outside [expr {$y-0.2}] $x [expr {$y+0.2}]
+        stack $x $y 3 4 0.4
+        rect metal4 [expr {$x-0.2}] $y [expr {$x+0.2}] $top
     }
-    rect metal4 -0.2 [expr {$yt-3.3}] 0.2 [expr {$ybank-3.5}]
+    rect metal4 -0.2 [expr {$ypair+3.5+3.3}] 0.2 [expr {$ybank-3.5}]
 
     # tail return on two straps down to the VSS bus
     foreach side {-1 1} {
@@ -371,8 +385,8 @@ pin VTUNE metal4 [expr {$xvtune-0.8}] $ybottom [expr {$xvtune+0.8}] [expr {$ybot
 
 # CONTROL TRACKS AND VSS BUS
 # metal 3 from one winding's column to the other, through the pin column at x = 0
-set xleft [expr {$axis(primary)-8.0}]
-set xright [expr {$axis(secondary)+8.0}]
+set xleft [expr {$axis(primary)-23.0}]
+set xright [expr {$axis(secondary)+23.0}]
 foreach net $tracks {
     set y [track $net]
     rect metal3 $xleft [expr {$y-0.2}] $xright [expr {$y+0.2}]
