@@ -43,11 +43,10 @@ xcd1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FIXED CAPACITANCE
-* two MIMs in anti-parallel across each winding, so the tank current does not return through VSS;
-* each is a quarter of the area of the single-ended MIM it replaces (side halved from 22.53 and
-* 25.11 um), which keeps the differential capacitance. The earlier MIM was trimmed on the extracted
-* core so that both bands sat on the band plan at VCAL; this size is to be retrimmed for the new
-* floorplan and its lead model
+* two MIMs in anti-parallel across each winding, so that the tank current does not return through
+* VSS. Each has a quarter of the area of the single-ended MIM of the same differential capacitance
+* (side 22.53 and 25.11 um), which was trimmed on the extracted core of the earlier drawing, so this
+* size is a first cut for the present floorplan and its lead model
 xcfp1 P1P P1N sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
 xcfp2 P1N P1P sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
 xcfs1 S2P S2N sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56

@@ -104,8 +104,9 @@ set ybias -146.0
 set ybottom -173.0
 set xvtune -9.6
 
-# fixed capacitance across each winding: two MIMs of this side in anti-parallel, a quarter of the
-# area each of the earlier single-ended MIM, for the same differential capacitance
+# fixed capacitance across each winding, two MIMs of this side in anti-parallel, each a quarter of
+# the area of one single-ended MIM of the same differential capacitance; ip/fintank_core.spice holds
+# the same sizes
 set fixedside(primary) 11.27
 set fixedside(secondary) 12.56
 

@@ -34,29 +34,39 @@ chapter 5.
 
 ## Drawn core
 
-The core (both pairs and tails, both banks, both varactors and the code-line decoupling) is drawn
-by `layout/fintank_core.tcl`, one Magic script that places the kit's device generators and joins
-them with straight wires. The winding pins sit on metal 5 at the top edge, which faces the
-transformer, and everything is mirrored about the vertical axis: the primary's and secondary's P
-sides to the left and N sides to the right. Below the pins come the varactors, each in its own
-n-well on its tank node, then the two pairs in ABBA halves with a dummy at each end and their tails
-in one substrate ring each, then the primary bank, its fixed MIMs, the secondary bank and its fixed
-MIMs. Each bank row is one bit, built from one MIM unit and mirrored, with its switch, feeds and
-substrate tap on the axis. The code lines, tail gates and VSS run down the axis on metal 4 to the
-bottom edge, where the bit bias dividers, the code-line decoupling and the control pins sit. The
-core measures about 227 by 272 um, 61826 um2 in signoff's area figure of the clean-clone CI run at
-35e19d7.
+The core (both pairs and tails, both banks, both varactors, the fixed MIMs and the code-line
+decoupling) is drawn by `layout/fintank_core.tcl`, one Magic script that places the kit's device
+generators and joins them with straight wires. The winding pins sit on metal 5 at the top edge,
+which faces the transformer. The two windings are drawn side by side, the primary on the left and
+the secondary on the right, and each is mirrored about its own axis with its P side to the left.
+Every capacitor of a winding sits behind its pins under two wide metal 5 sheets, one for P and one
+for N. The varactors lie beside the pins, each in its own n-well on its tank node inside a substrate
+ring, with their gates on one 4.2 um metal 3 VTUNE strap along the top. The fixed capacitance is two
+MIMs in anti-parallel across the winding just behind the pins. The bank follows, one bit a row, built
+from one MIM unit and mirrored, with its switch, feeds and substrate tap on the axis. The pair sits
+beneath its bank in ABBA halves with a dummy at each end and its tail in the same substrate ring.
+The code and bias lines of each bank run on metal 4 along its axis and reach the control tracks
+below the pairs, which join both windings to the bit bias dividers, the code-line decoupling and
+the control pins at the bottom edge. Each tail returns on two metal 4 straps to a metal 3 VSS bus,
+and two straps take both tails to the VSS pins. The core measures 312.6 by 173.0 um, 54080 um2 in
+signoff's area figure (development run of `signoff run signoff/core.toml`). The series resistance
+and inductance of the tank wiring, which extraction leaves out, are in `ip/fintank_leads.spice`
+(design notes, Lead model).
 
 ![Drawn core](doc/img/fintank_core_layout.png)
 
-| Pin | Metal | Edge | Function |
-|---|---|---|---|
-| P1P, P1N | metal 5 | top | Primary winding |
-| S2P, S2N | metal 5 | top | Secondary winding |
-| VBP, VBS | metal 4 | bottom | Primary and secondary tail gates from the bias cell |
-| D3 to D0 | metal 4 | bottom | Bank code |
-| VTUNE | metal 4 | bottom | Varactor gates |
-| VDD, VSS | metal 4 | bottom | Supply of the bit bias dividers, and ground |
+Pin positions are in um from the core's lower left corner.
+
+| Pin | Metal | Edge | Position | Function |
+|---|---|---|---|---|
+| P1P, P1N | metal 5 | top | x 58.2 to 70.2 and 79.4 to 91.4 | Primary winding |
+| S2P, S2N | metal 5 | top | x 217.2 to 229.2 and 238.4 to 250.4 | Secondary winding |
+| VTUNE | metal 4 | bottom | x 151.4 to 153.0 | Varactor gates |
+| VSS | metal 4 | bottom | x 154.6 to 157.2 and 166.4 to 169.0 | Ground, one pin on each VSS strap |
+| VBP | metal 4 | bottom | x 157.6 to 158.0 | Primary tail gate from the bias cell |
+| D3 to D0 | metal 4 | bottom | x 158.4 to 161.2, 0.8 um apart | Bank code |
+| VBS | metal 4 | bottom | x 165.6 to 166.0 | Secondary tail gate from the bias cell |
+| VDD | metal 4 | bottom | x 186.0 to 186.6 | Supply of the bit bias dividers |
 
 `make layout` writes `build/layout/fintank_core.gds`. `make extract` has signoff extract it and
 merges each MOS's parallel fingers (`tools/merge_fingers.py`), which keeps every extracted

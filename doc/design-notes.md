@@ -56,11 +56,9 @@ Figures come from the schematic at tt unless a note says otherwise.
   agree to 0.1% in capacitance per side at codes 0, 8 and 15 (`.ac` at 3.3 GHz, development run).
 - **Tail current through the substrate ring.** The first drawn core returned each tail's current
   through the 0.29 um metal 1 of its substrate ring and one 0.4 um metal 4 line down the axis, up
-  to 5 mA a tail through a fraction of a micron of metal. The kit's current density limits are not
-  on this machine, so the widths below are chosen by hand and no rule checks them. Each tail's source bar now has metal 3 over its metal 2 and
-  drops into two 2.6 um metal 4 VSS straps beside the control lines, which also take the fixed
-  MIMs' and the decoupling's bottom plates. The pair's drain bars were widened to 1.3 and 1.05 um
-  for their half of the tail current.
+  to 5 mA a tail through a fraction of a micron of metal. Each tail's source bar now has metal 3
+  over its metal 2 and drops into two 2.6 um metal 4 VSS straps. The widths were first chosen by
+  hand. The Current density section below now checks every one against the kit's limits.
 - **A start-up figure that a wrong mode could pass.** The core bench judged only the settling of
   the primary's amplitude, which a band running in the other band's mode would settle just as
   well. Its post script now takes each band's frequency and fails the run unless the high band
@@ -78,6 +76,218 @@ Figures come from the schematic at tt unless a note says otherwise.
   switches' overlap and the wiring couple the switch nodes to them, and D1 reached 6.2 mV below VSS
   at ff_hot in the low band at code 0 (stress bench, extracted core before the decoupling,
   development run). Each code line now has 0.5 pF of MIM to VSS inside the core.
+
+- **Tank leads 4 to 8% of each winding.** The core drawn with one axis ran the primary's wires
+  132 um and the secondary's 219 um to fixed MIMs at the far end, single-ended to VSS. We redrew it
+  with the windings side by side, each mirrored about its own axis, the fixed MIMs in anti-parallel
+  across the winding directly behind the pins, the banks behind them and the pair beneath the bank.
+  The lead model below gives 13.6 and 12.6 pH and 0.137 and 0.127 ohm across the primary and the
+  secondary. With one axis and the banks stacked, the lower winding's leads would pass the upper
+  bank and add about 76 pH once weighted, above the secondary's 62 pH budget.
+- **MIM too close to the VTUNE strap.** The secondary's upper fixed MIM sat 0.7 um from the metal 3
+  VTUNE strap (capm.11 asks 1.34 um to unrelated metal 3, capm.2b_a 1.2 um from its bottom plate).
+  Both fixed rows moved down, to 12.5 and 27.5 um from the edge once the strap was widened to 4.2 um.
+- **VTUNE line on a decoupling MIM.** The VTUNE line, first 2 um of metal 4 at x = -10 um, overlapped
+  the top plate of bit 0's code-line decoupling (met4.2). It now runs 1.6 um wide at x = -9.6 um.
+- **Via 4 outside the sheet.** The fixed MIMs' top-plate via 4 rows reached past the inner edge of
+  their metal 5 sheet (m5.3 asks 0.31 um of enclosure). Each row now stops 0.4 um inside the sheet.
+- **Swapped-bit fault no longer matched.** With each winding's code and bias lines ending at their
+  own bank row, the planted fault that swaps bits 1 and 2 of the secondary left bit 1's row with no
+  line to reach. Every code and bias line now runs through all four rows, as in the earlier drawing.
+- **Two-cut via 2 on every bank row.** The switch nodes reached the bottom plates through one
+  0.4 by 1.0 um via 2, and bit 3's switch strips had three via 1 cuts each, against 4.85 mA rms at
+  code 15 on the secondary. Each switch bar now has metal 3 over its whole length with via 2 along
+  it (84 cuts on bit 3) and five via 1 cuts a strip.
+- **Pair drain bars over the DC limit.** Each drain bar carries half of a 6.5 mA tail at code 7 to
+  its exit, 2.6 mA/um on 1.26 um of metal 2 against 1.32 mA/um at 110 C. The bars are now metal 2
+  and metal 3 with via 2 along them. The gate ties that used metal 3 across the pair moved to
+  metal 4, so the code and bias lines now come up beside the pair and cross above it on metal 3,
+  and the pair moved 9 um down to make room. Both bars are 1.26 um and have three via 1 cuts a strip.
+- **Metal 3 islands under the gate ties.** Moving the ties to metal 4 left 0.4 um metal 3 landings at
+  the gate bars (met3.6, 0.24 um2 minimum area). Each landing is now 0.6 by 0.5 um.
+- **Code lines cut after the reroute.** LVS found 20 bias resistors in the layout against 24 and the
+  code lines short of one bank's switches, because the control tracks stopped 8 um beyond each axis
+  while the lines beside the pair came up 20 to 22 um out. The tracks now run 23 um beyond each axis.
+- **Planted pair fault did not apply.** The first whole run after the strip change failed its fault
+  check because the patch's context no longer matched the script. Both core fault patches are made
+  again from the script whenever it changes, and each is checked on a copy: the drain-via slip fails
+  LVS and the swapped bits still match.
+
+## Lead model
+
+Extraction is capacitance only, so the series resistance and inductance of the tank wiring are
+simulated from `ip/fintank_leads.spice`, one R and one L a pin between the winding pin and the
+core's own node. The figures below are hand calculations from the drawn geometry of the layout at
+this section's commit.
+
+- Each winding is a trunk of two metal 5 sheets, P and N, from the pins at the edge to the pair's
+  drain exits 93 um in. Each capacitor taps off at its own depth through its own branch.
+- The trunk's inductance is the loop inductance 2(Ls - M) of two parallel bars of the pin's width
+  (12 um, 1.26 um thick, 21.2 um centre to centre), from Grover's partial self and mutual inductance
+  of parallel bars. We take it from the pin to each depth and difference it, which keeps the mutual
+  terms between segments. The sheets are 70 and 74 um wide below the pins, so this overstates L.
+- The trunk's resistance uses metal 5 at 0.0285 ohm/sq with the current spreading at 45 degrees
+  from the pin to the sheet's full width. Branches use 0.125 ohm/sq on metal 1 and 2, 0.047 on metal
+  3 and 4, and 4.5, 3.41, 3.41 and 0.38 ohm a cut of via 1 to via 4 (the kit's typical r+c deck).
+  A bank row's bottom plates feed their units all along the row, so a third of the row counts.
+- A capacitor C_i behind a small series impedance Z_i adds Z_i (C_i/C)^2 in series with the whole
+  capacitance C, because the winding's admittance is the sum of jwC_i/(1 + jwC_i Z_i), which is
+  jwC - w^2 sum(C_i^2 Z_i) to first order. A trunk segment carries the current of every capacitor
+  beyond it, so it counts with (C_beyond/C)^2. R and L are weighted the same way.
+- Capacitances are differential and come from the schematic. MIMs are 2.0 fF/um2 and 0.19 fF/um of
+  edge. A bank bit that is on counts as its two MIMs in series, and one that is off as a fifth of
+  that. The varactor and the rest (pair, n-wells and wiring) are the architecture's mid-code totals
+  (C1 1.25 pF, C2 1.42 pF) less the fixed MIMs and the bank: 170 fF and 147 fF on the primary, 190
+  and 110 fF on the secondary. The rest is put at the far end, at the pair exits.
+- We compute codes 0 and 15 and keep the larger figure of each. The bank's share peaks at code 15,
+  the varactor's at code 0.
+
+| Winding | L across (pH) | Budget (pH) | R across (ohm) | Budget (ohm) | Per pin in the model |
+|---|---|---|---|---|---|
+| Primary | 13.6 | 50 | 0.137 | 0.35 | 6.8 pH, 0.069 ohm |
+| Secondary | 12.6 | 62 | 0.127 | 0.44 | 6.3 pH, 0.064 ohm |
+
+Both are inside their budgets with room for the model's error of about a third (18 pH and 0.18 ohm
+at worst on the primary). Two thirds of the trunk's inductance and most of its resistance sit in the first
+23 um, between the pins and the lower fixed MIM. The bank's bit 3 row and the VTUNE strap are the
+largest branches. The tables give code 15, with the totals at code 0 below them.
+
+| Primary segment | Length (um) | Width (um) | Layer | Cuts | Share at code 15 | L (pH) | R (mohm) |
+|---|---|---|---|---|---|---|---|
+| Sheets, 0.0 to 7.2 um in | 7.2 | 19.2 | metal 5 | | 1.000 | 2.38 | 21.38 |
+| Sheets, 7.2 to 7.7 um in | 0.5 | 26.9 | metal 5 | | 0.888 | 0.18 | 0.75 |
+| Sheets, 7.7 to 22.6 um in | 15.0 | 42.3 | metal 5 | | 0.716 | 4.99 | 10.35 |
+| Sheets, 22.6 to 34.7 um in | 12.1 | 69.3 | metal 5 | | 0.543 | 2.63 | 2.92 |
+| Sheets, 34.7 to 46.7 um in | 12.0 | 70.2 | metal 5 | | 0.305 | 0.85 | 0.91 |
+| Sheets, 46.7 to 58.7 um in | 12.0 | 70.2 | metal 5 | | 0.186 | 0.32 | 0.34 |
+| Sheets, 58.7 to 70.7 um in | 12.0 | 70.2 | metal 5 | | 0.126 | 0.15 | 0.16 |
+| Sheets, 70.7 to 93.4 um in | 22.7 | 70.2 | metal 5 | | 0.097 | 0.17 | 0.17 |
+| Varactors and VTUNE strap (170 fF, 7 um in) | 27 + 74.9 | 8, 4.2 | metal 5, metal 3 | 14 via 4, 232 via 3, 144 via 2, 756 via 1 | 0.112 | 0.43 | 19.22 |
+| Fixed MIM, P side (263 fF, 8 um in) | 9.5 | 11.27 | metal 3 | 5 via 4; 432 via 3, 24 via 4 | 0.173 | 0.08 | 4.36 |
+| Fixed MIM, N side (263 fF, 23 um in) | 9.5 | 11.27 | metal 3 | 5 via 4; 432 via 3, 24 via 4 | 0.173 | 0.08 | 4.36 |
+| Bank bit 3 row (362 fF, 35 um in) | 67.2 | 6.94 | metal 3 | 8 via 4, 84 via 2, 45 via 1 | 0.238 | 1.10 | 38.51 |
+| Bank bit 2 row (181 fF, 47 um in) | 33.6 | 6.94 | metal 3 | 4 via 4, 69 via 2, 25 via 1 | 0.119 | 0.14 | 11.34 |
+| Bank bit 1 row (90 fF, 59 um in) | 16.8 | 6.94 | metal 3 | 2 via 4, 63 via 2, 15 via 1 | 0.060 | 0.02 | 4.12 |
+| Bank bit 0 row (45 fF, 71 um in) | 8.4 | 6.94 | metal 3 | 1 via 4, 60 via 2, 10 via 1 | 0.030 | 0.00 | 1.60 |
+| Pair drain bars and exits (147 fF, 93 um in) | 10 | 1.26, 1.1 | metal 2, metal 3 | 24 via 1, 23 via 2, 21 via 3, 4 via 4 | 0.097 | 0.07 | 13.87 |
+| **Across the winding, code 15** | | | | | | **13.6** | **134** |
+| **Across the winding, code 0** | | | | | | **9.4** | **137** |
+
+| Secondary segment | Length (um) | Width (um) | Layer | Cuts | Share at code 15 | L (pH) | R (mohm) |
+|---|---|---|---|---|---|---|---|
+| Sheets, 0.0 to 7.2 um in | 7.2 | 19.2 | metal 5 | | 1.000 | 2.38 | 21.38 |
+| Sheets, 7.2 to 7.3 um in | 0.1 | 26.5 | metal 5 | | 0.890 | 0.04 | 0.17 |
+| Sheets, 7.3 to 22.3 um in | 15.0 | 41.6 | metal 5 | | 0.703 | 4.78 | 10.15 |
+| Sheets, 22.3 to 34.5 um in | 12.2 | 68.8 | metal 5 | | 0.515 | 2.40 | 2.69 |
+| Sheets, 34.5 to 46.5 um in | 12.0 | 74.2 | metal 5 | | 0.274 | 0.69 | 0.69 |
+| Sheets, 46.5 to 58.5 um in | 12.0 | 74.2 | metal 5 | | 0.154 | 0.22 | 0.22 |
+| Sheets, 58.5 to 70.5 um in | 12.0 | 74.2 | metal 5 | | 0.094 | 0.08 | 0.08 |
+| Sheets, 70.5 to 93.4 um in | 22.9 | 74.2 | metal 5 | | 0.063 | 0.07 | 0.07 |
+| Varactors and VTUNE strap (190 fF, 7 um in) | 27 + 79.2 | 8, 4.2 | metal 5, metal 3 | 14 via 4, 232 via 3, 162 via 2, 852 via 1 | 0.110 | 0.44 | 19.26 |
+| Fixed MIM, P side (325 fF, 7 um in) | 9.5 | 12.56 | metal 3 | 6 via 4; 480 via 3, 28 via 4 | 0.187 | 0.08 | 5.01 |
+| Fixed MIM, N side (325 fF, 22 um in) | 9.5 | 12.56 | metal 3 | 6 via 4; 480 via 3, 28 via 4 | 0.187 | 0.08 | 5.01 |
+| Bank bit 3 row (418 fF, 34 um in) | 71.2 | 7.44 | metal 3 | 8 via 4, 84 via 2, 45 via 1 | 0.241 | 1.12 | 39.28 |
+| Bank bit 2 row (209 fF, 46 um in) | 35.6 | 7.44 | metal 3 | 4 via 4, 69 via 2, 25 via 1 | 0.121 | 0.14 | 11.60 |
+| Bank bit 1 row (104 fF, 58 um in) | 17.8 | 7.44 | metal 3 | 2 via 4, 63 via 2, 15 via 1 | 0.060 | 0.02 | 4.22 |
+| Bank bit 0 row (52 fF, 70 um in) | 8.9 | 7.44 | metal 3 | 1 via 4, 60 via 2, 10 via 1 | 0.030 | 0.00 | 1.64 |
+| Pair drain bars and exits (110 fF, 93 um in) | 10 | 1.26, 1.1 | metal 2, metal 3 | 24 via 1, 23 via 2, 21 via 3, 4 via 4 | 0.063 | 0.03 | 5.98 |
+| **Across the winding, code 15** | | | | | | **12.6** | **127** |
+| **Across the winding, code 0** | | | | | | **8.1** | **121** |
+
+## Current density
+
+Every tail and VSS segment, via array and tank strap of the drawn core is checked against the kit's
+limits from its technology LEF (sky130_fd_sc_hd nom), which are given at 90 C. We take them to 110 C
+with Black's equation, an activation energy of 0.9 eV and a current exponent of 2, so that the
+lifetime stays that of 90 C. That scales every limit by exp(-(0.9 eV/2k)(1/363 K - 1/383 K)) = 0.472.
+The LEF gives vias a DC limit only, so we apply it to rms current as well, and we scale the metals'
+rms limits by the same factor. Both are conservative. Density is mA/um for metal and mA a cut for
+vias. Cut counts were taken from the GDS.
+
+The tail current at code c is the code-4 figure times (4 + c)/8. The bias bench gives 4.729 mA at
+code 4 at ff_hot and 4.451 mA at tt (`signoff sim signoff/fintank.toml bias`, schematic of
+fintank_bias, development runs), so ff_hot sets the currents: 4.14 mA on the primary at code 3 and
+2.96 mA on the secondary at code 1 as the benches run them, and 6.50 mA at code 7 (the bench's own
+code-7 figure is 6.38 mA). The table sizes for code 7. One tail's current stays in its own winding's
+pair, tail, straps and half of the VSS bus. Only the two straps to the VSS pins carry both tails,
+13.0 mA, which they share.
+
+| Item | Layer | Width or cuts | Current (mA) | Density | Limit at 110 C |
+|---|---|---|---|---|---|
+| Tail source strips | via 1 | 52 cuts | 6.50 | 0.125 | 0.137 |
+| Tail drain strips | via 1 | 48 cuts | 6.50 | 0.135 | 0.137 |
+| Tail source bar, metal 3 part (71%) | metal 3 | 1.5 um | 2.31 | 1.539 | 3.210 |
+| Tail source bar, metal 2 part (29%) | metal 2 | 1.6 um | 0.94 | 0.589 | 1.322 |
+| Tail source bar to metal 3 | via 2 | 144 cuts | 6.50 | 0.045 | 0.227 |
+| Tail source to VSS straps | via 3 | 30 cuts | 6.50 | 0.217 | 0.227 |
+| Tail drain bar | metal 2 | 1.6 um | 1.30 | 0.813 | 1.322 |
+| Tail to pair, five columns | metal 3 | 7 um | 6.50 | 0.929 | 3.210 |
+| Tail to pair, lower via arrays | via 2 | 60 cuts | 6.50 | 0.108 | 0.227 |
+| Tail to pair, upper via arrays | via 2 | 60 cuts | 6.50 | 0.108 | 0.227 |
+| Pair source bar | metal 2 | 2 um | 1.30 | 0.650 | 1.322 |
+| Pair source strips | via 1 | 100 cuts | 6.50 | 0.065 | 0.137 |
+| Pair drain strips, one side | via 1 | 24 cuts | 3.25 | 0.135 | 0.137 |
+| Pair drain bar, metal 2 part (30%) | metal 2 | 1.26 um | 0.98 | 0.774 | 1.322 |
+| Pair drain bar, metal 3 part (70%) | metal 3 | 1.1 um | 2.28 | 2.069 | 3.210 |
+| Pair drain bar to metal 3 (A bar) | via 2 | 108 cuts | 3.25 | 0.030 | 0.227 |
+| Pair drain exit | via 2 | 23 cuts | 3.25 | 0.141 | 0.227 |
+| Pair drain exit | via 3 | 21 cuts | 3.25 | 0.155 | 0.227 |
+| Pair drain exit | via 4 | 4 cuts | 3.25 | 0.813 | 1.175 |
+| Winding VSS strap, each of two | metal 4 | 2.6 um | 3.25 | 1.250 | 3.210 |
+| Winding VSS strap to bus, each | via 3 | 45 cuts | 3.25 | 0.072 | 0.227 |
+| VSS bus | metal 3 | 4 um | 6.50 | 1.626 | 3.210 |
+| VSS strap to pin, each of two, both tails | metal 4 | 2.6 um | 6.50 | 2.501 | 3.210 |
+| VSS bus to strap, each, both tails | via 3 | 45 cuts | 6.50 | 0.144 | 0.227 |
+
+The rms current of a tank strap is w C V/sqrt(2) with 0.45 V peak a side, at 3.75 GHz for the fixed
+MIMs, the varactors and the pins (code 0), and at 2.9 GHz for the bank at code 15, the highest
+frequency at which the whole bank is on. A fixed MIM sits across the winding and sees twice the side
+swing. The varactor is taken at its full oxide capacitance (300 and 340 um by 0.25 um at 8.3 fF/um2,
+623 and 706 fF). The pin carries the whole winding's current, twice the differential capacitance per
+side. Capacitances come from the schematic.
+
+| Item | Layer | Width or cuts | Current (mA rms) | Density | Limit at 110 C |
+|---|---|---|---|---|---|
+| Primary winding pin and sheet | metal 5 | 12 um | 17.64 | 1.470 | 10.546 |
+| Primary fixed MIM top plate to sheet | via 4 | 5 cuts | 3.94 | 0.787 | 1.175 |
+| Primary fixed MIM bottom-plate strap | metal 3 | 11.27 um | 3.94 | 0.349 | 7.034 |
+| Primary fixed MIM strap to sheet | via 4 | 24 cuts | 3.94 | 0.164 | 1.175 |
+| Primary fixed MIM strap to sheet | via 3 | 432 cuts | 3.94 | 0.009 | 0.227 |
+| Primary varactor channel to sheet | via 4 | 14 cuts | 4.67 | 0.333 | 1.175 |
+| Primary varactor channel | via 3 | 232 cuts | 4.67 | 0.020 | 0.227 |
+| Primary varactor channel | via 2 | 144 cuts | 4.67 | 0.032 | 0.227 |
+| Primary varactor strips | via 1 | 756 cuts | 4.67 | 0.006 | 0.137 |
+| Primary varactor upper gate bar to strap | via 2 | 81 cuts | 2.33 | 0.029 | 0.227 |
+| Primary varactor gate joins to strap, each | via 2 | 50 cuts | 1.17 | 0.023 | 0.227 |
+| Primary varactor lower gate bar | metal 2 | 1.78 um | 1.17 | 0.655 | 2.880 |
+| Primary VTUNE strap | metal 3 | 4.2 um | 4.67 | 1.111 | 7.034 |
+| Primary bank bit 3 unit tops, each | via 4 | 1 cuts | 0.52 | 0.525 | 1.175 |
+| Primary bank bit 3 bottom plates | metal 3 | 6.94 um | 4.20 | 0.605 | 7.034 |
+| Primary bank bit 3 switch bar to metal 3 | via 2 | 84 cuts | 4.20 | 0.050 | 0.227 |
+| Primary bank bit 3 switch bar, metal 3 part | metal 3 | 1.45 um | 4.20 | 2.895 | 7.034 |
+| Primary bank bit 3 switch strips, b side | via 1 | 40 cuts | 4.20 | 0.105 | 0.137 |
+| Secondary winding pin and sheet | metal 5 | 12 um | 20.11 | 1.676 | 10.546 |
+| Secondary fixed MIM top plate to sheet | via 4 | 6 cuts | 4.87 | 0.812 | 1.175 |
+| Secondary fixed MIM bottom-plate strap | metal 3 | 12.56 um | 4.87 | 0.388 | 7.034 |
+| Secondary fixed MIM strap to sheet | via 4 | 28 cuts | 4.87 | 0.174 | 1.175 |
+| Secondary fixed MIM strap to sheet | via 3 | 480 cuts | 4.87 | 0.010 | 0.227 |
+| Secondary varactor channel to sheet | via 4 | 14 cuts | 5.29 | 0.378 | 1.175 |
+| Secondary varactor channel | via 3 | 232 cuts | 5.29 | 0.023 | 0.227 |
+| Secondary varactor channel | via 2 | 162 cuts | 5.29 | 0.033 | 0.227 |
+| Secondary varactor strips | via 1 | 852 cuts | 5.29 | 0.006 | 0.137 |
+| Secondary varactor upper gate bar to strap | via 2 | 92 cuts | 2.64 | 0.029 | 0.227 |
+| Secondary varactor gate joins to strap, each | via 2 | 50 cuts | 1.32 | 0.026 | 0.227 |
+| Secondary varactor lower gate bar | metal 2 | 1.78 um | 1.32 | 0.743 | 2.880 |
+| Secondary VTUNE strap | metal 3 | 4.2 um | 5.29 | 1.259 | 7.034 |
+| Secondary bank bit 3 unit tops, each | via 4 | 1 cuts | 0.61 | 0.606 | 1.175 |
+| Secondary bank bit 3 bottom plates | metal 3 | 7.44 um | 4.85 | 0.651 | 7.034 |
+| Secondary bank bit 3 switch bar to metal 3 | via 2 | 84 cuts | 4.85 | 0.058 | 0.227 |
+| Secondary bank bit 3 switch bar, metal 3 part | metal 3 | 1.45 um | 4.85 | 3.342 | 7.034 |
+| Secondary bank bit 3 switch strips, b side | via 1 | 40 cuts | 4.85 | 0.121 | 0.137 |
+
+Every entry is within its limit. The tightest are the tail's via 1 on its strips (0.135 against
+0.137 mA a cut), the pair's drain via 1 (the same), the tail source's via 3 into the straps (0.217
+against 0.227) and the bank switch's via 1 on the secondary (0.121 against 0.137).
 
 ## Crossings
 
