@@ -330,7 +330,7 @@ proc fixed {tag unit} {
 
 # WINDINGS
 proc winding {tag P N fingers unit pitch finger tailbias} {
-    global axis pinedge pinwidth ytop ysheet ypair ybank yvss fixedside column
+    global axis pinedge pinwidth ytop ysheet ypair ybank yvss fixedside
     set ::ox $axis($tag)
     set edge [dict get {primary 74.8 secondary 78.8} $tag]
     foreach {net side} [list $P -1 $N 1] {
@@ -363,6 +363,8 @@ proc winding {tag P N fingers unit pitch finger tailbias} {
         stack $x $y 3 4 0.4
         rect metal4 [expr {$x-0.2}] $y [expr {$x+0.2}] $top
     }
+
+    # VSS line from the pair's ring up to the bank's taps
     rect metal4 -0.2 [expr {$ypair+3.5+3.3}] 0.2 [expr {$ybank-3.5}]
 
     # tail return on two straps down to the VSS bus
