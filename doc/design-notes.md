@@ -76,7 +76,6 @@ Figures come from the schematic at tt unless a note says otherwise.
   switches' overlap and the wiring couple the switch nodes to them, and D1 reached 6.2 mV below VSS
   at ff_hot in the low band at code 0 (stress bench, extracted core before the decoupling,
   development run). Each code line now has 0.5 pF of MIM to VSS inside the core.
-
 - **Tank leads 4 to 8% of each winding.** The core drawn with one axis ran the primary's wires
   132 um and the secondary's 219 um to fixed MIMs at the far end, single-ended to VSS. We redrew it
   with the windings side by side, each mirrored about its own axis, the fixed MIMs in anti-parallel
@@ -91,9 +90,17 @@ Figures come from the schematic at tt unless a note says otherwise.
   the top plate of bit 0's code-line decoupling (met4.2). It now runs 1.6 um wide at x = -9.6 um.
 - **Via 4 outside the sheet.** The fixed MIMs' top-plate via 4 rows reached past the inner edge of
   their metal 5 sheet (m5.3 asks 0.31 um of enclosure). Each row now stops 0.4 um inside the sheet.
-- **Swapped-bit fault no longer matched.** With each winding's code and bias lines ending at their
-  own bank row, the planted fault that swaps bits 1 and 2 of the secondary left bit 1's row with no
-  line to reach. Every code and bias line now runs through all four rows, as in the earlier drawing.
+- **Code and bias lines through every row.** With each winding's code and bias lines ending at
+  their own bank row, the planted fault that swaps bits 1 and 2 of the secondary would leave bit 1's
+  row with no line to reach. Every code and bias line now runs through all four rows, as in the
+  earlier drawing.
+- **Tail to pair through 15 via 2 cuts.** The five metal 3 columns from the tail's drains to the
+  pair's sources ended in 15 and 20 via 2 cuts, 0.43 mA a cut at code 7 against 0.227 mA. The
+  columns are now 1.4 um wide with 60 cuts at each end.
+- **VTUNE return in series with the varactors.** A 3 um VTUNE strap and 0.4 um gate bars put about
+  3.6 ohm in series with the primary's varactors, 0.11 ohm across the winding at code 0 once
+  weighted. The strap is now 4.2 um, the upper gate bar lies under it along its whole length, and
+  the lower bar and its ends are 1.8 and 2 um wide, which gives 1.5 ohm.
 - **Two-cut via 2 on every bank row.** The switch nodes reached the bottom plates through one
   0.4 by 1.0 um via 2, and bit 3's switch strips had three via 1 cuts each, against 4.85 mA rms at
   code 15 on the secondary. Each switch bar now has metal 3 over its whole length with via 2 along
@@ -102,16 +109,17 @@ Figures come from the schematic at tt unless a note says otherwise.
   its exit, 2.6 mA/um on 1.26 um of metal 2 against 1.32 mA/um at 110 C. The bars are now metal 2
   and metal 3 with via 2 along them. The gate ties that used metal 3 across the pair moved to
   metal 4, so the code and bias lines now come up beside the pair and cross above it on metal 3,
-  and the pair moved 9 um down to make room. Both bars are 1.26 um and have three via 1 cuts a strip.
+  and the pair moved 9 um down to make room. Both bars are 1.26 um and have three via 1 cuts a strip,
+  up from two.
 - **Metal 3 islands under the gate ties.** Moving the ties to metal 4 left 0.4 um metal 3 landings at
   the gate bars (met3.6, 0.24 um2 minimum area). Each landing is now 0.6 by 0.5 um.
 - **Code lines cut after the reroute.** LVS found 20 bias resistors in the layout against 24 and the
   code lines short of one bank's switches, because the control tracks stopped 8 um beyond each axis
   while the lines beside the pair came up 20 to 22 um out. The tracks now run 23 um beyond each axis.
 - **Planted pair fault did not apply.** The first whole run after the strip change failed its fault
-  check because the patch's context no longer matched the script. Both core fault patches are made
-  again from the script whenever it changes, and each is checked on a copy: the drain-via slip fails
-  LVS and the swapped bits still match.
+  check because the patch's context no longer matched the script. Both core fault patches were made
+  again from the final script and checked on a copy. The drain-via slip fails LVS and the swapped
+  bits still match.
 
 ## Lead model
 
@@ -148,9 +156,11 @@ this section's commit.
 | Secondary | 12.6 | 62 | 0.127 | 0.44 | 6.3 pH, 0.064 ohm |
 
 Both are inside their budgets with room for the model's error of about a third (18 pH and 0.18 ohm
-at worst on the primary). Two thirds of the trunk's inductance and most of its resistance sit in the first
-23 um, between the pins and the lower fixed MIM. The bank's bit 3 row and the VTUNE strap are the
-largest branches. The tables give code 15, with the totals at code 0 below them.
+at worst on the primary). Two thirds of the trunk's inductance and most of its resistance sit in
+the first 23 um, between the pins and the lower fixed MIM. The bank's bit 3 row and the VTUNE strap are the
+largest branches. The tables give code 15, with the totals at code 0 below them. L and R are across
+the winding, both sides together, after weighting. A sheet segment's share is that of everything
+beyond it and a branch's is its own. Cuts are counted on one side from the GDS.
 
 | Primary segment | Length (um) | Width (um) | Layer | Cuts | Share at code 15 | L (pH) | R (mohm) |
 |---|---|---|---|---|---|---|---|
@@ -163,8 +173,8 @@ largest branches. The tables give code 15, with the totals at code 0 below them.
 | Sheets, 58.7 to 70.7 um in | 12.0 | 70.2 | metal 5 | | 0.126 | 0.15 | 0.16 |
 | Sheets, 70.7 to 93.4 um in | 22.7 | 70.2 | metal 5 | | 0.097 | 0.17 | 0.17 |
 | Varactors and VTUNE strap (170 fF, 7 um in) | 27 + 74.9 | 8, 4.2 | metal 5, metal 3 | 14 via 4, 232 via 3, 144 via 2, 756 via 1 | 0.112 | 0.43 | 19.22 |
-| Fixed MIM, P side (263 fF, 8 um in) | 9.5 | 11.27 | metal 3 | 5 via 4; 432 via 3, 24 via 4 | 0.173 | 0.08 | 4.36 |
-| Fixed MIM, N side (263 fF, 23 um in) | 9.5 | 11.27 | metal 3 | 5 via 4; 432 via 3, 24 via 4 | 0.173 | 0.08 | 4.36 |
+| Fixed MIM, P side (263 fF, 8 um in) | 9.5 | 11.27 | metal 3 | 5 via 4 on the plate, 432 via 3 and 24 via 4 on the strap | 0.173 | 0.08 | 4.36 |
+| Fixed MIM, N side (263 fF, 23 um in) | 9.5 | 11.27 | metal 3 | 5 via 4 on the plate, 432 via 3 and 24 via 4 on the strap | 0.173 | 0.08 | 4.36 |
 | Bank bit 3 row (362 fF, 35 um in) | 67.2 | 6.94 | metal 3 | 8 via 4, 84 via 2, 45 via 1 | 0.238 | 1.10 | 38.51 |
 | Bank bit 2 row (181 fF, 47 um in) | 33.6 | 6.94 | metal 3 | 4 via 4, 69 via 2, 25 via 1 | 0.119 | 0.14 | 11.34 |
 | Bank bit 1 row (90 fF, 59 um in) | 16.8 | 6.94 | metal 3 | 2 via 4, 63 via 2, 15 via 1 | 0.060 | 0.02 | 4.12 |
@@ -184,8 +194,8 @@ largest branches. The tables give code 15, with the totals at code 0 below them.
 | Sheets, 58.5 to 70.5 um in | 12.0 | 74.2 | metal 5 | | 0.094 | 0.08 | 0.08 |
 | Sheets, 70.5 to 93.4 um in | 22.9 | 74.2 | metal 5 | | 0.063 | 0.07 | 0.07 |
 | Varactors and VTUNE strap (190 fF, 7 um in) | 27 + 79.2 | 8, 4.2 | metal 5, metal 3 | 14 via 4, 232 via 3, 162 via 2, 852 via 1 | 0.110 | 0.44 | 19.26 |
-| Fixed MIM, P side (325 fF, 7 um in) | 9.5 | 12.56 | metal 3 | 6 via 4; 480 via 3, 28 via 4 | 0.187 | 0.08 | 5.01 |
-| Fixed MIM, N side (325 fF, 22 um in) | 9.5 | 12.56 | metal 3 | 6 via 4; 480 via 3, 28 via 4 | 0.187 | 0.08 | 5.01 |
+| Fixed MIM, P side (325 fF, 7 um in) | 9.5 | 12.56 | metal 3 | 6 via 4 on the plate, 480 via 3 and 28 via 4 on the strap | 0.187 | 0.08 | 5.01 |
+| Fixed MIM, N side (325 fF, 22 um in) | 9.5 | 12.56 | metal 3 | 6 via 4 on the plate, 480 via 3 and 28 via 4 on the strap | 0.187 | 0.08 | 5.01 |
 | Bank bit 3 row (418 fF, 34 um in) | 71.2 | 7.44 | metal 3 | 8 via 4, 84 via 2, 45 via 1 | 0.241 | 1.12 | 39.28 |
 | Bank bit 2 row (209 fF, 46 um in) | 35.6 | 7.44 | metal 3 | 4 via 4, 69 via 2, 25 via 1 | 0.121 | 0.14 | 11.60 |
 | Bank bit 1 row (104 fF, 58 um in) | 17.8 | 7.44 | metal 3 | 2 via 4, 63 via 2, 15 via 1 | 0.060 | 0.02 | 4.22 |
@@ -206,8 +216,8 @@ vias. Cut counts were taken from the GDS.
 
 The tail current at code c is the code-4 figure times (4 + c)/8. The bias bench gives 4.729 mA at
 code 4 at ff_hot and 4.451 mA at tt (`signoff sim signoff/fintank.toml bias`, schematic of
-fintank_bias, development runs), so ff_hot sets the currents: 4.14 mA on the primary at code 3 and
-2.96 mA on the secondary at code 1 as the benches run them, and 6.50 mA at code 7 (the bench's own
+fintank_bias, development runs), so ff_hot sets the currents. The benches run 4.14 mA on the
+primary at code 3 and 2.96 mA on the secondary at code 1, and code 7 gives 6.50 mA (the bench's own
 code-7 figure is 6.38 mA). The table sizes for code 7. One tail's current stays in its own winding's
 pair, tail, straps and half of the VSS bus. Only the two straps to the VSS pins carry both tails,
 13.0 mA, which they share.
