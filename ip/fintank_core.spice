@@ -44,13 +44,13 @@ xcd0 D0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FIXED CAPACITANCE
 * two MIMs in anti-parallel across each winding, so that the tank current does not return through
-* VSS. Each has a quarter of the area of the single-ended MIM of the same differential capacitance
-* (side 22.53 and 25.11 um), which was trimmed on the extracted core of the earlier drawing, so this
-* size is a first cut for the present floorplan and its lead model
-xcfp1 P1P P1N sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
-xcfp2 P1N P1P sky130_fd_pr__cap_mim_m3_1 w=11.27 l=11.27
-xcfs1 S2P S2N sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56
-xcfs2 S2N S2P sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56
+* VSS. Trimmed on the extracted core with its lead model so that each band end clears its target
+* by the same margin, code 0 at ss_cold with VTUNE at the top and code 15 at ff_hot with VTUNE at the
+* bottom
+xcfp1 P1P P1N sky130_fd_pr__cap_mim_m3_1 w=10.75 l=10.75
+xcfp2 P1N P1P sky130_fd_pr__cap_mim_m3_1 w=10.75 l=10.75
+xcfs1 S2P S2N sky130_fd_pr__cap_mim_m3_1 w=12.24 l=12.24
+xcfs2 S2N S2P sky130_fd_pr__cap_mim_m3_1 w=12.24 l=12.24
 .ends fintank_core
 
 * BANK UNITS

@@ -104,11 +104,10 @@ set ybias -146.0
 set ybottom -173.0
 set xvtune -9.6
 
-# fixed capacitance across each winding, two MIMs of this side in anti-parallel, each a quarter of
-# the area of one single-ended MIM of the same differential capacitance; ip/fintank_core.spice holds
-# the same sizes
-set fixedside(primary) 11.27
-set fixedside(secondary) 12.56
+# fixed capacitance across each winding, two MIMs of this side in anti-parallel, trimmed with the
+# schematic's (ip/fintank_core.spice)
+set fixedside(primary) 10.75
+set fixedside(secondary) 12.24
 
 # control lines on metal 4, 0.8 um apart about each axis and about x = 0
 set column {VBP -4.0 D3 -3.2 D2 -2.4 D1 -1.6 D0 -0.8 VSS 0.0 bias0 0.8 bias1 1.6 bias2 2.4 bias3 3.2 VBS 4.0}
