@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below was worked through as a concrete case, and the plan was fixed before the first
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
-(layout, model, calibration logic and flow) added R13 to R18. Rows, benches and runs named in the
+(layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
+R19 to R28, and reviews of the plan's changed parts added R29 to R38. R24 to R31 and R33 to R38 are
+not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
 last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
 
@@ -172,3 +174,44 @@ met stands in ``signoff/pending`` with its figure.
      - The core bench holds the buffer, with the divider and 100 fF per side behind it.
      - Bench ``core`` in ``signoff/core.toml`` (drawn core from its extraction, transformer, bias,
        buffer and divider), row ``core_startup``.
+   * - R19
+     - The first drawing ran the tank wires 132 and 219 um to fixed MIMs at the far end, which put
+       about 0.1 and 0.26 nH in series with the tank that no extraction sees, and moved both bands
+       down by about 3%.
+     - blocks the specification
+     - A compact floorplan with the fixed MIMs and banks directly behind the pins under wide metal 5
+       sheets, and a lead model of what wiring remains (``ip/fintank_leads.spice``, worked in the
+       design notes) between the transformer and the core in the top level, every whole-circuit
+       bench, the model's block runs and the core bench. The fixed MIMs were retrimmed with it.
+     - Bench ``transformer`` prints each winding's lead inductance against the winding (rows
+       ``lead_inductance_primary`` and ``lead_inductance_secondary``, at most 2%). Every cover, run,
+       band-switch, stress, varactor, pn, model and code-step row and ``core_startup`` run with the
+       leads in place, and ``tests/test_model.py`` checks the model with leads against an ngspice
+       ``.ac``.
+   * - R20
+     - The first drawing's single-ended fixed MIMs returned through a 2 um metal 3 strip and one via
+       4 cut, VTUNE through 0.4 um metal 2, and bank rows through two-cut via 2, about 2 and 3.75 ohm
+       across the windings, which lowered the winding Q to about 7.5 and 6.
+     - degrades margin
+     - Anti-parallel fixed MIMs across each winding, via arrays on every tank branch, a 4.2 um VTUNE
+       strap, equal drain bars, and the remaining resistance in the lead model.
+     - Bench ``transformer`` prints each winding's lead resistance (rows ``lead_resistance_primary``
+       at most 0.35 ohm and ``lead_resistance_secondary`` at most 0.44 ohm). The pn, run and core
+       rows run with it in place.
+   * - R21
+     - One tail's 5 mA on a 0.4 um metal 4 VSS column and one via 3 cut was about twice the kit's
+       limit, and the pair's drain exits were over it a cut.
+     - degrades margin
+     - VSS pins on both wide straps, a metal 3 VSS bus, via arrays sized for code 7 on both tails at
+       110 C, and equal drain bars.
+     - The current-density table in the design notes (Current density), from the drawn widths and
+       cut counts, the bias bench's tail current at ff_hot scaled to code 7, and the kit's limits
+       taken to 110 C. Every entry is within its limit.
+   * - R32
+     - 50 and 62 pH of lead add to L1 and L2 but not to M, so the bands move 0.8% and 1.5% rather
+       than within 1%, and 0.5 ohm across a winding leaves its Q below 9 at 2.0 GHz.
+     - degrades margin
+     - The lead model's effect is simulated, so the inductance budget bounds only the model's
+       error. The resistance budgets are 0.35 ohm across the primary and 0.44 ohm across the
+       secondary.
+     - The four lead rows of bench ``transformer``.

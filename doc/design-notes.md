@@ -156,7 +156,10 @@ this section's commit.
 | Secondary | 12.6 | 62 | 0.127 | 0.44 | 6.3 pH, 0.064 ohm |
 
 Both are inside their budgets with room for the model's error of about a third (18 pH and 0.18 ohm
-at worst on the primary). Two thirds of the trunk's inductance and most of its resistance sit in
+at worst on the primary). The tables were worked out for the first-cut fixed MIMs (11.27 and 12.56 um). The retrim
+to 10.75 and 12.24 um takes 9% and 5% off those MIMs and about 3% off each winding's capacitance,
+which moves the shares by a few percent. We did not work the tables again, and the model keeps
+the values above. Two thirds of the trunk's inductance and most of its resistance sit in
 the first 23 um, between the pins and the lower fixed MIM. The bank's bit 3 row and the VTUNE strap are the
 largest branches. The tables give code 15, with the totals at code 0 below them. L and R are across
 the winding, both sides together, after weighting. A sheet segment's share is that of everything
@@ -259,10 +262,10 @@ side. Capacitances come from the schematic.
 | Item | Layer | Width or cuts | Current (mA rms) | Density | Limit at 110 C |
 |---|---|---|---|---|---|
 | Primary winding pin and sheet | metal 5 | 12 um | 17.64 | 1.470 | 10.546 |
-| Primary fixed MIM top plate to sheet | via 4 | 5 cuts | 3.94 | 0.787 | 1.175 |
-| Primary fixed MIM bottom-plate strap | metal 3 | 11.27 um | 3.94 | 0.349 | 7.034 |
-| Primary fixed MIM strap to sheet | via 4 | 24 cuts | 3.94 | 0.164 | 1.175 |
-| Primary fixed MIM strap to sheet | via 3 | 432 cuts | 3.94 | 0.009 | 0.227 |
+| Primary fixed MIM top plate to sheet | via 4 | 5 cuts | 3.59 | 0.718 | 1.175 |
+| Primary fixed MIM bottom-plate strap | metal 3 | 10.75 um | 3.59 | 0.334 | 7.034 |
+| Primary fixed MIM strap to sheet | via 4 | 24 cuts | 3.59 | 0.150 | 1.175 |
+| Primary fixed MIM strap to sheet | via 3 | 416 cuts | 3.59 | 0.009 | 0.227 |
 | Primary varactor channel to sheet | via 4 | 14 cuts | 4.67 | 0.333 | 1.175 |
 | Primary varactor channel | via 3 | 232 cuts | 4.67 | 0.020 | 0.227 |
 | Primary varactor channel | via 2 | 144 cuts | 4.67 | 0.032 | 0.227 |
@@ -277,10 +280,10 @@ side. Capacitances come from the schematic.
 | Primary bank bit 3 switch bar, metal 3 part | metal 3 | 1.45 um | 4.20 | 2.895 | 7.034 |
 | Primary bank bit 3 switch strips, b side | via 1 | 40 cuts | 4.20 | 0.105 | 0.137 |
 | Secondary winding pin and sheet | metal 5 | 12 um | 20.11 | 1.676 | 10.546 |
-| Secondary fixed MIM top plate to sheet | via 4 | 6 cuts | 4.87 | 0.812 | 1.175 |
-| Secondary fixed MIM bottom-plate strap | metal 3 | 12.56 um | 4.87 | 0.388 | 7.034 |
-| Secondary fixed MIM strap to sheet | via 4 | 28 cuts | 4.87 | 0.174 | 1.175 |
-| Secondary fixed MIM strap to sheet | via 3 | 480 cuts | 4.87 | 0.010 | 0.227 |
+| Secondary fixed MIM top plate to sheet | via 4 | 6 cuts | 4.63 | 0.772 | 1.175 |
+| Secondary fixed MIM bottom-plate strap | metal 3 | 12.24 um | 4.63 | 0.378 | 7.034 |
+| Secondary fixed MIM strap to sheet | via 4 | 28 cuts | 4.63 | 0.165 | 1.175 |
+| Secondary fixed MIM strap to sheet | via 3 | 464 cuts | 4.63 | 0.010 | 0.227 |
 | Secondary varactor channel to sheet | via 4 | 14 cuts | 5.29 | 0.378 | 1.175 |
 | Secondary varactor channel | via 3 | 232 cuts | 5.29 | 0.023 | 0.227 |
 | Secondary varactor channel | via 2 | 162 cuts | 5.29 | 0.033 | 0.227 |
