@@ -49,8 +49,9 @@ def transistor_runs(work, band):
 
 
 def noise_terms(work, band, code, frequency, temperature_k):
-    """F with the tail term and the flicker corner, from the same runs and functions as the pn benches."""
-    return pn.noise_terms(work, band, code, frequency, temperature_k, f"model_{band}_{code}")
+    """F with the tail term, the tail's current noise and the pushing, from the same runs and functions as the pn benches."""
+    terms = pn.noise_terms(work, band, code, frequency, temperature_k, f"model_{band}_{code}")
+    return dict(terms, **pn.pushing(work, band, code, f"model_{band}_{code}"))
 
 
 def main():
@@ -81,17 +82,20 @@ def main():
             swing = model.amplitude(block["pair_current_a"], mode)
             swings[code] = swing
             reject = model.rejection_db(mode, other)
-            pn = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, noise["flicker_corner_hz"])
+            white = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, 0.0)
+            pushed = pn.pushing_terms(noise, noise["pushing_hz_per_a"], white, OFFSET_HZ)
+            estimate = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, pushed["flicker_corner_hz"])
             measured = transistors[code]
             error = (mode.frequency_hz / measured["frequency_hz"] - 1) * 100
             errors.append(abs(error))
-            worst_pn = pn if worst_pn is None else max(worst_pn, pn)
+            worst_pn = estimate if worst_pn is None else max(worst_pn, estimate)
             worst_reject = reject if worst_reject is None else min(worst_reject, reject)
             print(f"{band} code {code}: model {mode.frequency_hz / 1e9:.4f} GHz, transistors "
                   f"{measured['frequency_hz'] / 1e9:.4f} GHz, error {error:+.3f} %; swing model {swing:.3f} V, "
                   f"transistors {measured['swing_v']:.3f} V; Q {mode.q_loaded:.2f}, {1 / mode.conductance:.1f} ohm; "
                   f"other mode {other.frequency_hz / 1e9:.4f} GHz, rejection {reject:.2f} dB; F {factor:.2f}, "
-                  f"flicker corner {noise['flicker_corner_hz'] / 1e3:.1f} kHz, Leeson estimate {pn:.2f} dBc/Hz")
+                  f"pushing {noise['pushing_hz_per_a'] / 1e9:.3f} MHz/mA, flicker corner {pushed['flicker_corner_hz'] / 1e3:.1f} kHz, "
+                  f"Leeson estimate {estimate:.2f} dBc/Hz")
         print(f"{band}_swing_v = {swings[8]:.4f}")
         print(f"{band}_transistor_swing_v = {transistors[8]['swing_v']:.4f}")
         print(f"{band}_reject_db = {worst_reject:.3f}")

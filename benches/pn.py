@@ -17,6 +17,8 @@ from oscillator import flatten, header, oscillator, read_subcircuits, run  # noq
 
 OFFSET_HZ = 1e6
 CODES = (0, 8, 15)
+TAIL_STEP_A = 0.5625e-3     # one step of TP or TS
+TEST_FRACTION = 0.04        # pushing test current over the tail current
 SWEEP = "dec 10 1k 1g 1"
 GROUPS = ("tank resistors", "pair", "tail", "banks", "varactors", "buffer", "bias", "control pins", "other")
 
@@ -49,6 +51,23 @@ print all > {out_noise}
 .endc
 .end
 """
+
+# One copy without a test current, one with the tail's current raised, one with it lowered and one with
+# current moved from one side of the pair to the other, all from the same kick, so that their time steps match.
+PUSHING = """pn pushing
+{circuit}
+{sources}
+.control
+set num_threads=1
+save {saves}
+tran 5p 70n 0 5p
+{lets}
+wrdata {out} {vectors}
+.endc
+.end
+"""
+PUSHING_COPIES = ("_zero", "_up", "_down", "_moved")
+PUSHING_START = 45e-9
 
 # A test current into a node that carries no DC current leaves the bias point as it is.
 LOW_FREQUENCY = """pn low-frequency noise
@@ -152,6 +171,96 @@ def corner_of(sweep, paths):
     return leeson.flicker_corner(frequency, flicker, white)
 
 
+def tail_current(band):
+    """The active tail's nominal current at the operating point's tail codes."""
+    code = 3 if band == "high" else 1
+    return TAIL_STEP_A * (code + 4)
+
+
+# PUSHING
+def pushing(work, band, code, tag, primary_tail=3, secondary_tail=1):
+    """df/dI of the pair's total current by a central difference of two test currents at the tail node.
+
+    A current drawn from the tail node to VSS adds to the current that the pair carries, because the
+    tail device still sinks its own. The moved copy passes the same current from the p drain to the
+    tail node and on to the n drain, which moves DC current from one half of the winding to the other
+    and leaves the pair's own current as it is.
+    """
+    port_p, port_n = ("p1p", "p1n") if band == "high" else ("s2p", "s2n")
+    drain_p, drain_n = ("c1p", "c1n") if band == "high" else ("c2p", "c2n")
+    core = core_devices(band)
+    step = TEST_FRACTION * tail_current(band)
+    node = core["tail_node"]
+    if not node.startswith("xcore."):
+        raise ValueError(f"tail node {node} is not inside the core")
+
+    def tail_node(copy):
+        return "xcore" + copy + node[len("xcore"):]
+
+    circuit = header() + "".join(oscillator(copy, band, code, primary_tail=primary_tail,
+                                            secondary_tail=secondary_tail) for copy in PUSHING_COPIES)
+    sources = [f"ikick{copy} p1n{copy} p1p{copy} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for copy in PUSHING_COPIES]
+    sources += [f"itest_up {tail_node('_up')} 0 dc {step:.6g}",
+                f"itest_down 0 {tail_node('_down')} dc {step:.6g}",
+                f"itest_moved_p {drain_p}_moved {tail_node('_moved')} dc {step:.6g}",
+                f"itest_moved_n {tail_node('_moved')} {drain_n}_moved dc {step:.6g}"]
+    out = work / f"pushing_{tag}.txt"
+    run(PUSHING.format(circuit=circuit, sources="\n".join(sources),
+                       saves=" ".join(f"{port_p}{copy} {port_n}{copy}" for copy in PUSHING_COPIES),
+                       lets="\n".join(f"let tank{copy} = v({port_p}{copy})-v({port_n}{copy})" for copy in PUSHING_COPIES),
+                       out=out, vectors=" ".join(f"tank{copy}" for copy in PUSHING_COPIES)),
+        work / f"pushing_{tag}.sp", out)
+    time, tanks = measure.read_wrdata(out, len(PUSHING_COPIES))
+    frequency = {copy: measure.frequency(time, tank, start=PUSHING_START, stop=time[-1])
+                 for copy, tank in zip(PUSHING_COPIES, tanks)}
+    amplitude = {copy: measure.amplitude(time, tank, start=PUSHING_START, stop=time[-1])
+                 for copy, tank in zip(PUSHING_COPIES, tanks)}
+    slope = (frequency["_up"] - frequency["_down"]) / (2 * step)
+    if slope == 0:
+        raise ValueError("the test currents did not move the frequency")
+    return {"pushing_hz_per_a": slope, "step_a": step, "pushing_frequency_hz": frequency["_zero"],
+            "rise_hz_per_a": (frequency["_up"] - frequency["_zero"]) / step,
+            "fall_hz_per_a": (frequency["_zero"] - frequency["_down"]) / step,
+            "moved_hz_per_a": (frequency["_moved"] - frequency["_zero"]) / step,
+            "amplitude_slope_v_per_a": (amplitude["_up"] - amplitude["_down"]) / (2 * step),
+            "pushing_amplitude_v": amplitude["_zero"]}
+
+
+# TAIL CURRENT NOISE
+def tail_current_noise(sweep, core):
+    """Noise density of the current that the pair draws in total, A^2/Hz, at every point of the tail node's sweep.
+
+    A test current at the tail node stands where the tail's drain noise is, so each device's entry
+    referred to it is a current. The tail's own noise adds to the bias cell's, which reaches the
+    tail through its gate. The pair is left out because its noise only moves current between the
+    sides while the tail holds the sum.
+    """
+    tail = entry_of(sweep[0], core["tail"])
+    bias = [name for name in sweep[0].devices if group_of(name, core) == "bias"]
+    result = {"frequency_hz": [], "tail_device": [], "bias": [], "flicker": [], "total": []}
+    for noise in sweep:
+        def power(name, part=None):
+            density = noise.devices[name] if part is None else noise.parts[name]["1overf"]
+            return noise.input_referred(density) ** 2
+
+        own = power(tail)
+        from_bias = sum(power(name) for name in bias)
+        result["frequency_hz"].append(noise.frequency_hz)
+        result["tail_device"].append(own)
+        result["bias"].append(from_bias)
+        result["flicker"].append(power(tail, "1overf") + sum(power(name, "1overf") for name in bias))
+        result["total"].append(own + from_bias)
+    return {key: np.array(values) for key, values in result.items()}
+
+
+def at_offset(spectrum, key, offset_hz=OFFSET_HZ):
+    """One column of a spectrum at offset_hz, log-log between its points."""
+    frequency = spectrum["frequency_hz"]
+    if not frequency[0] <= offset_hz <= frequency[-1]:
+        raise ValueError(f"{offset_hz:.3g} Hz is outside the sweep")
+    return float(np.exp(np.interp(np.log(offset_hz), np.log(frequency), np.log(spectrum[key]))))
+
+
 # NOISE FACTOR AND FLICKER CORNER
 def noise_terms(work, band, code, f0, temperature_k, tag):
     """Tank resistance and Q with the tails off, then F, the tail term and the flicker corner of the running core.
@@ -196,10 +305,15 @@ def noise_terms(work, band, code, f0, temperature_k, tag):
                              sweep=SWEEP, out=tail_path), work / f"tail_sweep_{tag}.sp", tail_path)
     tail_sweep = leeson.read_noise_sweep(tail_path.read_text())
 
-    # The pair's slow noise meets a winding shorted by its centre tap and shifts both switching
-    # instants alike, so the tail's corner is the one that sets the 1/f^3 region. The pair's is printed.
+    # device corners, for information only
     pair_corner = corner_of(pair_sweep, core["pair"])
     tail_corner = corner_of(tail_sweep, [core["tail"]])
+
+    # the slow current noise that the pushing turns into frequency noise
+    tail_noise = tail_current_noise(tail_sweep, core)
+    np.savetxt(work / f"tail_noise_{tag}.txt", np.column_stack([tail_noise[key] for key in
+               ("frequency_hz", "tail_device", "bias", "flicker", "total")]),
+               header="frequency_hz tail_device_a2_hz bias_a2_hz flicker_a2_hz total_a2_hz")
 
     # The tail's channel noise is white, so 100 MHz stands for the noise near 2 f0 and keeps clear of
     # the tail node's capacitance.
@@ -211,7 +325,17 @@ def noise_terms(work, band, code, f0, temperature_k, tag):
     return {"resistance_ohm": resistance, "q_loaded": q_loaded, "inoise_a": noise.inoise,
             "noise_factor_no_tail": factor, "tail_factor": tail_factor, "noise_factor": factor + tail_factor,
             "gamma_gm_s": gamma_gm, "pair_corner_hz": pair_corner, "tail_corner_hz": tail_corner,
-            "flicker_corner_hz": tail_corner, "groups": groups}
+            "tail_noise": tail_noise, "groups": groups}
+
+
+def pushing_terms(terms, pushing_hz_per_a, white_dbc, offset_hz=OFFSET_HZ):
+    """Pushing noise at the offset and the flicker corner that adds it to the white estimate."""
+    density = at_offset(terms["tail_noise"], "total", offset_hz)
+    pushed = leeson.pushing_noise(offset_hz, pushing_hz_per_a, density)
+    corner = leeson.pushing_corner(offset_hz, pushed, 10 ** (white_dbc / 10))
+    return {"tail_noise_a2_hz": density, "flicker_share": at_offset(terms["tail_noise"], "flicker", offset_hz) / density,
+            "tail_device_share": at_offset(terms["tail_noise"], "tail_device", offset_hz) / density,
+            "pushing_dbc": 10 * np.log10(pushed), "flicker_corner_hz": corner}
 
 
 def estimate(code, band, work, temperature_k):
@@ -226,12 +350,17 @@ def estimate(code, band, work, temperature_k):
     amplitude = measure.amplitude(time, tank, start=35e-9, stop=time[-1])
 
     terms = noise_terms(work, band, code, f0, temperature_k, f"{band}_{code}")
+    push = pushing(work, band, code, f"{band}_{code}")
     power = leeson.tank_power(amplitude, terms["resistance_ohm"])
+    white = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor"],
+                                   temperature_k=temperature_k)
+    pushed = pushing_terms(terms, push["pushing_hz_per_a"], white)
     pn = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor"],
-                                temperature_k=temperature_k, flicker_corner_hz=terms["flicker_corner_hz"])
+                                temperature_k=temperature_k, flicker_corner_hz=pushed["flicker_corner_hz"])
     pn_no_tail = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor_no_tail"],
                                         temperature_k=temperature_k)
-    return dict(terms, code=code, pn_dbc=pn, pn_no_tail_dbc=pn_no_tail, f0_ghz=f0 / 1e9, amplitude_v=amplitude)
+    return dict(terms, **push, **pushed, code=code, pn_dbc=pn, pn_white_dbc=white, pn_no_tail_dbc=pn_no_tail,
+                f0_ghz=f0 / 1e9, amplitude_v=amplitude)
 
 
 def main():
@@ -242,25 +371,41 @@ def main():
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     results = [estimate(code, args.band, work, temperature_k) for code in CODES]
 
-    print("Leeson estimate at 1 MHz from .noise at the balanced bias point, not a periodic noise analysis")
+    print("Leeson estimate at 1 MHz from .noise at the balanced bias point, not a periodic noise analysis, "
+          "with the tail's slow noise through the pushing")
     for result in results:
         print(f"code {result['code']}: {result['pn_dbc']:.2f} dBc/Hz at {result['f0_ghz']:.4f} GHz, "
               f"Q {result['q_loaded']:.2f}, {result['amplitude_v']:.3f} V peak, {result['resistance_ohm']:.1f} ohm, "
               f"F {result['noise_factor_no_tail']:.2f}, with tail {result['noise_factor']:.2f}, "
               f"flicker corner {result['flicker_corner_hz'] / 1e3:.1f} kHz")
+        print(f"  white {result['pn_white_dbc']:.2f} dBc/Hz, pushing {result['pushing_dbc']:.2f} dBc/Hz, "
+              f"without tail term and pushing {result['pn_no_tail_dbc']:.2f} dBc/Hz")
+        print(f"  pushing {result['pushing_hz_per_a'] / 1e9:.3f} MHz/mA from +-{result['step_a'] * 1e6:.1f} uA "
+              f"(rise {result['rise_hz_per_a'] / 1e9:.3f}, fall {result['fall_hz_per_a'] / 1e9:.3f}, "
+              f"moved between the sides {result['moved_hz_per_a'] / 1e9:.4f} MHz/mA), "
+              f"swing {result['amplitude_slope_v_per_a']:.1f} V/A")
+        print(f"  tail current noise {np.sqrt(result['tail_noise_a2_hz']) * 1e12:.1f} pA/rtHz at 1 MHz, "
+              f"{result['flicker_share'] * 100:.1f} % flicker, tail device {result['tail_device_share'] * 100:.1f} %, "
+              f"bias cell {(1 - result['tail_device_share']) * 100:.1f} %")
         print(f"  tail gamma gm {result['gamma_gm_s'] * 1e3:.2f} mS, tail term {result['tail_factor']:.3f}, "
-              f"corner of the pair {result['pair_corner_hz'] / 1e3:.1f} kHz and of the tail "
-              f"{result['tail_corner_hz'] / 1e3:.1f} kHz, without tail and corner {result['pn_no_tail_dbc']:.2f} dBc/Hz")
+              f"device corner of the pair {result['pair_corner_hz'] / 1e3:.1f} kHz and of the tail "
+              f"{result['tail_corner_hz'] / 1e3:.1f} kHz")
         print("  F by group: " + ", ".join(f"{group} {share:.3f}" for group, share in result["groups"].items()
                                            if share > 0))
     worst = max(results, key=lambda result: result["pn_dbc"])
     print(f"pn_dbc = {worst['pn_dbc']:.2f}")
     print(f"pn_code = {worst['code']}")
+    print(f"pn_white_dbc = {worst['pn_white_dbc']:.2f}")
+    print(f"pn_pushing_dbc = {worst['pushing_dbc']:.2f}")
     print(f"pn_no_tail_dbc = {worst['pn_no_tail_dbc']:.2f}")
+    print(f"pushing_mhz_per_ma = {worst['pushing_hz_per_a'] / 1e9:.4f}")
+    print(f"tail_noise_pa = {np.sqrt(worst['tail_noise_a2_hz']) * 1e12:.2f}")
+    print(f"flicker_corner_khz = {worst['flicker_corner_hz'] / 1e3:.2f}")
+    print(f"tail_device_corner_khz = {worst['tail_corner_hz'] / 1e3:.2f}")
+    print(f"pair_device_corner_khz = {worst['pair_corner_hz'] / 1e3:.2f}")
     print(f"noise_factor = {worst['noise_factor']:.3f}")
     print(f"noise_factor_no_tail = {worst['noise_factor_no_tail']:.3f}")
     print(f"tail_factor = {worst['tail_factor']:.3f}")
-    print(f"flicker_corner_khz = {worst['flicker_corner_hz'] / 1e3:.2f}")
     print(f"q_loaded = {worst['q_loaded']:.3f}")
     print(f"amplitude_v = {worst['amplitude_v']:.4f}")
     print(f"resistance_ohm = {worst['resistance_ohm']:.1f}")

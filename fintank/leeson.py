@@ -185,3 +185,35 @@ def flicker_corner(frequency_hz, flicker_density, white_density):
     last = int(np.nonzero(above)[0][-1])
     low, high = np.log(frequency[last:last + 2]), np.log(ratio[last:last + 2])
     return float(np.exp(low[0] + (0.0 - high[0]) * (low[1] - low[0]) / (high[1] - high[0])))
+
+
+# PUSHING
+def pushing_noise(offset_hz, pushing_hz_per_a, current_density_a2_hz):
+    """Single-sideband phase noise as a ratio, K^2 S_i / (2 fm^2), of a slow current noise through the pushing K.
+
+    Narrow-band FM of a frequency noise K^2 S_i (Hz^2/Hz). Only the size of K counts, so a falling
+    frequency with current is as good as a rising one. offset_hz and current_density_a2_hz may be arrays.
+    """
+    offset = np.asarray(offset_hz, dtype=float)
+    density = np.asarray(current_density_a2_hz, dtype=float)
+    if not math.isfinite(pushing_hz_per_a) or pushing_hz_per_a == 0:
+        raise ValueError("pushing must be finite and not zero")
+    if np.any(offset <= 0) or not np.all(np.isfinite(offset)):
+        raise ValueError("offset must be positive and finite")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise ValueError("current noise density must be positive and finite")
+    result = pushing_hz_per_a ** 2 * density / (2.0 * offset ** 2)
+    return float(result) if result.ndim == 0 else result
+
+
+def pushing_noise_dbc(offset_hz, pushing_hz_per_a, current_density_a2_hz):
+    return 10.0 * np.log10(pushing_noise(offset_hz, pushing_hz_per_a, current_density_a2_hz))
+
+
+def pushing_corner(offset_hz, pushing_ratio, white_ratio):
+    """Leeson's fc that makes (1 + fc / fm) add the pushing noise to the white estimate at offset_hz, both as ratios."""
+    values = {"offset": offset_hz, "pushing noise": pushing_ratio, "white noise": white_ratio}
+    for name, value in values.items():
+        if not value > 0 or not math.isfinite(value):
+            raise ValueError(f"{name} must be positive and finite")
+    return offset_hz * pushing_ratio / white_ratio
