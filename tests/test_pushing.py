@@ -1,4 +1,6 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -79,3 +81,38 @@ def test_offset_that_is_not_positive_is_refused(offset):
 def test_corner_from_a_value_that_is_not_positive_is_refused(arguments):
     with pytest.raises(ValueError):
         leeson.pushing_corner(*arguments)
+
+
+# CURRENT NOISE OF THE TAIL
+def tail_sweep():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import pn
+    tail, bias, pair = ("onoise.m.xcore.x12.msky130_fd_pr__nfet_01v8", "onoise.m.xbias.xtailp.msky130_fd_pr__nfet_01v8",
+                        "onoise.m.xcore.x14.msky130_fd_pr__nfet_01v8")
+    core = {"pair": ["xcore.x14", "xcore.x15"], "pairs": ["xcore.x14", "xcore.x15"], "tail": "xcore.x12",
+            "tails": ["xcore.x12", "xcore.x33"], "varactors": []}
+    sweep = []
+    for frequency, scale in ((1e5, 2.0), (1e7, 0.5)):
+        # inoise over onoise refers an output density to the tail node by 2e-3
+        devices = {tail: 1e-8 * scale, bias: 5e-8 * scale, pair: 1e-7}
+        parts = {tail: {"1overf": 0.6e-8 * scale, "id": 0.8e-8 * scale},
+                 bias: {"1overf": 3e-8 * scale, "id": 4e-8 * scale}}
+        sweep.append(leeson.NoisePrint(frequency, 2e-9, 1e-6, devices, parts))
+    return pn, pn.tail_current_noise(sweep, core)
+
+
+def test_tail_current_noise_holds_the_tail_and_the_bias_but_not_the_pair():
+    # at 100 kHz: tail (2e-8 2e-3)^2 = 1.6e-21, bias (1e-7 2e-3)^2 = 4e-20, 36 % of each flicker
+    _, spectrum = tail_sweep()
+    assert spectrum["tail_device"][0] == pytest.approx(1.6e-21)
+    assert spectrum["bias"][0] == pytest.approx(4e-20)
+    assert spectrum["total"][0] == pytest.approx(4.16e-20)
+    assert spectrum["flicker"][0] == pytest.approx(0.36 * 4.16e-20)
+
+
+def test_spectrum_between_its_points_is_log_log():
+    # 16 times lower over two decades is 4 times lower at the middle one
+    pn, spectrum = tail_sweep()
+    assert pn.at_offset(spectrum, "total", 1e6) == pytest.approx(4.16e-20 / 4)
+    with pytest.raises(ValueError, match="outside"):
+        pn.at_offset(spectrum, "total", 1e8)

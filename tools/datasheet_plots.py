@@ -112,7 +112,7 @@ def plot_phase_noise(spec, out):
         axes.semilogx(offsets, curve, color=colour,
                       label=f"{band} band, code {code}, {float(carrier):.3f} GHz, 1/f$^3$ below {corner_hz / 1e6:.2g} MHz")
         axes.semilogx(offsets, white, color=colour, linewidth=0.6, linestyle=":",
-                      label=f"{band} band without the tail term and flicker")
+                      label=f"{band} band without the tail term and pushing")
         if offsets[0] < corner_hz < offsets[-1]:
             axes.axvline(corner_hz, color=colour, linewidth=0.5, linestyle="--")
     axes.axhline(-108, color="grey", linewidth=0.8, linestyle="--", label="-108 dBc/Hz at 1 MHz")

@@ -231,10 +231,13 @@ oscillator noise spectrum*, Proceedings of the IEEE, 1966), not a periodic noise
 
 V0 is the differential peak swing of the transient, and R and Q come from an `.ac` of the port with
 both tails off. R therefore holds every passive loss on the port: transformer, banks, varactors,
-buffer input and any lead model placed between the transformer and the core.
+buffer input and any lead model placed between the transformer and the core. The 1/f² part and the
+1/f³ part come from different mechanisms, which we estimate separately and add at 1 MHz.
 
-- **White noise factor.** `.noise` of the running core at the balanced bias point, with the port's
-  test current source as the input, gives `inoise_spectrum`, the total noise current at the port.
+### White part
+
+- **Noise factor.** `.noise` of the running core at the balanced bias point, with the port's test
+  current source as the input, gives `inoise_spectrum`, the total noise current at the port.
   F0 = inoise^2 / (4 k T / R) at the corner's temperature. No device is named, so the noise of the
   leads lands in F0 and their loss in R.
 - **Tail term.** At the balanced bias point the tail's noise is common mode and drops out of
@@ -242,14 +245,10 @@ buffer input and any lead model placed between the transformer and the core.
   add the tail's term of Rael and Abidi (*Physical processes of phase noise in differential LC
   oscillators*, Custom Integrated Circuits Conference, 2000, section on the tail current source):
   F = F0 + gamma (4/9) gm,tail (R / 2). gamma gm,tail is the tail's channel noise S_id / (4 k T),
-  from the tail's `id` entry in a `.noise` of its own node at 100 MHz (30.7 mS at tt in the high
-  band against 17.2 mS of gm at the same bias point, so gamma is near 1.8). The paper's R is the
+  from the tail's `id` entry in a `.noise` of its own node at 100 MHz. The paper's R is the
   resistance of one side, drain to centre tap, which is half of the differential R of the port.
-- **Flicker corner.** fc is where the tail's 1/f noise density equals the rest of its noise, from a
-  `.noise` sweep of 1 kHz to 1 GHz at the running bias point. The pair's corner is printed as well
-  but not used, because the pair's slow noise meets a winding shorted at its centre tap and moves
-  both switching instants alike. The tail's slow noise moves the swing, which the varactors and the
-  pair's capacitance turn into frequency.
+
+L_white is the Leeson formula with this F and fc = 0.
 
 We could not reach the paper's text with our tools, so the reading of R is ours. Their pair term
 4 gamma I R / (pi V0) and the current-limited swing V0 = 4 I R / pi fit a centre-tapped NMOS tank
@@ -257,29 +256,117 @@ only with V0 differential and R per side. Counting the sidebands of a hard-switc
 (fundamental and third harmonic of the switching) gives 32 / (9 pi^2) = 0.36 in place of 4/9 = 0.44
 on the same R. We keep the paper's coefficient, the larger one.
 
-Note that Leeson's fc stands for the corner of the phase noise, while ours is the tail's own
-corner. An ISF or periodic noise analysis would scale it down by how much of the slow noise reaches
-the phase. Until then the estimate at 1 MHz is a bound, not a prediction.
+### Slow tail noise through the pushing
 
-Results of `signoff sim signoff/fintank.toml pn_low` and `pn_high` (extracted core with schematic
-bias and buffer, development runs), worst of codes 0, 8 and 15:
+The tail's slow noise reaches the phase by AM-to-FM conversion. A slow change of the pair's current
+changes the swing, and the swing-dependent average capacitance of the varactors and of the pair
+moves the frequency (E. Hegazi and A. A. Abidi, *Varactor characteristics, oscillator tuning curves,
+and AM-FM conversion*, IEEE Journal of Solid-State Circuits, 2003). With the pushing K = df/dI and
+the density S_i of the current that the pair draws in total, the frequency noise is K^2 S_i
+(Hz^2/Hz), and as narrow-band FM
 
-| Band, corner | pn_dbc | Without tail and fc | F0 | F | fc, tail (pair) | Q | V0 | R |
-|---|---|---|---|---|---|---|---|---|
-| low, tt (code 8) | -100.14 | -118.35 | 4.96 | 6.78 | 47 MHz (250 MHz) | 8.10 | 0.538 V | 299.5 ohm |
-| low, ff_hot (code 8) | -100.75 | -117.83 | 4.67 | 6.44 | 36 MHz (181 MHz) | 8.03 | 0.597 V | 311.2 ohm |
-| low, ss_cold (code 8) | -99.52 | -118.63 | 4.95 | 6.81 | 58 MHz (297 MHz) | 7.98 | 0.460 V | 281.8 ohm |
-| high, tt (code 15) | -96.61 | -115.22 | 3.90 | 5.15 | 54 MHz (302 MHz) | 6.76 | 0.420 V | 183.3 ohm |
-| high, ff_hot (code 15) | -97.17 | -114.74 | 3.82 | 5.05 | 42 MHz (233 MHz) | 6.91 | 0.474 V | 196.5 ohm |
-| high, ss_cold (code 15) | -95.77 | -115.17 | 3.75 | 5.01 | 64 MHz (348 MHz) | 6.44 | 0.344 V | 167.2 ohm |
+    L_push(fm) = K^2 S_i(fm) / (2 fm^2)
 
-Every row misses -108 dBc/Hz by 7 to 12 dB, and the flicker corner alone costs 16 to 18 dB at
-1 MHz. Without the tail term and the corner the estimate sits 6.7 to 10.6 dB below the limit. Of F0, the pair at the balanced
-bias point gives 2.8 to 5.3, the tank's resistors 0.72 to 0.89, the banks 0.08 to 0.23 and the
-varactors below 0.05. The passive groups add up to about 1, as they must. The pair's share is
-pessimistic, because `.noise` holds the pair at balance, where its gm is largest, for the whole
-cycle. The model bench at tt gives -100.11 and -96.39 dBc/Hz with the same F and fc (development
-run).
+Leeson's corner is then the one that adds this to the white estimate at fm = 1 MHz:
+
+    fc = fm L_push(fm) / L_white(fm),   so that   L_white (1 + fc / fm) = L_white + L_push
+
+- **Pushing.** One transient deck holds four copies of the oscillator at the bench's code, each from
+  the same 1 mV kick, so that their time steps match. One copy runs as it is. One has a DC current of
+  4% of the tail's nominal current drawn from the tail node to VSS, which adds to what the pair
+  carries because the tail device still sinks its own. One has the same current fed into the tail
+  node. K is the central difference of their frequencies, each from the rising zero crossings of
+  45 to 70 ns. The rise and fall on either side are printed as a check of linearity.
+- **Tail current noise.** A `.noise` sweep of 1 kHz to 1 GHz with a test current at the tail node
+  refers every device to that node as a current. The tail's drain noise sits exactly where the test
+  current does. The bias cell's noise reaches the tail through its gate and adds to the same
+  current, so S_i is the tail device plus the bias cell. The pair is left out, because at low
+  frequency the tail holds the sum of the two sides and the pair's noise only moves current between
+  them.
+- **Pair's slow noise.** A fourth copy passes the same test current from the p drain into the tail
+  node and on to the n drain, which moves DC current from one half of the winding to the other with
+  the pair's total held. Its frequency moves by at most 0.002 MHz/mA, against 0.34 to 8.3 MHz/mA
+  for the total current, so the first-order effect is nil as symmetry requires.
+
+S_i at 1 MHz is 59 to 74% flicker, the rest mostly the bias cell's white noise. We put all of it
+into fc, so the estimate is exact at 1 MHz. Below 1 MHz the curve overstates the white share, which
+goes as 1/f² rather than 1/f³ (up to 2 dB of L_push at 100 kHz), and above 1 MHz it understates it
+where the 1/f² estimate is already the larger part.
+
+The tail device's own density is only 1.4 to 1.8% of S_i. The tail mirrors the bias cell's 4 um
+diode 24 times with 30 fF on VBP, so the noise of the diode and of the current that feeds it reaches
+the tail multiplied by 24 and unfiltered. The device corners of the tail (36 to 64 MHz) and of the
+pair (181 to 348 MHz) are printed for information only.
+
+We checked K once by hand against the neighbouring tail code, at tt in the high band, code 15 (one
+step of TP up, 0.5625 mA): the frequency rose by 1.28 MHz, 2.28 MHz/mA, while the bench's ±157.5 uA
+difference gives +2.61 MHz/mA. The sign agrees. The larger step reads 13% low because the pushing
+falls as the current rises, as the rise and fall on either side of every point show.
+
+### Left out
+
+- The pair's flicker noise through the asymmetry of the waveform. A slow offset of one device moves
+  the switching instants unequally, which `.noise` at balance and a DC test current cannot show.
+- The varactors' own noise at low frequency, which moves the frequency through their C(V)
+  directly. The pushing copies carry no noise.
+- The bias cell's noise near 2 f0, which the tail term does not hold, and the pushing by noise on
+  VDD and VTUNE.
+
+### Results
+
+Results of `signoff sim signoff/fintank.toml pn_low` and `pn_high` at tt, ss_cold and ff_hot
+(extracted core with schematic bias and buffer, development runs), every code the bench runs. K is
+the pushing, S_i the root density of the tail current at 1 MHz, and L_white, L_push and L are in
+dBc/Hz at 1 MHz.
+
+| Band, corner, code | f0 | V0 | F0 | F | L_white | K | S_i | L_push | fc | L |
+|---|---|---|---|---|---|---|---|---|---|---|
+| low, tt, 0 | 2.455 GHz | 0.684 V | 5.97 | 8.18 | -116.73 | 4.048 MHz/mA | 844 pA/rtHz | -112.34 | 2.75 MHz | -110.99 |
+| low, tt, 8 | 2.104 GHz | 0.506 V | 4.85 | 6.54 | -116.53 | 3.131 MHz/mA | 844 pA/rtHz | -114.57 | 1.57 MHz | -112.43 |
+| low, tt, 15 | 1.899 GHz | 0.447 V | 4.49 | 6.01 | -117.11 | 2.340 MHz/mA | 844 pA/rtHz | -117.10 | 1.00 MHz | -114.09 |
+| low, ss_cold, 0 | 2.364 GHz | 0.610 V | 6.13 | 8.46 | -117.24 | 7.317 MHz/mA | 819 pA/rtHz | -107.45 | 9.53 MHz | -107.02 |
+| low, ss_cold, 8 | 2.008 GHz | 0.431 V | 4.83 | 6.56 | -116.76 | 4.597 MHz/mA | 819 pA/rtHz | -111.49 | 3.36 MHz | -110.36 |
+| low, ss_cold, 15 | 1.804 GHz | 0.372 V | 4.42 | 5.93 | -117.19 | 3.239 MHz/mA | 819 pA/rtHz | -114.53 | 1.84 MHz | -112.65 |
+| low, ff_hot, 0 | 2.542 GHz | 0.744 V | 5.54 | 7.64 | -116.16 | 0.341 MHz/mA | 861 pA/rtHz | -133.66 | 0.02 MHz | -116.08 |
+| low, ff_hot, 8 | 2.201 GHz | 0.563 V | 4.57 | 6.22 | -116.00 | 1.462 MHz/mA | 861 pA/rtHz | -121.01 | 0.32 MHz | -114.81 |
+| low, ff_hot, 15 | 1.997 GHz | 0.503 V | 4.27 | 5.77 | -116.63 | 1.252 MHz/mA | 861 pA/rtHz | -122.36 | 0.27 MHz | -115.60 |
+| high, tt, 0 | 3.660 GHz | 0.739 V | 5.71 | 7.64 | -115.24 | 4.050 MHz/mA | 983 pA/rtHz | -111.01 | 2.65 MHz | -109.62 |
+| high, tt, 8 | 3.124 GHz | 0.475 V | 4.30 | 5.65 | -113.63 | 3.372 MHz/mA | 983 pA/rtHz | -112.60 | 1.27 MHz | -110.07 |
+| high, tt, 15 | 2.816 GHz | 0.390 V | 3.84 | 4.99 | -113.45 | 2.606 MHz/mA | 983 pA/rtHz | -114.84 | 0.73 MHz | -111.08 |
+| high, ss_cold, 0 | 3.528 GHz | 0.659 V | 5.73 | 7.78 | -115.77 | 8.270 MHz/mA | 949 pA/rtHz | -105.12 | 11.63 MHz | -104.76 |
+| high, ss_cold, 8 | 2.981 GHz | 0.399 V | 4.18 | 5.55 | -113.71 | 5.034 MHz/mA | 949 pA/rtHz | -109.43 | 2.68 MHz | -108.05 |
+| high, ss_cold, 15 | 2.674 GHz | 0.318 V | 3.70 | 4.85 | -113.33 | 3.565 MHz/mA | 949 pA/rtHz | -112.43 | 1.23 MHz | -109.84 |
+| high, ff_hot, 0 | 3.784 GHz | 0.794 V | 5.41 | 7.24 | -114.57 | -1.177 MHz/mA | 1006 pA/rtHz | -121.54 | 0.20 MHz | -113.78 |
+| high, ff_hot, 8 | 3.267 GHz | 0.532 V | 4.18 | 5.49 | -113.16 | 1.491 MHz/mA | 1006 pA/rtHz | -119.49 | 0.23 MHz | -112.25 |
+| high, ff_hot, 15 | 2.961 GHz | 0.440 V | 3.76 | 4.90 | -112.99 | 1.435 MHz/mA | 1006 pA/rtHz | -119.82 | 0.21 MHz | -112.17 |
+
+Every row at tt and ff_hot meets -108 dBc/Hz. At ss_cold code 0 misses in both bands, by 3.2 dB in
+the high band and 1.0 dB in the low band, and there the pushing term exceeds the white part by
+10 dB. K doubles at ss_cold (8.3 and 7.3 MHz/mA at code 0 against 4.0 at tt), while the swing's
+sensitivity to the current stays at 190 and 239 V/A (190 and 243 V/A at tt). The frequency's sensitivity to the swing is
+what doubles, so the varactors' average capacitance depends more on the swing at that corner.
+S_i stays at 0.82 to 1.01 nA/rtHz at every corner.
+
+At ff_hot code 0 the pushing changes sign near the operating point (high band: -1.76 MHz/mA above
+and -0.59 below), so K is small there and the central difference is the local slope.
+
+The model at tt gives -112.42 and -109.90 dBc/Hz in the low and high band (development run, model
+with the pushing of code 8 for every code), against -110.99 and -109.62 from the pn benches, whose
+worst code is 0, where the pushing is largest.
+
+No circuit was changed. The following would lower the pushing term:
+
+- **The bias cell's noise.** 98% of S_i comes through the tail's gate. Without it the pushing term
+  would drop by about 17.5 dB, and the worst code at ss_cold would give about -113.2 and
+  -116.5 dBc/Hz in the high and low band (arithmetic on the ss_cold figures above, not a run). A
+  low-pass on VBP well below 1 MHz or a smaller mirror ratio would do it. A filter must still let
+  the bias settle within the 10 ns allowed at start-up.
+- **Tail length.** A longer tail lowers only the tail's own flicker, under 2% of S_i, so it helps only
+  once the bias cell's noise is filtered.
+- **Tail code.** K falls as the current rises, but the mirrored noise rises with it, so the code is a
+  weak lever.
+- **Swing and VTUNE.** K is largest at code 0, with the largest swing, and at ss_cold. A smaller
+  swing at the top of the band, or VCAL where the varactors' C(V) is flatter, lowers K.
 
 ### Failures met
 
@@ -298,3 +385,14 @@ run).
 - **Tail gamma at 1 GHz.** Taken from the top of the sweep, gamma gm read 1% high, because the tail
   node's capacitance makes the test current and the channel noise see different transfers there.
   It is taken at 100 MHz.
+- **Device corner as Leeson's fc.** The tail's own 1/f corner (36 to 64 MHz) put straight into
+  (1 + fc / fm) added 16 to 18 dB at 1 MHz and every row missed -108 dBc/Hz by 7 to 12 dB. Only the
+  part of the slow noise that the pushing turns into frequency reaches the phase, and fc now comes
+  from it.
+- **Tail device alone.** The tail's own `id` and `1overf` entries are 1.4 to 1.8% of the current
+  noise at the tail node. The bias cell's noise reaches the same current through the tail's gate,
+  and leaving it out made the pushing term 18 dB low.
+- **A DC source beside one pair device.** The first moved copy drew its test current from the p drain
+  into the tail node only. A DC source does not switch with the device, so it took current away from
+  the pair, and the frequency fell by 4.19 MHz/mA against 4.42 for the fed-in copy (high band, tt,
+  code 0). The moved copy now passes the current on to the n drain.
