@@ -298,10 +298,19 @@ diode 24 times with 30 fF on VBP, so the noise of the diode and of the current t
 the tail multiplied by 24 and unfiltered. The device corners of the tail (36 to 64 MHz) and of the
 pair (181 to 348 MHz) are printed for information only.
 
-We checked K once by hand against the neighbouring tail code, at tt in the high band, code 15 (one
-step of TP up, 0.5625 mA): the frequency rose by 1.28 MHz, 2.28 MHz/mA, while the bench's ±157.5 uA
-difference gives +2.61 MHz/mA. The sign agrees. The larger step reads 13% low because the pushing
-falls as the current rises, as the rise and fall on either side of every point show.
+We checked K against the neighbouring tail code (one step of TP or TS up, 0.5625 mA) at tt, in a
+deck of two copies with the same window:
+
+| Band, code | Frequency step | Over one step | K of the bench | Rise, fall of the bench |
+|---|---|---|---|---|
+| high, 0 | +1.246 MHz | +2.22 MHz/mA | +4.05 MHz/mA | 3.68, 4.42 MHz/mA |
+| high, 15 | +1.190 MHz | +2.12 MHz/mA | +2.61 MHz/mA | 2.51, 2.70 MHz/mA |
+| low, 0 | +1.433 MHz | +2.55 MHz/mA | +4.05 MHz/mA | 3.80, 4.30 MHz/mA |
+
+The sign agrees everywhere. The whole step reads 19 to 45% lower because the pushing falls as the
+current rises, most at code 0, as the rise and fall on either side of every bench point show. A
+straight line through the rise and fall predicts 2.7, 2.3 and 2.8 MHz/mA for the middle of the
+step. For noise the local slope of the central difference is the one that counts.
 
 ### Left out
 
@@ -396,3 +405,7 @@ No circuit was changed. The following would lower the pushing term:
   into the tail node only. A DC source does not switch with the device, so it took current away from
   the pair, and the frequency fell by 4.19 MHz/mA against 4.42 for the fed-in copy (high band, tt,
   code 0). The moved copy now passes the current on to the n drain.
+- **A deck run outside signoff.** The same pn transient deck, run by plain `ngspice -b` without a
+  `.spiceinit`, gave 0.770 V and 3.6589 GHz against 0.739 V and 3.6604 GHz in the bench (high band,
+  tt, code 0). ngspice then runs without a compatibility mode, and the kit's models need `hsa`. With
+  `set ngbehavior=hsa` in a `.spiceinit` the hand run matches the bench to the last digit.
