@@ -1,4 +1,4 @@
-"""Leeson phase-noise estimate of one band from .noise device densities and the loaded tank, worst of codes 0, 8 and 15."""
+"""Leeson phase-noise estimate of one band from .noise device densities, the loaded tank and the pushing, worst of codes 0, 8 and 15."""
 
 import argparse
 import os
@@ -52,8 +52,8 @@ print all > {out_noise}
 .end
 """
 
-# One copy without a test current, one with the tail's current raised, one with it lowered and one with
-# current moved from one side of the pair to the other, all from the same kick, so that their time steps match.
+# One copy without a test current, one with the pair's current raised, one with it lowered and one with DC
+# current moved from one half of the winding to the other, all from the same kick, so that their time steps match.
 PUSHING = """pn pushing
 {circuit}
 {sources}
@@ -178,7 +178,7 @@ def tail_current(band):
 
 
 # PUSHING
-def pushing(work, band, code, tag, primary_tail=3, secondary_tail=1):
+def pushing(work, band, code, tag):
     """df/dI of the pair's total current by a central difference of two test currents at the tail node.
 
     A current drawn from the tail node to VSS adds to the current that the pair carries, because the
@@ -197,8 +197,7 @@ def pushing(work, band, code, tag, primary_tail=3, secondary_tail=1):
     def tail_node(copy):
         return "xcore" + copy + node[len("xcore"):]
 
-    circuit = header() + "".join(oscillator(copy, band, code, primary_tail=primary_tail,
-                                            secondary_tail=secondary_tail) for copy in PUSHING_COPIES)
+    circuit = header() + "".join(oscillator(copy, band, code) for copy in PUSHING_COPIES)
     sources = [f"ikick{copy} p1n{copy} p1p{copy} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for copy in PUSHING_COPIES]
     sources += [f"itest_up {tail_node('_up')} 0 dc {step:.6g}",
                 f"itest_down 0 {tail_node('_down')} dc {step:.6g}",
@@ -237,6 +236,8 @@ def tail_current_noise(sweep, core):
     """
     tail = entry_of(sweep[0], core["tail"])
     bias = [name for name in sweep[0].devices if group_of(name, core) == "bias"]
+    if not bias:
+        raise ValueError("no bias cell entries in the tail node's noise sweep")
     result = {"frequency_hz": [], "tail_device": [], "bias": [], "flicker": [], "total": []}
     for noise in sweep:
         def power(name, part=None):
@@ -263,7 +264,7 @@ def at_offset(spectrum, key, offset_hz=OFFSET_HZ):
 
 # NOISE FACTOR AND FLICKER CORNER
 def noise_terms(work, band, code, f0, temperature_k, tag):
-    """Tank resistance and Q with the tails off, then F, the tail term and the flicker corner of the running core.
+    """Tank resistance and Q with the tails off, then F, the tail term and the tail's current noise of the running core.
 
     Every noise figure is a current at the port over 4 k T / R, so leads or any other loss added
     between the transformer and the core count as tank loss without being named.
