@@ -400,7 +400,7 @@ No circuit was changed. The following would lower the pushing term:
   from it.
 - **Tail device alone.** The tail's own `id` and `1overf` entries are 1.4 to 1.8% of the current
   noise at the tail node. The bias cell's noise reaches the same current through the tail's gate,
-  and leaving it out made the pushing term 18 dB low.
+  and leaving it out would make the pushing term 18 dB low.
 - **A DC source beside one pair device.** The first moved copy drew its test current from the p drain
   into the tail node only. A DC source does not switch with the device, so it took current away from
   the pair, and the frequency fell by 4.19 MHz/mA against 4.42 for the fed-in copy (high band, tt,
@@ -408,4 +408,4 @@ No circuit was changed. The following would lower the pushing term:
 - **A deck run outside signoff.** The same pn transient deck, run by plain `ngspice -b` without a
   `.spiceinit`, gave 0.770 V and 3.6589 GHz against 0.739 V and 3.6604 GHz in the bench (high band,
   tt, code 0). ngspice then runs without a compatibility mode, and the kit's models need `hsa`. With
-  `set ngbehavior=hsa` in a `.spiceinit` the hand run matches the bench to the last digit.
+  `set ngbehavior=hsa` in a `.spiceinit` the hand run matches the bench to nine digits.
