@@ -32,14 +32,14 @@ xc vddc 0 irefc en high low low low low low low vbpc vbsc vbbc vbdc vcalc fintan
 
 * CORE TAILS
 vsensea drain draina 0
-xtailpa draina vbpa 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
-xtailsa drain vbsa 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
-xtailpb drain vbpb 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
+xtailpa draina vbpa 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
+xtailsa drain vbsa 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
+xtailpb drain vbpb 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
 vsenseb drain drainb 0
-xtailsb drainb vbsb 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
+xtailsb drainb vbsb 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
 vsensec drain drainc 0
-xtailpc drainc vbpc 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
-xtailsc drain vbsc 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=14.5 pd=105.9 ps=110.3
+xtailpc drainc vbpc 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
+xtailsc drain vbsc 0 0 sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=20.88 as=21.75 pd=152.1 ps=158.4
 
 * BUFFER AND DIVIDER TAILS, 3 mA and 5 mA
 xbufa drain vbba 0 0 sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=17.4 as=17.69 pd=139.4 ps=141.7

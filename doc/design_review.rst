@@ -207,6 +207,32 @@ met stands in ``signoff/pending`` with its figure.
      - The current-density table in the design notes (Current density), from the drawn widths and
        cut counts, the bias bench's tail current at ff_hot scaled to code 7, and the kit's limits
        taken to 110 C. Every entry is within its limit.
+   * - R22
+     - ngspice 45 prints each resistor's noise as a total and again as its thermal part, and the
+       pattern that summed the transformer's resistors matched both, so the tank's noise was doubled
+       and every Leeson figure, the model's included, was 3 dB optimistic.
+     - blocks the specification
+     - The noise print is read one entry a device, with every part checked against its total and
+       the totals against the output noise. F is the total noise current at the port over 4kT/R,
+       with R the tails-off resonance resistance of the same port, so every passive loss (the leads
+       included) is referred the same way as the total and no device is named.
+     - ``tests/test_noise_factor.py`` on the stored print of ``tests/cases/noise_tank.sp``, whose F
+       is 3 by hand: a sum over every entry gives 6 and fails, and a truncated, garbled or empty
+       print is refused. Benches ``pn_low``, ``pn_high`` and ``model`` use the same code.
+   * - R23
+     - ``.noise`` at the balanced bias point sees the tail's noise as common mode, so the estimate
+       held no tail term, and its flicker corner was zero.
+     - degrades margin
+     - F carries the tail's term of Rael and Abidi's noise factor with the tail's channel noise from
+       the operating point. The tail's slow current noise, from a low-frequency ``.noise`` of the
+       tail and the bias cell behind it, reaches the phase through the oscillator's pushing, which
+       the bench measures with a test current in the tail, and sets the 1/f^3 corner. The bias
+       cell's mirror chain was moved to strong inversion at L 4 and the tails to L 0.75 to lower
+       that noise.
+     - Benches ``pn_low`` and ``pn_high`` print F with and without the tail term, the pushing, the
+       tail's current noise, the corner and the estimate without them (rows ``low_pn`` and
+       ``high_pn``). ``tests/test_pushing.py`` checks the pushing term and the corner by hand. The
+       datasheet's curve shows the 1/f^3 region.
    * - R32
      - 50 and 62 pH of lead add to L1 and L2 but not to M, so the bands move 0.8% and 1.5% rather
        than within 1%, and 0.5 ohm across a winding leaves its Q below 9 at 2.0 GHz.

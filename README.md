@@ -245,7 +245,7 @@ in `signoff/pending` with its reason.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | One block a file as a SPICE subcircuit, the transformer model and the top level `fintank` |
+| `ip/` | One block a file as a SPICE subcircuit, the transformer model, the lead model of the core's tank wiring and the top level `fintank` |
 | `benches/` | ngspice decks, their post scripts and the command benches |
 | `rtl/` | The calibration logic, the window counter and its d_cosim probe in SystemVerilog |
 | `flow/` | The script that runs the stock OpenROAD flow on the calibration logic, its design config and constraints |

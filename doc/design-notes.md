@@ -516,10 +516,10 @@ into fc, so the estimate is exact at 1 MHz. Below 1 MHz the curve overstates the
 goes as 1/f² rather than 1/f³ (up to 2 dB of L_push at 100 kHz), and above 1 MHz it understates it
 where the 1/f² estimate is already the larger part.
 
-The tail device's own density is only 1.4 to 1.8% of S_i. The tail mirrors the bias cell's 4 um
-diode 24 times with 30 fF on VBP, so the noise of the diode and of the current that feeds it reaches
-the tail multiplied by 24 and unfiltered. The device corners of the tail (36 to 64 MHz) and of the
-pair (181 to 348 MHz) are printed for information only.
+In the first drawing the tail device's own density was only 1.4 to 1.8% of S_i. The tail mirrors
+one finger of itself in the bias cell 24 times with only wiring on VBP, so the noise of that diode
+and of the current that feeds it reaches the tail multiplied by 24 and unfiltered. The device
+corners of the tail and of the pair are printed for information only.
 
 We checked K against the neighbouring tail code (one step of TP or TS up, 0.5625 mA) at tt, in a
 deck of two copies with the same window:
@@ -586,19 +586,43 @@ The model at tt gives -112.42 and -109.90 dBc/Hz in the low and high band (devel
 with the pushing of code 8 for every code), against -110.99 and -109.62 from the pn benches, whose
 worst code is 0, where the pushing is largest.
 
-No circuit was changed. The following would lower the pushing term:
+### Design for the pushing term
 
-- **The bias cell's noise.** 98% of S_i comes through the tail's gate. Without it the pushing term
-  would drop by about 17.5 dB, and the worst code at ss_cold would give about -113.2 and
-  -116.5 dBc/Hz in the high and low band (arithmetic on the ss_cold figures above, not a run). A
-  low-pass on VBP well below 1 MHz or a smaller mirror ratio would do it. A filter must still let
-  the bias settle within the 10 ns allowed at start-up.
-- **Tail length.** A longer tail lowers only the tail's own flicker, under 2% of S_i, so it helps only
-  once the bias cell's noise is filtered.
-- **Tail code.** K falls as the current rises, but the mirrored noise rises with it, so the code is a
-  weak lever.
-- **Swing and VTUNE.** K is largest at code 0, with the largest swing, and at ss_cold. A smaller
-  swing at the top of the band, or VCAL where the varactors' C(V) is flatter, lowers K.
+The figures above left the high band at ss_cold 3 dB short of -108 dBc/Hz and the low band 1 dB
+short, both at code 0. We worked on the tail current's slow noise, which the bias chain dominates.
+At 1 MHz the mirror diode that the tail copies 24 times made 39% of it, almost all flicker, and the
+reference and DAC nfets of the mirror chain another 51%, which sat at gm/ID 18 (L 1). Each attempt
+below is one `signoff sim signoff/fintank.toml pn_high --corner ss_cold` at the worst code (0),
+first with the core from its schematic in a scratch copy of the configuration, where a change of
+the tail needs no drawing, and then on the extracted core. Every figure is a Leeson estimate.
+
+| Attempt | Core | S_i (pA/rtHz) | K (MHz/mA) | L_push | L (dBc/Hz) |
+|---|---|---|---|---|---|
+| As drawn, bias cell unchanged | schematic | 949 | 9.93 | -103.53 | -103.23 |
+| 1. Reference and DAC nfets at twice W and L | schematic | 852 | 9.71 | -104.66 | -104.28 |
+| 2. Tail and its diode at twice W and L (L 1) | schematic | 848 | 10.18 | -104.29 | -103.94 |
+| 3. Attempts 1 and 2 together | schematic | 732 | 9.25 | -106.40 | -105.85 |
+| 4. Reference and DAC nfets in strong inversion (L 4, gm/ID near 7) | schematic | 766 | 8.83 | -106.41 | -105.88 |
+| 5. Attempt 4 with the tail and diode at L 1 (W 192) | schematic | 622 | 8.44 | -108.60 | -107.75 |
+| 6. Attempt 4 with the tail and diode at L 0.75 (W 144) | schematic | 668 | 8.73 | -107.69 | -106.99 |
+| As drawn, bias cell unchanged | extracted | 949 | 8.48 | -104.90 | -104.58 |
+| Attempt 4 | extracted | 766 | 7.98 | -107.30 | -106.77 |
+
+Doubling W and L of the mirror nfets at the same gm/ID cut their flicker but left their white
+noise, which a mirror at gm/ID 18 multiplies 45 times into the tail. Strong inversion at L 4 cut
+both at no cost in current, and the bias cell's own rows improved (tail gate settled in 4.5 ns
+instead of 5.3 ns at ss_cold, code-4 tail 4.25 mA instead of 4.12). The tail's and its diode's
+flicker current goes as 1/L^2 at a given current, so L 1 quartered it, but four times the gate
+capacitance made the bias cell's tail gate settle in 11.5 to 12.4 ns, and W 120 at L 1 still took
+10.4 ns at ff_hot, against 10 ns. We kept strong inversion in the mirror chain and L 0.75 at the
+original W/L (W 144), which settles in 7.4 to 7.8 ns. The figures of the final drawing are in
+the README and the datasheet.
+
+A low-pass on the tail gate below 1 MHz would remove the bias chain's share altogether, but the
+bias chain is switched with EN and its gate must settle within 10 ns, so such a filter needs a
+bias that stays charged while EN is low, which costs the idle band's current against the bias
+cell's 0.5 mA. The pushing itself is largest at code 0 and at ss_cold, where the varactors' average
+capacitance depends most on the swing.
 
 ### Failures met
 
