@@ -120,6 +120,9 @@ Figures come from the schematic at tt unless a note says otherwise.
   check because the patch's context no longer matched the script. Both core fault patches were made
   again from the final script and checked on a copy. The drain-via slip fails LVS and the swapped
   bits still match.
+- **Tail source bar beside the gate via.** With 8 um fingers the tail's metal 3 source bar grew to
+  3.5 um and came 0.38 um from the metal 3 landing of the tail's gate via, where met3.3d and m3.3cd
+  ask 0.4 um next to metal 3 over 3 um wide. The bar now ends 0.43 um from the landing.
 
 ## Lead model
 
@@ -227,15 +230,15 @@ pair, tail, straps and half of the VSS bus. Only the two straps to the VSS pins 
 
 | Item | Layer | Width or cuts | Current (mA) | Density | Limit at 110 C |
 |---|---|---|---|---|---|
-| Tail source strips | via 1 | 52 cuts | 6.50 | 0.125 | 0.137 |
-| Tail drain strips | via 1 | 48 cuts | 6.50 | 0.135 | 0.137 |
-| Tail source bar, metal 3 part (71%) | metal 3 | 1.5 um | 2.31 | 1.539 | 3.210 |
-| Tail source bar, metal 2 part (29%) | metal 2 | 1.6 um | 0.94 | 0.589 | 1.322 |
-| Tail source bar to metal 3 | via 2 | 144 cuts | 6.50 | 0.045 | 0.227 |
-| Tail source to VSS straps | via 3 | 30 cuts | 6.50 | 0.217 | 0.227 |
-| Tail drain bar | metal 2 | 1.6 um | 1.30 | 0.813 | 1.322 |
+| Tail source strips | via 1 | 130 cuts | 6.50 | 0.050 | 0.137 |
+| Tail drain strips | via 1 | 120 cuts | 6.50 | 0.054 | 0.137 |
+| Tail source bar, metal 3 part (72%) | metal 3 | 3.45 um | 2.33 | 0.677 | 3.210 |
+| Tail source bar, metal 2 part (28%) | metal 2 | 3.6 um | 0.92 | 0.254 | 1.322 |
+| Tail source bar to metal 3 | via 2 | 616 cuts | 6.50 | 0.011 | 0.227 |
+| Tail source to VSS straps | via 3 | 80 cuts | 6.50 | 0.081 | 0.227 |
+| Tail drain bar | metal 2 | 3.6 um | 1.30 | 0.361 | 1.322 |
 | Tail to pair, five columns | metal 3 | 7 um | 6.50 | 0.929 | 3.210 |
-| Tail to pair, lower via arrays | via 2 | 60 cuts | 6.50 | 0.108 | 0.227 |
+| Tail to pair, lower via arrays | via 2 | 135 cuts | 6.50 | 0.048 | 0.227 |
 | Tail to pair, upper via arrays | via 2 | 60 cuts | 6.50 | 0.108 | 0.227 |
 | Pair source bar | metal 2 | 2 um | 1.30 | 0.650 | 1.322 |
 | Pair source strips | via 1 | 100 cuts | 6.50 | 0.065 | 0.137 |
