@@ -6,18 +6,18 @@
 * varactor oxide stays within its rating at the low end of VTUNE
 xm1 P1P P1N tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 xm2 P1N P1P tailp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
-* 24 fingers, each the bias cell's 8 um by 1 um diode. W/L is that of the former L 0.5 tail, so VDSAT
-* stays near 0.43 V at code 4 (4.5 mA), and four times the area quarters the flicker noise power of
-* the tail and of its diode
-xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=29 as=29 pd=207.2 ps=207.2
+* 24 fingers, each the bias cell's 6 um by 0.75 um diode. W/L and VDSAT (near 0.43 V at code 4, 4.5 mA)
+* are those of the L 0.5 tail. 1.5 times its L gives 2.25 times its area and a flicker noise power 2.25
+* times lower, while the bias cell's tail gate still settles within 10 ns
+xm3 tailp VBP VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=21.75 as=21.75 pd=157.2 ps=157.2
 
 * SECONDARY PAIR AND TAIL
 * same pair; its tail runs at code 1 (2.8 mA), which holds the secondary near 0.38 V a side at ff_hot
 * so that the varactor oxide stays within its rating at the low end of VTUNE
 xm4 S2P S2N tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
 xm5 S2N S2P tails VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
-* mirror of the same 8 um diode as the primary tail, at the same size for the same flicker noise
-xm6 tails VBS VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=29 as=29 pd=207.2 ps=207.2
+* same size as the primary tail, for the same VDSAT, flicker noise and tail gate settling
+xm6 tails VBS VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=24 ad=21.75 as=21.75 pd=157.2 ps=157.2
 
 * BANKS
 * one bias divider a bit serves both banks, because the feeds carry no DC current

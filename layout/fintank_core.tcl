@@ -97,12 +97,12 @@ set yvaractor -8.2
 set yfixed {-12.5 -27.5}
 set ybank -40.0
 set ypair -99.0
-set ytail -104.5            ;# tail centre, beneath the pair in the same ring
+set ytail -103.5            ;# tail centre, beneath the pair in the same ring
 set ysheet -98.0            ;# lower end of the metal 5 sheets, below the pairs' drain exits
-set ytrack -110.0           ;# first horizontal control track
-set yvss -120.0             ;# upper edge of the VSS bus
-set ybias -147.0
-set ybottom -174.0
+set ytrack -109.0           ;# first horizontal control track
+set yvss -119.0             ;# upper edge of the VSS bus
+set ybias -146.0
+set ybottom -173.0
 set xvtune -9.6
 
 # fixed capacitance across each winding, two MIMs of this side in anti-parallel, trimmed with the
@@ -199,7 +199,7 @@ proc pair {tag yc tailbias} {
     foreach cx {-10.06 10.06} {
         device x${tag}dummy[expr {$cx > 0}] sky130_fd_pr__nfet_01v8 $cx $yp 0 w 5 l 0.15 nf 2 guard 0
         rect metal1 [expr {$cx-0.63}] [expr {$yp-3.0}] [expr {$cx+0.63}] [expr {$yp+3.0}]
-        rect metal1 [expr {$cx > 0 ? $cx : -17.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 17.4 : $cx}] [expr {$yp+0.5}]
+        rect metal1 [expr {$cx > 0 ? $cx : -14.4}] [expr {$yp-0.5}] [expr {$cx > 0 ? 14.4 : $cx}] [expr {$yp+0.5}]
     }
     # drain bars, alike and mirrored, on metal 2 and 3 with via 2 along them, out to via arrays
     # beyond the ring
@@ -218,27 +218,27 @@ proc pair {tag yc tailbias} {
         rect via4 [expr {$side*13.1}] [expr {$ym-1.8}] [expr {$side*16.7}] [expr {$ym+1.8}]
     }
     # tail: drains up to the pair's sources, sources to the ring, gate to its bias line
-    device x${tag}tail sky130_fd_pr__nfet_01v8 0 $yt 0 w 8 l 1 nf 24 guard 0
-    strips 0 24 1.29 1 [expr {$yt+0.3}] [expr {$yt+3.7}]
-    strips 0 24 1.29 0 [expr {$yt-3.7}] [expr {$yt-0.3}]
-    rect metal2 -14.5 [expr {$yt+0.2}] 14.5 [expr {$yt+3.8}]
-    rect metal2 -17.5 [expr {$yt-3.8}] 17.5 [expr {$yt-0.2}]
-    foreach side {-1 1} { via1 [expr {$side*17.395-0.13}] [expr {$yt-3.7}] [expr {$side*17.395+0.13}] [expr {$yt-0.3}] }
+    device x${tag}tail sky130_fd_pr__nfet_01v8 0 $yt 0 w 6 l 0.75 nf 24 guard 0
+    strips 0 24 1.04 1 [expr {$yt+0.3}] [expr {$yt+2.7}]
+    strips 0 24 1.04 0 [expr {$yt-2.7}] [expr {$yt-0.3}]
+    rect metal2 -11.8 [expr {$yt+0.2}] 11.8 [expr {$yt+2.8}]
+    rect metal2 -14.5 [expr {$yt-2.8}] 14.5 [expr {$yt-0.2}]
+    foreach side {-1 1} { via1 [expr {$side*14.395-0.13}] [expr {$yt-2.7}] [expr {$side*14.395+0.13}] [expr {$yt-0.3}] }
     # the tail's current leaves on metal 2 and 3 in parallel into both VSS straps
-    rect metal3 -15.6 [expr {$yt-3.65}] 15.6 [expr {$yt-0.2}]
-    rect via2 -15.4 [expr {$yt-3.55}] 15.4 [expr {$yt-0.3}]
-    foreach side {-1 1} { rect via3 [expr {$side*4.8}] [expr {$yt-3.55}] [expr {$side*7.0}] [expr {$yt-0.3}] }
-    rect metal1 -15.6 [expr {$yt-4.6}] 15.6 [expr {$yt-4.16}]
+    rect metal3 -12.6 [expr {$yt-2.7}] 12.6 [expr {$yt-0.2}]
+    rect via2 -12.4 [expr {$yt-2.6}] 12.4 [expr {$yt-0.3}]
+    foreach side {-1 1} { rect via3 [expr {$side*4.8}] [expr {$yt-2.6}] [expr {$side*7.0}] [expr {$yt-0.3}] }
+    rect metal1 -12.6 [expr {$yt-3.6}] 12.6 [expr {$yt-3.16}]
     foreach cx {-8.6 -4.6 0.0 4.6 8.6} {
         rect metal3 [expr {$cx-0.7}] [expr {$yt+0.2}] [expr {$cx+0.7}] [expr {$yp-0.55}]
-        rect via2 [expr {$cx-0.6}] [expr {$yt+0.25}] [expr {$cx+0.6}] [expr {$yt+3.75}]
+        rect via2 [expr {$cx-0.6}] [expr {$yt+0.25}] [expr {$cx+0.6}] [expr {$yt+2.75}]
         rect via2 [expr {$cx-0.6}] [expr {$yp-2.35}] [expr {$cx+0.6}] [expr {$yp-0.6}]
     }
     set xbias [column $tailbias]
-    via1 [expr {$xbias-0.13}] [expr {$yt-4.51}] [expr {$xbias+0.13}] [expr {$yt-4.25}] 0.06 0.0
-    stack $xbias [expr {$yt-4.38}] 2 4 0.44
-    rect metal4 [expr {$xbias-0.2}] [expr {$yt-4.6}] [expr {$xbias+0.2}] [expr {$yt-4.16}]
-    ring -17.6 [expr {$yt-5.3}] 17.6 [expr {$yp+3.7}]
+    via1 [expr {$xbias-0.13}] [expr {$yt-3.51}] [expr {$xbias+0.13}] [expr {$yt-3.25}] 0.06 0.0
+    stack $xbias [expr {$yt-3.38}] 2 4 0.44
+    rect metal4 [expr {$xbias-0.2}] [expr {$yt-3.6}] [expr {$xbias+0.2}] [expr {$yt-3.16}]
+    ring -14.6 [expr {$yt-4.3}] 14.6 [expr {$yp+3.7}]
     stack 0 [expr {$yp+3.7-0.205}] 1 4 0.4
 }
 
@@ -348,7 +348,7 @@ proc winding {tag P N fingers unit pitch finger tailbias} {
     # tail gate line from its track
     set yt $ytail
     set x [column $tailbias]
-    rect metal4 [expr {$x-0.2}] [track $tailbias] [expr {$x+0.2}] [expr {$yt-4.16}]
+    rect metal4 [expr {$x-0.2}] [track $tailbias] [expr {$x+0.2}] [expr {$yt-3.16}]
     stack $x [track $tailbias] 3 4 0.4
 
     # code and bias lines from the tracks up beside the pair, across above it on metal 3, and up

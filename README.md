@@ -48,7 +48,7 @@ beneath its bank in ABBA halves with a dummy at each end and its tail in the sam
 The code and bias lines of each bank run on metal 4 along its axis and reach the control tracks
 below the pairs, which join both windings to the bit bias dividers, the code-line decoupling and
 the control pins at the bottom edge. Each tail returns on two metal 4 straps to a metal 3 VSS bus,
-and two straps take both tails to the VSS pins. The core measures 312.6 by 174.0 um, 54392 um2 in
+and two straps take both tails to the VSS pins. The core measures 312.6 by 173.0 um, 54080 um2 in
 signoff's area figure (development run of `signoff run signoff/core.toml`). The series resistance
 and inductance of the tank wiring, which extraction leaves out, are in `ip/fintank_leads.spice`
 (design notes, Lead model).

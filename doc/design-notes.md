@@ -120,9 +120,10 @@ Figures come from the schematic at tt unless a note says otherwise.
   check because the patch's context no longer matched the script. Both core fault patches were made
   again from the final script and checked on a copy. The drain-via slip fails LVS and the swapped
   bits still match.
-- **Tail source bar beside the gate via.** With 8 um fingers the tail's metal 3 source bar grew to
-  3.5 um and came 0.38 um from the metal 3 landing of the tail's gate via, where met3.3d and m3.3cd
-  ask 0.4 um next to metal 3 over 3 um wide. The bar now ends 0.43 um from the landing.
+- **Tail source bar beside the gate via.** With 8 um fingers the tail's metal 3 source bar was
+  3.5 um wide and came 0.38 um from the metal 3 landing of the tail's gate via, where met3.3d and
+  m3.3cd ask 0.4 um next to metal 3 over 3 um wide. With 6 um fingers the bar is 2.5 um wide and the
+  same 0.38 um gap meets the 0.3 um rule. Tails with wider fingers must move the landing down again.
 
 ## Lead model
 
@@ -230,15 +231,15 @@ pair, tail, straps and half of the VSS bus. Only the two straps to the VSS pins 
 
 | Item | Layer | Width or cuts | Current (mA) | Density | Limit at 110 C |
 |---|---|---|---|---|---|
-| Tail source strips | via 1 | 130 cuts | 6.50 | 0.050 | 0.137 |
-| Tail drain strips | via 1 | 120 cuts | 6.50 | 0.054 | 0.137 |
-| Tail source bar, metal 3 part (72%) | metal 3 | 3.45 um | 2.33 | 0.677 | 3.210 |
-| Tail source bar, metal 2 part (28%) | metal 2 | 3.6 um | 0.92 | 0.254 | 1.322 |
-| Tail source bar to metal 3 | via 2 | 616 cuts | 6.50 | 0.011 | 0.227 |
-| Tail source to VSS straps | via 3 | 80 cuts | 6.50 | 0.081 | 0.227 |
-| Tail drain bar | metal 2 | 3.6 um | 1.30 | 0.361 | 1.322 |
+| Tail source strips | via 1 | 91 cuts | 6.50 | 0.071 | 0.137 |
+| Tail drain strips | via 1 | 84 cuts | 6.50 | 0.077 | 0.137 |
+| Tail source bar, metal 3 part (72%) | metal 3 | 2.5 um | 2.34 | 0.935 | 3.210 |
+| Tail source bar, metal 2 part (28%) | metal 2 | 2.6 um | 0.91 | 0.351 | 1.322 |
+| Tail source bar to metal 3 | via 2 | 372 cuts | 6.50 | 0.017 | 0.227 |
+| Tail source to VSS straps | via 3 | 50 cuts | 6.50 | 0.130 | 0.227 |
+| Tail drain bar | metal 2 | 2.6 um | 1.30 | 0.500 | 1.322 |
 | Tail to pair, five columns | metal 3 | 7 um | 6.50 | 0.929 | 3.210 |
-| Tail to pair, lower via arrays | via 2 | 135 cuts | 6.50 | 0.048 | 0.227 |
+| Tail to pair, lower via arrays | via 2 | 90 cuts | 6.50 | 0.072 | 0.227 |
 | Tail to pair, upper via arrays | via 2 | 60 cuts | 6.50 | 0.108 | 0.227 |
 | Pair source bar | metal 2 | 2 um | 1.30 | 0.650 | 1.322 |
 | Pair source strips | via 1 | 100 cuts | 6.50 | 0.065 | 0.137 |
@@ -301,9 +302,10 @@ side. Capacitances come from the schematic.
 | Secondary bank bit 3 switch bar, metal 3 part | metal 3 | 1.45 um | 4.85 | 3.342 | 7.034 |
 | Secondary bank bit 3 switch strips, b side | via 1 | 40 cuts | 4.85 | 0.121 | 0.137 |
 
-Every entry is within its limit. The tightest are the tail's via 1 on its strips (0.135 against
-0.137 mA a cut), the pair's drain via 1 (the same), the tail source's via 3 into the straps (0.217
-against 0.227) and the bank switch's via 1 on the secondary (0.121 against 0.137).
+Every entry is within its limit. The tightest are the pair's drain via 1 (0.135 against 0.137 mA a
+cut), the bank switch's via 1 on the secondary (0.121 against 0.137) and the two metal 4 straps that
+take both tails to the VSS pins (2.501 against 3.210 mA/um). Every tail entry is below 60% of its
+limit, the highest being its via 3 into the straps (0.130 against 0.227).
 
 ## Crossings
 
