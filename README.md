@@ -77,15 +77,16 @@ the core alone from signoff's own extraction.
 ## Model and calibration
 
 `fintank/model.py` finds each band at the zero phase of the admittance at its own pair's port,
-from the transformer's full two-port with its series and shunt loss and a measured load on each
-port. The transformer comes from its netlist. Each port's load is the extracted core's admittance
+from the transformer's full two-port with its series and shunt loss, the core's leads in series
+with each winding, and a measured load on each port. The transformer and the leads come from their
+netlists. Each port's load is the extracted core's admittance
 at all 16 codes with both tails off and VTUNE at VCAL (one `.ac`), plus what the running pair and
 the buffer add, taken from the fundamental of a block run at code 8 driven at the model's own swing
 and frequency. The same parameters give the swing of the current-limited pair, the rejection of the
 other mode and the Leeson estimate. `benches/tank.py` makes these block runs at each corner for
 the model, code-step and calibration benches. `tests/test_model.py` checks the model against an
-ngspice `.ac` of the transformer with ideal capacitors and against the closed-form
-coupled-resonator frequencies.
+ngspice `.ac` of the transformer, with and without the leads, and ideal capacitors, and against the
+closed-form coupled-resonator frequencies.
 
 `rtl/fintank_cal.sv` is the calibration logic. It picks the band from TARGET, binary-searches the
 code, keeps the closer of two neighbouring codes, and quenches the oscillator for every new
@@ -95,48 +96,60 @@ target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 35e19d7, whose sign-off
-step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. The core is simulated from
-its extracted layout: the whole-circuit benches and the model's block runs use `make extract`'s
-netlist with merged fingers, and the core's own row uses signoff's extraction as it stands. The bias
-cell, the buffer and the divider are simulated from their schematics, and the transformer rows come
-from the lumped transformer model alone. The Source column says which, and whether a figure comes
-from the model. signoff words a row as met on the schematic whenever any block in its bench is still
-a schematic, so that word covers the extracted core too. Each row gives the worst over tt, ss_cold
-and ff_hot, or over the six fixed-seed mismatch samples where the row asks for them, and names the
-bench figure behind it. Phase noise is a Leeson estimate from `.noise` device densities and the
-loaded tank, not a periodic noise analysis. The table was written by `tools/results_table.py` from
-the run's `spec/table.md` files.
+Every figure below comes from one run of `make check` in the working tree at commit c943b10, which
+holds the sign-off step of `.ci/run`: `signoff run` on `signoff/fintank.toml` and
+`signoff/core.toml`. The core is simulated from its extracted layout: the whole-circuit benches and
+the model's block runs use `make extract`'s netlist with merged fingers, and the core's own row uses
+signoff's extraction as it stands. Extraction is capacitance only, so every bench that holds the
+core and the transformer also holds the lead model of the core's tank wiring between them, and the
+four lead rows come from that model, which is a hand calculation from the drawn geometry (design
+notes, Lead model). The bias cell, the buffer and the divider are simulated from their schematics,
+and the transformer rows come from the lumped transformer model alone. The Source column says which,
+and whether a figure comes from the model. signoff words a row as met on the schematic whenever any
+block in its bench is still a schematic, so that word covers the extracted core too. Each row gives
+the worst over tt, ss_cold and ff_hot, or over the six fixed-seed mismatch samples where the row
+asks for them, and names the bench figure behind it. The table was written by
+`tools/results_table.py` from the run's `spec/table.md` files.
 
-Both configurations end in `SIGNOFF PASS`. `signoff/core.toml` has zero DRC errors in the KLayout
-deck and in Magic's full rules, an LVS match, and the layout fault caught by LVS.
-`signoff/fintank.toml` meets every row at every corner and in mismatch, and catches its three
-planted faults: a divider latch of the wrong polarity, bits 1 and 2 of the secondary bank swapped
-in schematic and layout alike, and BAND changed in the cycle in which EN rises.
+Phase noise is a Leeson estimate, not a periodic noise analysis. Its white part takes the noise
+factor from `.noise` at the balanced bias point, referred to the tank's whole loss, with the tail's
+term of Rael and Abidi added. Its 1/f^3 part is the tail current's slow noise, from a low-frequency
+`.noise` of the tail and the bias cell, turned into frequency noise by the oscillator's pushing,
+which the bench measures with a test current in the tail (design notes, Phase-noise estimate).
+
+`signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
+full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` meets every
+row at every corner and in mismatch but one, and catches its three planted faults: a divider latch
+of the wrong polarity, bits 1 and 2 of the secondary bank swapped in schematic and layout alike,
+and BAND changed in the cycle in which EN rises. The high band's phase noise misses -108 dBc/Hz by
+0.43 dB at ss_cold and code 0 (-107.57 dBc/Hz), after the recorded attempts of the design notes,
+and stands in `signoff/pending` with that figure, so the configuration ends in `SIGNOFF OPEN`. The
+stretch row on the low band's phase noise at tt (-113.12 against -115 dBc/Hz) gates nothing and is
+listed there too.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9423 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.478 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9035 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7257 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.859 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 12.785 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.55 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 110.16 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.438 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.475 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.608 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.592 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.565 | counts | tt sample 3 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.545 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.052 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.095 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.69 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.46 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -120.24 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
-| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3662 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1185 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9424 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.479 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.901 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7339 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 17.465 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.123 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.75 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 109.81 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.459 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.43 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.497 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.531 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.55 | counts | tt sample 2 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.584 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 13.956 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.024 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -109.9 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -107.57 | dBc/Hz | ss_cold | missed on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.12 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1354 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
 | reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
@@ -147,22 +160,26 @@ in schematic and layout alike, and BAND changed in the cycle in which EN rises.
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | secondary winding Q at 2.2 GHz, primary open | `transformer.q2_low` | at least 9.8, at most 10.2 | 9.9985 |  | tt | met | transformer model |
 | secondary winding Q at 3.3 GHz, primary open | `transformer.q2_high` | at least 9.8, at most 10.2 | 9.9989 |  | tt | met | transformer model |
+| series inductance of the core's wiring across the primary, from the lead model of the drawn core, against the primary's 2.5 nH (R19, R32) | `transformer.lead_l1_pct` | at most 2 | 0.54633 | % | tt | met | transformer model |
+| series inductance of the core's wiring across the secondary, from the lead model of the drawn core, against the secondary's 3.125 nH (R19, R32) | `transformer.lead_l2_pct` | at most 2 | 0.40492 | % | tt | met | transformer model |
+| series resistance of the core's wiring across the primary, from the lead model of the drawn core, which keeps its Q at 9 or more down to 2.0 GHz (R20, R32) | `transformer.lead_r1_ohm` | at most 0.35 | 0.138 | ohm | tt | met | transformer model |
+| series resistance of the core's wiring across the secondary, from the lead model of the drawn core, which keeps its Q at 9 or more down to 2.0 GHz (R20, R32) | `transformer.lead_r2_ohm` | at most 0.44 | 0.128 | ohm | tt | met | transformer model |
 | divide ratio's distance from 16 at the low band's bottom (R7) | `cover_low_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.16 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0309 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.249 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.452 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
-| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
-| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9091 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00118 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0709 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.278 | ns | ss_cold | met on the schematic | schematic |
-| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic | schematic |
-| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic | schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.07 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0312 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.24 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.474 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
+| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61619 | V | ss_cold | met on the schematic | schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9078 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00399 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0721 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 7.8007 | ns | ff_hot | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.2706 | mA | ss_cold | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.46535 | mA | ff_hot | met on the schematic | schematic |
 | buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
 | buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
 | buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic | schematic |
@@ -173,49 +190,50 @@ in schematic and layout alike, and BAND changed in the cycle in which EN rises.
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9012 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2172 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2398 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2762 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1325 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.816 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.8969 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2284 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2469 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2847 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1445 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 17.351 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 
 ### Run time
 
-The whole `.ci/run` took 16.4 minutes on 8 cores, and the longest single run was 217 s (the flow
-bench). The longest ngspice run took 180 s (run_high in one mismatch sample at tt). The table gives
-the minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's
-wall time. Every ngspice run is one thread on its own core, so its wall time stands for its CPU
-time. The flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice its 3.6 minutes. The
-core bench runs on signoff's own extraction with every finger apart, and all other benches with
-the core run on the merged netlist.
+The `make check` run took 19 minutes on 8 cores, and the longest single run was 276 s (the
+model bench at tt). The pn and model benches each take 4 to 5 minutes a corner, above the 3-minute
+aim, because each pn code adds a four-copy transient for the pushing and two low-frequency noise
+sweeps. The table gives the minutes of each bench in that run, as printed by `tools/run_times.py`
+from each run folder's wall time. Every ngspice run is one thread on its own core, so its wall time
+stands for its CPU time. The flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice
+its wall time. The core bench runs on signoff's own extraction with every finger apart, and all
+other benches with the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | run_high | 9 | 24.6 |
-| fintank | run_low | 9 | 23.8 |
-| fintank | varactor | 3 | 8.5 |
-| fintank | model | 3 | 7.1 |
-| fintank | cal | 3 | 4.6 |
-| fintank | cover_low_top | 3 | 4.3 |
-| fintank | cover_high_top | 3 | 4.2 |
-| fintank | cover_low_bottom | 3 | 4.1 |
-| fintank | band_switch | 3 | 4.1 |
-| core | core | 3 | 4.0 |
-| fintank | cover_high_bottom | 3 | 3.9 |
-| fintank | flow | 1 | 3.6 |
-| fintank | pn_high | 3 | 1.5 |
-| fintank | divider | 3 | 1.5 |
-| fintank | stress | 1 | 1.5 |
-| fintank | pn_low | 3 | 1.4 |
+| fintank | run_low | 9 | 24.0 |
+| fintank | run_high | 9 | 23.7 |
+| fintank | model | 3 | 13.3 |
+| fintank | pn_high | 3 | 13.2 |
+| fintank | pn_low | 3 | 13.1 |
+| fintank | varactor | 3 | 7.1 |
+| fintank | cover_low_top | 3 | 4.9 |
+| fintank | cover_low_bottom | 3 | 4.6 |
+| fintank | cover_high_bottom | 3 | 4.3 |
+| fintank | cal | 3 | 4.0 |
+| fintank | cover_high_top | 3 | 4.0 |
+| fintank | band_switch | 3 | 3.8 |
+| fintank | flow | 1 | 3.3 |
+| core | core | 3 | 3.2 |
+| fintank | divider | 3 | 1.2 |
+| fintank | stress | 1 | 1.2 |
 | fintank | code_step | 9 | 0.5 |
-| fintank | bias | 3 | 0.4 |
+| fintank | bias | 3 | 0.3 |
 | fintank | logic | 1 | 0.3 |
 | fintank | vcal | 3 | 0.1 |
 | fintank | count_smoke | 3 | 0.1 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 81 | 104.2 |
+| all | | 81 | 130.3 |
 
 ## Use
 
@@ -266,7 +284,7 @@ in `signoff/pending` with its reason.
 | EN | input | Enables the selected pair's tail |
 | BAND | input | 1 selects the high band, 0 the low band; changed only while EN is low |
 | D3 to D0 | input | Bank code, the same on both windings; code 15 gives the lowest frequency |
-| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.45 mA at code 4 at tt and 4.12 mA at ss_cold (bias bench, schematic, clean-clone CI run at 35e19d7). The benches run the primary at code 3 and the secondary at code 1 |
+| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.46 mA at code 4 at tt and 4.27 mA at ss_cold (bias bench, schematic, `make check` run at c943b10). The benches run the primary at code 3 and the secondary at code 1 |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock |

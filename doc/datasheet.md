@@ -26,10 +26,11 @@ searches band and code against the 50 MHz reference before the PLL takes over.
 
 The lower end of VTUNE keeps the varactor's oxide within its rating at the top of the tank swing, so
 the PLL's loop filter must never drive VTUNE below it. At the tail codes above, the tails carry 3.91
-and 2.84 mA at tt, and the tank swings at most 0.84 V differential peak (0.42 V a side) at ff_hot, in
-the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The largest voltage across any device that the tank drives is then 1.909 V
-at ff_hot, against 1.95 V. These come from the model bench's block and transistor runs and from the
-stress bench, on the extracted core, in the CI run at 35e19d7 that the performance section names.
+and 2.83 mA at tt, and the tank swings at most 0.82 V differential peak (0.41 V a side) at ff_hot, in
+the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The
+largest voltage across any device that the tank drives is then 1.908 V at ff_hot, against 1.95 V.
+These come from the model bench's block and transistor runs and from the stress bench, on the
+extracted core, in the `make check` run at c943b10 that the performance section names.
 
 ## Calibration logic
 
@@ -75,41 +76,46 @@ RC corner.
 
 ## Performance
 
-Every figure in this section comes from one clean-clone run of `.ci/run` at commit 35e19d7, whose
-sign-off step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`. Both ended in
-`SIGNOFF PASS`. The core is simulated from its extracted layout with each MOS's parallel fingers
-merged, except in the core's own row, which uses signoff's extraction as it stands. The bias cell,
-the buffer and the divider are simulated from their schematics, so signoff words every row that
-holds them "met on the schematic". The Source column says which. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 110 C, res and cap low). Each
-row gives the worst over the corners it names, or over six fixed-seed mismatch samples where it
-asks for them. Phase noise is a Leeson estimate from `.noise` device densities and the loaded tank,
-not a periodic noise analysis. The table was written by `tools/results_table.py` from the run's
+Every figure in this section comes from one run of `make check` in the working tree at commit
+c943b10, whose sign-off step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`, as
+in `.ci/run`. `signoff/core.toml` ended in `SIGNOFF PASS`. `signoff/fintank.toml` met every row but
+the high band's phase noise at ss_cold (-107.57 against -108 dBc/Hz), which stands in
+`signoff/pending` with that figure. The core is simulated from its extracted layout with each MOS's
+parallel fingers merged, except in the core's own row, which uses signoff's extraction as it
+stands, and every bench that holds the core and the transformer holds the lead model of the core's
+tank wiring between them. The bias cell, the buffer and the divider are simulated from their
+schematics, so signoff words every row that holds them "met on the schematic". The Source column
+says which. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 110 C, res and cap low). Each row gives the worst over the corners it names, or
+over six fixed-seed mismatch samples where it asks for them. Phase noise is a Leeson estimate, not
+a periodic noise analysis: the white part from `.noise` device densities, the loaded tank and the
+tail's term of Rael and Abidi, and the 1/f^3 part from the tail current's slow noise through the
+pushing that the bench measures. The table was written by `tools/results_table.py` from the run's
 `spec/table.md` files.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9423 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.478 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9035 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7257 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 14.859 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 12.785 | ns | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.55 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 110.16 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.438 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.475 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.608 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.592 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.565 | counts | tt sample 3 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.545 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.052 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.095 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -119.69 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -116.46 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -120.24 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
-| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3662 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1185 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9424 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.479 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.901 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7339 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 17.465 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.123 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.75 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 109.81 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.459 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.43 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.497 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.531 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.55 | counts | tt sample 2 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.584 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 13.956 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.024 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -109.9 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -107.57 | dBc/Hz | ss_cold | missed on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.12 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1354 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
 | reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
@@ -120,22 +126,26 @@ not a periodic noise analysis. The table was written by `tools/results_table.py`
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | secondary winding Q at 2.2 GHz, primary open | `transformer.q2_low` | at least 9.8, at most 10.2 | 9.9985 |  | tt | met | transformer model |
 | secondary winding Q at 3.3 GHz, primary open | `transformer.q2_high` | at least 9.8, at most 10.2 | 9.9989 |  | tt | met | transformer model |
+| series inductance of the core's wiring across the primary, from the lead model of the drawn core, against the primary's 2.5 nH (R19, R32) | `transformer.lead_l1_pct` | at most 2 | 0.54633 | % | tt | met | transformer model |
+| series inductance of the core's wiring across the secondary, from the lead model of the drawn core, against the secondary's 3.125 nH (R19, R32) | `transformer.lead_l2_pct` | at most 2 | 0.40492 | % | tt | met | transformer model |
+| series resistance of the core's wiring across the primary, from the lead model of the drawn core, which keeps its Q at 9 or more down to 2.0 GHz (R20, R32) | `transformer.lead_r1_ohm` | at most 0.35 | 0.138 | ohm | tt | met | transformer model |
+| series resistance of the core's wiring across the secondary, from the lead model of the drawn core, which keeps its Q at 9 or more down to 2.0 GHz (R20, R32) | `transformer.lead_r2_ohm` | at most 0.44 | 0.128 | ohm | tt | met | transformer model |
 | divide ratio's distance from 16 at the low band's bottom (R7) | `cover_low_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.16 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0309 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.249 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.452 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 61.685 | % | ff_hot | met on the schematic | schematic |
-| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61634 | V | ss_cold | met on the schematic | schematic |
-| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9091 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00118 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0709 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 5.278 | ns | ss_cold | met on the schematic | schematic |
-| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.1231 | mA | ss_cold | met on the schematic | schematic |
-| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.47963 | mA | ff_hot | met on the schematic | schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.07 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0312 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.24 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.474 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
+| VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61619 | V | ss_cold | met on the schematic | schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9078 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00399 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0721 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 7.8007 | ns | ff_hot | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.2706 | mA | ss_cold | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.46535 | mA | ff_hot | met on the schematic | schematic |
 | buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
 | buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
 | buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic | schematic |
@@ -146,12 +156,12 @@ not a periodic noise analysis. The table was written by `tools/results_table.py`
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9012 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2172 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2398 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2762 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1325 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 14.816 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.8969 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2284 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2469 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2847 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1445 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 17.351 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 
 ### Model against the transistors
 
@@ -160,19 +170,20 @@ from a 1 mV kick) with VTUNE at VCAL. The table gives the worst of codes 0, 8 an
 corner. The running pair's and the buffer's capacitance come from one driven block run at code 8
 in each band and are added at every code, so codes 0 and 15 test the model away from the point at
 which it was fitted. The model's swing is at code 8. Its phase noise is the worst code of the
-Leeson estimate, with the noise factor from one `.noise` at code 8, beside the phase-noise bench,
-which runs its own transistor oscillator and `.noise` at each code. Both come from the same CI
-run.
+Leeson estimate, with the noise factor, the tail's current noise and the pushing from the same code
+as the phase-noise bench but measured at code 8 only, beside the phase-noise bench, which measures
+them at each code. The pushing is largest at code 0, so the model reads up to 2.5 dB better at ss_cold.
+Both come from the same run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Frequency error, worst of both bands (%) | 0.314 | 0.366 | 0.269 |
-| Low band swing at code 8, model / transistors (V, differential peak) | 0.537 / 0.538 | 0.459 / 0.460 | 0.597 / 0.597 |
-| High band swing at code 8, model / transistors (V, differential peak) | 0.513 / 0.509 | 0.432 / 0.428 | 0.573 / 0.568 |
-| Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -120.21 / -120.24 | -120.43 / -120.48 | -119.68 / -119.69 |
-| High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -116.72 / -116.90 | -116.59 / -116.75 | -116.42 / -116.46 |
-| Low band rejection of the other mode, model, worst code (dB) | 16.35 | 16.48 | 16.25 |
-| High band rejection of the other mode, model, worst code (dB) | 9.16 | 8.99 | 9.25 |
+| Frequency error, worst of both bands (%) | 0.319 | 0.385 | 0.272 |
+| Low band swing at code 8, model / transistors (V, differential peak) | 0.529 / 0.529 | 0.469 / 0.470 | 0.569 / 0.569 |
+| High band swing at code 8, model / transistors (V, differential peak) | 0.510 / 0.507 | 0.447 / 0.444 | 0.551 / 0.547 |
+| Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -113.89 / -113.12 | -112.44 / -109.90 | -115.10 / -115.10 |
+| High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -110.82 / -111.04 | -109.47 / -107.57 | -112.04 / -112.23 |
+| Low band rejection of the other mode, model, worst code (dB) | 16.36 | 16.42 | 16.24 |
+| High band rejection of the other mode, model, worst code (dB) | 9.15 | 9.01 | 9.22 |
 
 The model's rejection is the other mode's loss at the running pair's port over half the
 conductance that the saturated pair offers it, so it is positive whenever the other mode decays.
@@ -182,11 +193,12 @@ up to 5% high at code 15 against the transistors.
 
 ## Plots
 
-`tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same CI
-run at 35e19d7. The frequency against code is the model's table at each corner, from block runs of
+`tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same
+`make check` run at c943b10. The frequency against code is the model's table at each corner, from block runs of
 the extracted core, as the calibration bench uses it. The start-up is the tank voltage of run_low
 and run_high at tt, the whole circuit with the extracted core. The phase noise is the Leeson curve
-of the worst code from the phase-noise benches at tt, and the calibration error is the model's
+of the worst code from the phase-noise benches at tt, with its 1/f^3 region below the corner that
+the pushing sets and, dotted, the curve without the tail term and the pushing, and the calibration error is the model's
 frequency at the code that the logic chose for every target at each corner. The drawn core is the
 layout that `make layout` writes.
 

@@ -19,6 +19,15 @@ Figures come from the schematic at tt unless a note says otherwise.
 - **Varactor range of about 1%.** A 60 um wide varactor gave 74 fF of range on 3.3 pF at code 15.
   We widened it to 300 um on the primary and 340 um on the secondary for about 2.5% each way at
   code 15, and took the added fixed capacitance out of the fixed MIM.
+- **Band ends moved by the compact core and its leads.** The compact drawing changed the extracted
+  capacitance, and the leads add to each winding. With the first-cut anti-parallel MIMs the tops
+  cleared their targets by only 1.2% (low band, 2.428 GHz) and 1.0% (high band, 3.635 GHz) at
+  ss_cold, while the bottoms cleared theirs by 3.8% and 4.5% at ff_hot (cover benches, development
+  runs). The model from the 16-code `.ac` at ss_cold and ff_hot, with the cover benches' ratio to it,
+  balanced both ends of each band at 48 fF less on the primary and 32 fF less on the secondary
+  (differential), so the MIMs went from 11.27 to 10.75 um and from 12.56 to 12.24 um in the schematic
+  and the layout together. The cover benches then gave 2.476, 1.942, 3.729 and 2.901 GHz, 2.9 to 3.6%
+  inside every target, and the largest code step rose from 2.156 to 2.248% at ss_cold.
 - **Mode ratio 1% low.** Transients of the loaded oscillator gave 1.485 between the modes instead of
   1.5, because the running pairs and the buffer add more capacitance on the primary than the
   small-signal runs showed. We took 4.6% off the primary's capacitance and put 2% on the
@@ -335,6 +344,17 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
   keep-alive current below 1 uA now holds it near threshold, for 3 to 5 ns settling.
 - **VCAL at 0.603 V at ss_cold.** The replica ran at 0.25 uA/um. At 0.19 uA/um VCAL is 0.616 V
   there, and the shares of the C-V range are 50, 56 and 62% at ss_cold, tt and ff_hot.
+- **Tail current noise from a weak-inversion mirror.** The reference and DAC nfets at L 1 ran at
+  gm/ID 18, and the tail's diode at L 0.5 was one 4 um finger, so the mirror chain made nearly all of
+  the tail current's noise at 1 MHz, which the pushing turns into phase noise (phase-noise note
+  below). The reference, DAC, buffer and VCAL sinks now run at L 4 with 2.8 um fingers (gm/ID near 7),
+  and the keep-alive at L 8 to stay a trickle at the higher gate voltage. The code-4 tail at ss_cold
+  rose from 4.12 to 4.25 mA and its gate settled in 4.5 ns instead of 5.3 ns (bias bench, development
+  runs).
+- **Tail gate settling of 11.5 to 12.4 ns at L 1.** A tail and diode at L 1 and the same W/L quarter
+  the flicker current but quadruple the gate capacitance, which the output mirror charges with only
+  I_tail/24 at code 0. W 120 at L 1 still took 10.4 ns at ff_hot. The tail and its diode are at
+  L 0.75 with the original W/L (W 144 and 6 um), which settles in 7.4 to 7.8 ns.
 - **Buffer input load of 42 fF a side.** A 24 um pair was wider than the swing needed. At 16 um the
   load is 29 fF and the output still swings 770 mV peak-to-peak or more.
 
@@ -551,50 +571,50 @@ step. For noise the local slope of the central difference is the one that counts
 
 ### Results
 
-Results of `signoff sim signoff/fintank.toml pn_low` and `pn_high` at tt, ss_cold and ff_hot
-(extracted core with schematic bias and buffer, development runs), every code the bench runs. K is
-the pushing, S_i the root density of the tail current at 1 MHz, and L_white, L_push and L are in
-dBc/Hz at 1 MHz.
+Results of the pn benches in `make check` at c943b10 (extracted core of the compact drawing with
+its tails at L 0.75, lead model in place, bias cell with its mirror chain at L 4 and buffer from
+their schematics), every code the bench runs. K is the pushing, S_i the root density of the tail
+current at 1 MHz, and L_white, L_push and L are in dBc/Hz at 1 MHz.
 
 | Band, corner, code | f0 | V0 | F0 | F | L_white | K | S_i | L_push | fc | L |
 |---|---|---|---|---|---|---|---|---|---|---|
-| low, tt, 0 | 2.455 GHz | 0.684 V | 5.97 | 8.18 | -116.73 | 4.048 MHz/mA | 844 pA/rtHz | -112.34 | 2.75 MHz | -110.99 |
-| low, tt, 8 | 2.104 GHz | 0.506 V | 4.85 | 6.54 | -116.53 | 3.131 MHz/mA | 844 pA/rtHz | -114.57 | 1.57 MHz | -112.43 |
-| low, tt, 15 | 1.899 GHz | 0.447 V | 4.49 | 6.01 | -117.11 | 2.340 MHz/mA | 844 pA/rtHz | -117.10 | 1.00 MHz | -114.09 |
-| low, ss_cold, 0 | 2.364 GHz | 0.610 V | 6.13 | 8.46 | -117.24 | 7.317 MHz/mA | 819 pA/rtHz | -107.45 | 9.53 MHz | -107.02 |
-| low, ss_cold, 8 | 2.008 GHz | 0.431 V | 4.83 | 6.56 | -116.76 | 4.597 MHz/mA | 819 pA/rtHz | -111.49 | 3.36 MHz | -110.36 |
-| low, ss_cold, 15 | 1.804 GHz | 0.372 V | 4.42 | 5.93 | -117.19 | 3.239 MHz/mA | 819 pA/rtHz | -114.53 | 1.84 MHz | -112.65 |
-| low, ff_hot, 0 | 2.542 GHz | 0.744 V | 5.54 | 7.64 | -116.16 | 0.341 MHz/mA | 861 pA/rtHz | -133.66 | 0.02 MHz | -116.08 |
-| low, ff_hot, 8 | 2.201 GHz | 0.563 V | 4.57 | 6.22 | -116.00 | 1.462 MHz/mA | 861 pA/rtHz | -121.01 | 0.32 MHz | -114.81 |
-| low, ff_hot, 15 | 1.997 GHz | 0.503 V | 4.27 | 5.77 | -116.63 | 1.252 MHz/mA | 861 pA/rtHz | -122.36 | 0.27 MHz | -115.60 |
-| high, tt, 0 | 3.660 GHz | 0.739 V | 5.71 | 7.64 | -115.24 | 4.050 MHz/mA | 983 pA/rtHz | -111.01 | 2.65 MHz | -109.62 |
-| high, tt, 8 | 3.124 GHz | 0.475 V | 4.30 | 5.65 | -113.63 | 3.372 MHz/mA | 983 pA/rtHz | -112.60 | 1.27 MHz | -110.07 |
-| high, tt, 15 | 2.816 GHz | 0.390 V | 3.84 | 4.99 | -113.45 | 2.606 MHz/mA | 983 pA/rtHz | -114.84 | 0.73 MHz | -111.08 |
-| high, ss_cold, 0 | 3.528 GHz | 0.659 V | 5.73 | 7.78 | -115.77 | 8.270 MHz/mA | 949 pA/rtHz | -105.12 | 11.63 MHz | -104.76 |
-| high, ss_cold, 8 | 2.981 GHz | 0.399 V | 4.18 | 5.55 | -113.71 | 5.034 MHz/mA | 949 pA/rtHz | -109.43 | 2.68 MHz | -108.05 |
-| high, ss_cold, 15 | 2.674 GHz | 0.318 V | 3.70 | 4.85 | -113.33 | 3.565 MHz/mA | 949 pA/rtHz | -112.43 | 1.23 MHz | -109.84 |
-| high, ff_hot, 0 | 3.784 GHz | 0.794 V | 5.41 | 7.24 | -114.57 | -1.177 MHz/mA | 1006 pA/rtHz | -121.54 | 0.20 MHz | -113.78 |
-| high, ff_hot, 8 | 3.267 GHz | 0.532 V | 4.18 | 5.49 | -113.16 | 1.491 MHz/mA | 1006 pA/rtHz | -119.49 | 0.23 MHz | -112.25 |
-| high, ff_hot, 15 | 2.961 GHz | 0.440 V | 3.76 | 4.90 | -112.99 | 1.435 MHz/mA | 1006 pA/rtHz | -119.82 | 0.21 MHz | -112.17 |
+| low, tt, 0 | 2.479 GHz | 0.714 V | 6.05 | 8.63 | -116.85 | 4.026 MHz/mA | 589 pA/rtHz | -115.51 | 1.36 MHz | -113.12 |
+| low, tt, 8 | 2.123 GHz | 0.527 V | 4.91 | 6.89 | -116.66 | 3.313 MHz/mA | 589 pA/rtHz | -117.20 | 0.88 MHz | -113.91 |
+| low, tt, 15 | 1.916 GHz | 0.467 V | 4.55 | 6.34 | -117.28 | 2.517 MHz/mA | 589 pA/rtHz | -119.59 | 0.59 MHz | -115.28 |
+| low, ss_cold, 0 | 2.385 GHz | 0.663 V | 6.35 | 9.17 | -117.63 | 7.107 MHz/mA | 580 pA/rtHz | -110.71 | 4.92 MHz | -109.90 |
+| low, ss_cold, 8 | 2.025 GHz | 0.468 V | 5.00 | 7.09 | -117.15 | 4.721 MHz/mA | 580 pA/rtHz | -114.26 | 1.95 MHz | -112.46 |
+| low, ss_cold, 15 | 1.819 GHz | 0.406 V | 4.58 | 6.42 | -117.64 | 3.359 MHz/mA | 580 pA/rtHz | -117.22 | 1.10 MHz | -114.41 |
+| low, ff_hot, 0 | 2.568 GHz | 0.751 V | 5.50 | 7.89 | -116.06 | 0.382 MHz/mA | 597 pA/rtHz | -135.86 | 0.01 MHz | -116.01 |
+| low, ff_hot, 8 | 2.222 GHz | 0.567 V | 4.54 | 6.42 | -115.91 | 1.717 MHz/mA | 597 pA/rtHz | -122.80 | 0.20 MHz | -115.10 |
+| low, ff_hot, 15 | 2.015 GHz | 0.508 V | 4.25 | 5.97 | -116.58 | 1.512 MHz/mA | 597 pA/rtHz | -123.91 | 0.18 MHz | -115.84 |
+| high, tt, 0 | 3.728 GHz | 0.788 V | 5.79 | 8.12 | -115.42 | 3.960 MHz/mA | 683 pA/rtHz | -114.37 | 1.27 MHz | -111.85 |
+| high, tt, 8 | 3.179 GHz | 0.504 V | 4.34 | 5.95 | -113.80 | 3.988 MHz/mA | 683 pA/rtHz | -114.31 | 0.89 MHz | -111.04 |
+| high, tt, 15 | 2.863 GHz | 0.411 V | 3.87 | 5.24 | -113.62 | 2.988 MHz/mA | 683 pA/rtHz | -116.81 | 0.48 MHz | -111.92 |
+| high, ss_cold, 0 | 3.592 GHz | 0.734 V | 5.92 | 8.48 | -116.23 | 8.221 MHz/mA | 668 pA/rtHz | -108.21 | 6.34 MHz | -107.57 |
+| high, ss_cold, 8 | 3.032 GHz | 0.441 V | 4.29 | 5.98 | -114.17 | 5.574 MHz/mA | 668 pA/rtHz | -111.59 | 1.81 MHz | -109.68 |
+| high, ss_cold, 15 | 2.717 GHz | 0.352 V | 3.78 | 5.20 | -113.82 | 3.862 MHz/mA | 668 pA/rtHz | -114.77 | 0.80 MHz | -111.26 |
+| high, ff_hot, 0 | 3.854 GHz | 0.817 V | 5.40 | 7.52 | -114.53 | -1.432 MHz/mA | 693 pA/rtHz | -123.08 | 0.14 MHz | -113.96 |
+| high, ff_hot, 8 | 3.324 GHz | 0.542 V | 4.15 | 5.66 | -113.08 | 2.100 MHz/mA | 693 pA/rtHz | -119.75 | 0.22 MHz | -112.23 |
+| high, ff_hot, 15 | 3.011 GHz | 0.447 V | 3.73 | 5.04 | -112.90 | 1.851 MHz/mA | 693 pA/rtHz | -120.85 | 0.16 MHz | -112.25 |
 
-Every row at tt and ff_hot meets -108 dBc/Hz. At ss_cold code 0 misses in both bands, by 3.2 dB in
-the high band and 1.0 dB in the low band, and there the pushing term exceeds the white part by
-10 dB. K doubles at ss_cold (8.3 and 7.3 MHz/mA at code 0 against 4.0 at tt), while the swing's
-sensitivity to the current stays at 190 and 239 V/A (190 and 243 V/A at tt). The frequency's sensitivity to the swing is
-what doubles, so the varactors' average capacitance depends more on the swing at that corner.
-S_i stays at 0.82 to 1.01 nA/rtHz at every corner.
+The worst figure is code 0 at ss_cold in both bands, where the pushing term exceeds the white part
+by 8 dB in the high band and 7 dB in the low band. K doubles at ss_cold (8.2 and 7.1 MHz/mA at code
+0 against 4.0 at tt), while the swing's sensitivity to the tail current changes little (201 V/A in
+the high band at code 0, both at tt and at ss_cold), so it is the frequency's sensitivity to the swing that doubles: the
+varactors' average capacitance depends more on the swing at that corner. At ff_hot code 0 the
+pushing changes sign near the operating point, so K is small there and the central difference is
+the local slope.
 
-At ff_hot code 0 the pushing changes sign near the operating point (high band: -1.76 MHz/mA above
-and -0.59 below), so K is small there and the central difference is the local slope.
-
-The model at tt gives -112.42 and -109.90 dBc/Hz in the low and high band (development run, model
-with the pushing of code 8 for every code), against -110.99 and -109.62 from the pn benches, whose
-worst code is 0, where the pushing is largest.
+The model, from the same run, gives -113.89 and -110.82 dBc/Hz in the low and high band at tt,
+-112.44 and -109.47 at ss_cold, and -115.10 and -112.04 at ff_hot. It takes the pushing of code 8
+for every code, so it reads up to 2.5 dB better than the pn benches at ss_cold, whose worst code
+is 0.
 
 ### Design for the pushing term
 
-The figures above left the high band at ss_cold 3 dB short of -108 dBc/Hz and the low band 1 dB
-short, both at code 0. We worked on the tail current's slow noise, which the bias chain dominates.
+The first estimate with the pushing, on the earlier drawing with the lead model at its budget and
+the bias cell as first built, left the high band at ss_cold 3.2 dB short of -108 dBc/Hz (-104.76)
+and the low band 1.0 dB short (-107.02), both at code 0. We worked on the tail current's slow noise, which the bias chain dominates.
 At 1 MHz the mirror diode that the tail copies 24 times made 39% of it, almost all flicker, and the
 reference and DAC nfets of the mirror chain another 51%, which sat at gm/ID 18 (L 1). Each attempt
 below is one `signoff sim signoff/fintank.toml pn_high --corner ss_cold` at the worst code (0),
@@ -612,6 +632,7 @@ the tail needs no drawing, and then on the extracted core. Every figure is a Lee
 | 6. Attempt 4 with the tail and diode at L 0.75 (W 144) | schematic | 668 | 8.73 | -107.69 | -106.99 |
 | As drawn, bias cell unchanged | extracted | 949 | 8.48 | -104.90 | -104.58 |
 | Attempt 4 | extracted | 766 | 7.98 | -107.30 | -106.77 |
+| Attempt 6, drawn (the design as built) | extracted | 668 | 8.22 | -108.21 | -107.57 |
 
 Doubling W and L of the mirror nfets at the same gm/ID cut their flicker but left their white
 noise, which a mirror at gm/ID 18 multiplies 45 times into the tail. Strong inversion at L 4 cut
@@ -620,8 +641,12 @@ instead of 5.3 ns at ss_cold, code-4 tail 4.25 mA instead of 4.12). The tail's a
 flicker current goes as 1/L^2 at a given current, so L 1 quartered it, but four times the gate
 capacitance made the bias cell's tail gate settle in 11.5 to 12.4 ns, and W 120 at L 1 still took
 10.4 ns at ff_hot, against 10 ns. We kept strong inversion in the mirror chain and L 0.75 at the
-original W/L (W 144), which settles in 7.4 to 7.8 ns. The figures of the final drawing are in
-the README and the datasheet.
+original W/L (W 144), which settles in 7.4 to 7.8 ns. Three more attempts were stopped by the bias
+bench before any phase-noise run: the tail and diode at W 120 and L 1 (10.4 ns at ff_hot), the
+reference and DAC nfets at L 8 for gm/ID near 5 (11.4 ns at ff_hot), and that with the pfet mirror
+at L 1 as well (11.0 to 12.5 ns). The design as built misses -108 dBc/Hz by 0.43 dB in the high band
+at ss_cold and code 0 and stands in `signoff/pending` with that figure. Its other figures are in the
+README and the datasheet.
 
 A low-pass on the tail gate below 1 MHz would remove the bias chain's share altogether, but the
 bias chain is switched with EN and its gate must settle within 10 ns, so such a filter needs a
