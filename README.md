@@ -249,8 +249,8 @@ the core, and `make datasheet-plots` redraws the datasheet's plots from the run 
 
 `make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
 1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
-signoff's verdicts to `doc/crossings.md`. Its run at b1d270e took 15.1 minutes with two simulations
-side by side.
+signoff's verdicts to `doc/crossings.md`. Its run at 4dc826b, on the compact core with its leads,
+met every row at all four crossings and took 15.4 minutes with two simulations side by side.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
 Verilog 13 (Icarus 12 cannot compile the table oscillator of the logic benches), Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at

@@ -327,6 +327,11 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
   the crossings too. After the bank retrim the largest step is 2.286% at ff_cap_high, the closest
   to the 2.3% budget of any corner, and the calibration error is at most 1.163% (ss_hot), with no
   miss over 1.5% (crossings run at b1d270e, extracted core).
+- **Crossings of the compact core.** Run again on the compact core with its leads, its L 0.75 tails
+  and the bias cell's L 4 mirror chain, every row was met at all four crossings. The largest code
+  step is 2.261% at ss_hot, the low band's top 2.476 GHz at ss_hot, the calibration error at most
+  1.162% (ss_hot) and the bias cell's tail gate settles in 8.58 ns at worst (crossings run at
+  4dc826b, extracted core).
 
 ## Bias and buffer
 
