@@ -125,7 +125,8 @@ and BAND changed in the cycle in which EN rises. The high band's phase noise mis
 0.43 dB at ss_cold and code 0 (-107.57 dBc/Hz), after the recorded attempts of the design notes,
 and stands in `signoff/pending` with that figure, so the configuration ends in `SIGNOFF OPEN`. The
 stretch row on the low band's phase noise at tt (-113.12 against -115 dBc/Hz) gates nothing and is
-listed there too.
+listed there too. A clean-clone `.ci/run` at 6e986a9 with an empty HOME gave the same verdicts and
+both configurations' `spec/table.md` files to the last digit, in 17.7 minutes on 8 cores.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
