@@ -8,38 +8,24 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from fintank import measure, model  # noqa: E402
-from oscillator import header, oscillator, run  # noqa: E402
+from oscillator import copies_transient, header, oscillator, run  # noqa: E402
 import pn  # noqa: E402
 from tank import corner_tank, running_additions, tank_at  # noqa: E402
 
 CODES = (0, 8, 15)
 OFFSET_HZ = 1e6
 
+
 # The core with its buffer and the buffer's next-stage load, three codes side by side, from a 1 mV kick.
-TRANSISTORS = """model check, transistors
-{circuit}
-{kicks}
-.control
-set num_threads=1
-save {saves}
-tran 5p 40n 0 5p
-{lets}
-wrdata {out} {vectors}
-.endc
-.end
-"""
-
-
 def transistor_runs(work, band):
     # the core's own nodes, behind the leads, where the model takes its swing
     port_p, port_n = ("c1p", "c1n") if band == "high" else ("c2p", "c2n")
     circuit = header() + "".join(oscillator(f"_{code}", band, code) for code in CODES)
-    kicks = "\n".join(f"ikick_{code} p1n_{code} p1p_{code} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for code in CODES)
-    saves = " ".join(f"{port_p}_{code} {port_n}_{code}" for code in CODES)
-    lets = "\n".join(f"let tank_{code} = v({port_p}_{code})-v({port_n}_{code})" for code in CODES)
+    kicks = [f"ikick_{code} p1n_{code} p1p_{code} pwl(0 0 1n 0 1.05n 25u 1.1n 0)" for code in CODES]
+    tanks = {f"tank_{code}": (f"{port_p}_{code}", f"{port_n}_{code}") for code in CODES}
     out = work / f"transistors_{band}.txt"
-    run(TRANSISTORS.format(circuit=circuit, kicks=kicks, saves=saves, lets=lets, out=out,
-                           vectors=" ".join(f"tank_{code}" for code in CODES)), work / f"transistors_{band}.sp", out)
+    run(copies_transient("model check, transistors", circuit, kicks, tanks, "40n", out),
+        work / f"transistors_{band}.sp", out)
     time, tanks = measure.read_wrdata(out, len(CODES))
     result = {}
     for code, tank in zip(CODES, tanks):

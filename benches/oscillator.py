@@ -26,6 +26,32 @@ cfilter{tag} vcal{tag} 0 10p
 {tune}
 """
 
+# Several tagged copies in one transient from the same kick, so that their time steps match, and each
+# copy's tank voltage written out.
+COPIES = """{title}
+{circuit}
+{sources}
+.control
+set num_threads=1
+save {saves}
+tran 5p {stop} 0 5p
+{lets}
+wrdata {out} {vectors}
+.endc
+.end
+"""
+
+
+def copies_transient(title, circuit, sources, tanks, stop, out, nodes=()):
+    """Deck of oscillator copies in one transient; tanks maps each written vector to its two nodes, and
+    nodes are written after them as they are."""
+    vectors = list(tanks) + [f"v({node})" for node in nodes]
+    return COPIES.format(title=title, circuit=circuit, sources="\n".join(sources),
+                         saves=" ".join([f"{plus} {minus}" for plus, minus in tanks.values()] + list(nodes)),
+                         lets="\n".join(f"let {name} = v({plus})-v({minus})" for name, (plus, minus) in tanks.items()),
+                         stop=stop, out=out, vectors=" ".join(vectors))
+
+
 CONTROL_PINS = ("en", "band", "d3", "d2", "d1", "d0", "tp2", "tp1", "tp0", "ts2", "ts1", "ts0")
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from fintank import leeson, measure  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from oscillator import flatten, header, oscillator, read_subcircuits, run  # noqa: E402
+from oscillator import copies_transient, flatten, header, oscillator, read_subcircuits, run  # noqa: E402
 
 OFFSET_HZ = 1e6
 CODES = (0, 8, 15)
@@ -53,21 +53,11 @@ print all > {out_noise}
 """
 
 # One copy without a test current, one with the pair's current raised, one with it lowered and one with DC
-# current moved from one half of the winding to the other, all from the same kick, so that their time steps match.
-PUSHING = """pn pushing
-{circuit}
-{sources}
-.control
-set num_threads=1
-save {saves}
-tran 5p 70n 0 5p
-{lets}
-wrdata {out} {vectors}
-.endc
-.end
-"""
+# current moved from one half of the winding to the other.
 PUSHING_COPIES = ("_zero", "_up", "_down", "_moved")
-PUSHING_START = 45e-9
+# The varactor swing is rectified onto VCAL, which settles with about 45 ns, and K read while it
+# drifts comes out some 9% high. Two windows after 5 time constants are compared.
+PUSHING_WINDOWS = ((160e-9, 210e-9), (210e-9, 260e-9))
 
 # A test current into a node that carries no DC current leaves the bias point as it is.
 LOW_FREQUENCY = """pn low-frequency noise
@@ -179,7 +169,8 @@ def tail_current(band):
 
 # PUSHING
 def pushing(work, band, code, tag):
-    """df/dI of the pair's total current by a central difference of two test currents at the tail node.
+    """df/dI of the pair's total current by a central difference of two test currents at the tail node,
+    the mean of two windows in which the amplitude and VCAL have settled.
 
     A current drawn from the tail node to VSS adds to the current that the pair carries, because the
     tail device still sinks its own. The moved copy passes the same current from the p drain to the
@@ -204,20 +195,30 @@ def pushing(work, band, code, tag):
                 f"itest_moved_p {drain_p}_moved {tail_node('_moved')} dc {step:.6g}",
                 f"itest_moved_n {tail_node('_moved')} {drain_n}_moved dc {step:.6g}"]
     out = work / f"pushing_{tag}.txt"
-    run(PUSHING.format(circuit=circuit, sources="\n".join(sources),
-                       saves=" ".join(f"{port_p}{copy} {port_n}{copy}" for copy in PUSHING_COPIES),
-                       lets="\n".join(f"let tank{copy} = v({port_p}{copy})-v({port_n}{copy})" for copy in PUSHING_COPIES),
-                       out=out, vectors=" ".join(f"tank{copy}" for copy in PUSHING_COPIES)),
+    tanks = {f"tank{copy}": (f"{port_p}{copy}", f"{port_n}{copy}") for copy in PUSHING_COPIES}
+    stop = PUSHING_WINDOWS[-1][1]
+    run(copies_transient("pn pushing", circuit, sources, tanks, f"{stop * 1e9:g}n", out, nodes=["vcal_zero"]),
         work / f"pushing_{tag}.sp", out)
-    time, tanks = measure.read_wrdata(out, len(PUSHING_COPIES))
-    frequency = {copy: measure.frequency(time, tank, start=PUSHING_START, stop=time[-1])
-                 for copy, tank in zip(PUSHING_COPIES, tanks)}
-    amplitude = {copy: measure.amplitude(time, tank, start=PUSHING_START, stop=time[-1])
-                 for copy, tank in zip(PUSHING_COPIES, tanks)}
-    slope = (frequency["_up"] - frequency["_down"]) / (2 * step)
-    if slope == 0:
+    time, columns = measure.read_wrdata(out, len(PUSHING_COPIES) + 1)
+    waves, vcal = columns[:-1], columns[-1]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the pushing run ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.0f} ns")
+
+    windows = []
+    for start, end in PUSHING_WINDOWS:
+        frequency = {copy: measure.frequency(time, tank, start=start, stop=end) for copy, tank in zip(PUSHING_COPIES, waves)}
+        amplitude = {copy: measure.amplitude(time, tank, start=start, stop=end) for copy, tank in zip(PUSHING_COPIES, waves)}
+        windows.append({"frequency": frequency, "amplitude": amplitude,
+                        "slope": (frequency["_up"] - frequency["_down"]) / (2 * step),
+                        "vcal": measure.average(time, vcal, start=start, stop=end)})
+    if any(window["slope"] == 0 for window in windows):
         raise ValueError("the test currents did not move the frequency")
+    frequency, amplitude = windows[-1]["frequency"], windows[-1]["amplitude"]
+    slope = 0.5 * (windows[0]["slope"] + windows[1]["slope"])
     return {"pushing_hz_per_a": slope, "step_a": step, "pushing_frequency_hz": frequency["_zero"],
+            "pushing_windows_hz_per_a": [window["slope"] for window in windows],
+            "pushing_window_change": windows[1]["slope"] / windows[0]["slope"] - 1,
+            "vcal_drift_v": windows[1]["vcal"] - windows[0]["vcal"],
             "rise_hz_per_a": (frequency["_up"] - frequency["_zero"]) / step,
             "fall_hz_per_a": (frequency["_zero"] - frequency["_down"]) / step,
             "moved_hz_per_a": (frequency["_moved"] - frequency["_zero"]) / step,
@@ -334,7 +335,8 @@ def pushing_terms(terms, pushing_hz_per_a, white_dbc, offset_hz=OFFSET_HZ):
     density = at_offset(terms["tail_noise"], "total", offset_hz)
     pushed = leeson.pushing_noise(offset_hz, pushing_hz_per_a, density)
     corner = leeson.pushing_corner(offset_hz, pushed, 10 ** (white_dbc / 10))
-    return {"tail_noise_a2_hz": density, "flicker_share": at_offset(terms["tail_noise"], "flicker", offset_hz) / density,
+    return {"tail_noise_a2_hz": density, "bias_noise_a2_hz": at_offset(terms["tail_noise"], "bias", offset_hz),
+            "flicker_share": at_offset(terms["tail_noise"], "flicker", offset_hz) / density,
             "tail_device_share": at_offset(terms["tail_noise"], "tail_device", offset_hz) / density,
             "pushing_dbc": 10 * np.log10(pushed), "flicker_corner_hz": corner}
 
@@ -385,6 +387,9 @@ def main():
               f"(rise {result['rise_hz_per_a'] / 1e9:.3f}, fall {result['fall_hz_per_a'] / 1e9:.3f}, "
               f"moved between the sides {result['moved_hz_per_a'] / 1e9:.4f} MHz/mA), "
               f"swing {result['amplitude_slope_v_per_a']:.1f} V/A")
+        first, second = result["pushing_windows_hz_per_a"]
+        print(f"  pushing in the two windows {first / 1e9:.4f} and {second / 1e9:.4f} MHz/mA "
+              f"({result['pushing_window_change'] * 100:+.2f} %), VCAL moved {result['vcal_drift_v'] * 1e3:+.3f} mV between them")
         print(f"  tail current noise {np.sqrt(result['tail_noise_a2_hz']) * 1e12:.1f} pA/rtHz at 1 MHz, "
               f"{result['flicker_share'] * 100:.1f} % flicker, tail device {result['tail_device_share'] * 100:.1f} %, "
               f"bias cell {(1 - result['tail_device_share']) * 100:.1f} %")
@@ -400,7 +405,10 @@ def main():
     print(f"pn_pushing_dbc = {worst['pushing_dbc']:.2f}")
     print(f"pn_no_tail_dbc = {worst['pn_no_tail_dbc']:.2f}")
     print(f"pushing_mhz_per_ma = {worst['pushing_hz_per_a'] / 1e9:.4f}")
+    print(f"pushing_window_change_pct = {max(abs(result['pushing_window_change']) for result in results) * 100:.3f}")
+    print(f"vcal_drift_mv = {max(abs(result['vcal_drift_v']) for result in results) * 1e3:.4f}")
     print(f"tail_noise_pa = {np.sqrt(worst['tail_noise_a2_hz']) * 1e12:.2f}")
+    print(f"bias_noise_pa = {max(np.sqrt(result['bias_noise_a2_hz']) for result in results) * 1e12:.2f}")
     print(f"flicker_corner_khz = {worst['flicker_corner_hz'] / 1e3:.2f}")
     print(f"tail_device_corner_khz = {worst['tail_corner_hz'] / 1e3:.2f}")
     print(f"pair_device_corner_khz = {worst['pair_corner_hz'] / 1e3:.2f}")

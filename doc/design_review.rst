@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 Each finding below was worked through as a concrete case, and the plan was fixed before the first
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
 (layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
-R19 to R28, and reviews of the plan's changed parts added R29 to R38. R24 to R31 and R33 to R38 are
+R19 to R28, and reviews of the plan's changed parts added R29 to R38. A review of the drawn tank's
+phase noise, leads and current density added R39 to R47. R24 to R31, R33 to R39 and R41 to R47 are
 not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
 last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
@@ -241,3 +242,13 @@ met stands in ``signoff/pending`` with its figure.
        error. The resistance budgets are 0.35 ohm across the primary and 0.44 ohm across the
        secondary.
      - The four lead rows of bench ``transformer``.
+   * - R40
+     - The pushing deck read K from 45 to 70 ns, while VCAL still drifted with about 45 ns as the
+       varactor swing was rectified onto it. K read 8.22 MHz/mA there against 7.57 over 150 to
+       250 ns (high band, ss_cold, code 0), so the estimate was about 0.6 dB pessimistic.
+     - degrades margin
+     - The pushing run lasts 260 ns and K is the mean of two windows, 160 to 210 ns and 210 to
+       260 ns, after more than three time constants of VCAL. Both windows, their change and
+       VCAL's drift between them are printed.
+     - Benches ``pn_low`` and ``pn_high`` print K from both windows (rows ``pushing_settled_low``
+       and ``pushing_settled_high``, at most 2% apart). The model bench uses the same code.

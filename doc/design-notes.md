@@ -172,7 +172,13 @@ Both are inside their budgets with room for the model's error of about a third (
 at worst on the primary). The tables were worked out for the first-cut fixed MIMs (11.27 and 12.56 um). The retrim
 to 10.75 and 12.24 um takes 9% and 5% off those MIMs and about 3% off each winding's capacitance,
 which moves the shares by a few percent. We did not work the tables again, and the model keeps
-the values above. Two thirds of the trunk's inductance and most of its resistance sit in
+the values above.
+
+The model holds the kit's typical sheet and via resistance at every corner. Its high-resistance
+files raise metal 5 by 18% and the lower metals by 11 to 13%, and the vias by up to 2.63 times
+(via 1). Across the primary the metal 5 sheets make 37 of the 134 mohm at code 15, so even with
+every other part 2.63 times higher the primary stays below 0.30 ohm, inside its 0.35 ohm budget.
+The benches at ss_cold see the typical figure. Two thirds of the trunk's inductance and most of its resistance sit in
 the first 23 um, between the pins and the lower fixed MIM. The bank's bit 3 row and the VTUNE strap are the
 largest branches. The tables give code 15, with the totals at code 0 below them. L and R are across
 the winding, both sides together, after weighting. A sheet segment's share is that of everything
@@ -234,7 +240,9 @@ The tail current at code c is the code-4 figure times (4 + c)/8. The bias bench 
 code 4 at ff_hot and 4.451 mA at tt (`signoff sim signoff/fintank.toml bias`, schematic of
 fintank_bias, development runs), so ff_hot sets the currents. The benches run 4.14 mA on the
 primary at code 3 and 2.96 mA on the secondary at code 1, and code 7 gives 6.50 mA (the bench's own
-code-7 figure is 6.38 mA). The table sizes for code 7. One tail's current stays in its own winding's
+code-7 figure is 6.38 mA). These figures are from the bias cell as first built. With its mirror
+chain at L 4 the bias bench gives 4.617 mA at code 4 and 6.251 mA at code 7 at ff_hot (`make check`
+at c943b10), so the currents below stay on the safe side. The table sizes for code 7. One tail's current stays in its own winding's
 pair, tail, straps and half of the VSS bus. Only the two straps to the VSS pins carry both tails,
 13.0 mA, which they share.
 
@@ -528,8 +536,11 @@ Leeson's corner is then the one that adds this to the white estimate at fm = 1 M
   the same 1 mV kick, so that their time steps match. One copy runs as it is. One has a DC current of
   4% of the tail's nominal current drawn from the tail node to VSS, which adds to what the pair
   carries because the tail device still sinks its own. One has the same current fed into the tail
-  node. K is the central difference of their frequencies, each from the rising zero crossings of
-  45 to 70 ns. The rise and fall on either side are printed as a check of linearity.
+  node. K is the central difference of their frequencies, each from the rising zero crossings,
+  taken in two windows (160 to 210 ns and 210 to 260 ns) after the amplitude and VCAL have settled
+  and averaged. The varactor swing is rectified onto VCAL, which settles with about 45 ns, and K
+  read over 45 to 70 ns, as the first bench did, came out some 9% high. Both windows, their change
+  and VCAL's drift between them are printed. The rise and fall on either side are printed as a check of linearity.
 - **Tail current noise.** A `.noise` sweep of 1 kHz to 1 GHz with a test current at the tail node
   refers every device to that node as a current. The tail's drain noise sits exactly where the test
   current does. The bias cell's noise reaches the tail through its gate and adds to the same
@@ -658,6 +669,70 @@ bias chain is switched with EN and its gate must settle within 10 ns, so such a 
 bias that stays charged while EN is low, which costs the idle band's current against the bias
 cell's 0.5 mA. The pushing itself is largest at code 0 and at ss_cold, where the varactors' average
 capacitance depends most on the swing.
+
+### Filtered tail bias, first attempts
+
+A low-pass on each tail gate would remove the bias cell's share of the tail current's noise. We
+worked out where the noise comes from and tried four ways to charge such a filter at enable. None
+is in the product yet. The bias cell is still the one described above, and the filtered tail bias
+stays in `signoff/pending`. All figures in this section come from development runs of a scratch
+deck (the bias cell's schematic with one core tail at its drain, plain ngspice with
+`ngbehavior=hsa`), not from sign-off runs.
+
+The tail current's noise at 1 MHz, primary at code 3, tt, is 667 pA/rtHz. The tail's own diode in
+the bias cell (one finger, 6/0.75) makes 431 pA/rtHz of it, the pfet mirror diode 260, the fixed
+DAC part 243, the reference 213, the DAC bits 172 and 122, and the output mirror 134. The core
+tail itself makes 87. The diode dominates, so a filter has to sit between the diode and the tail
+gate, with its capacitor on the gate.
+
+- **No switch can pass the tail gate at ss_cold.** At -40 C and 1.62 V a transmission gate of
+  20 um nfet and 40 um pfet conducts 45 uS at 0.85 to 1.0 V, which is 22 kohm. A 40 um pfet with
+  its body on its source gives 13 kohm at 0.9 V and 2 kohm at 1.0 V. A 40 um nfet with its gate at
+  VDD gives 42 kohm at 0.9 V. The tail gate sits at 0.9 to 1.15 V. A switch between a held filter
+  and the gate adds its 4kT R_on at the gate unfiltered, and 2 kohm is 5.7 nV/rtHz, or 94 pA/rtHz
+  of tail current at the tail's 16.5 mS. So the filter capacitor must sit on the gate itself. It
+  then empties whenever EN pulls the gate to VSS, and a fast path must charge it from empty within
+  the 10 ns that the gate row allows. The capacitor and resistor trade as 1/(C sqrt(R)) for the
+  resistor's share: 3 to 4 pF on the gate with 4 Mohm of high_po gives about 40 pA/rtHz and a
+  corner near 10 kHz.
+- **A replica chain ended by a comparator found an operating point half on.** Eight times the
+  mirror chain, with its own DAC on the reference gate, drove the gate until a comparator (gate
+  against diode, a 2:1 input pair for 25 mV of offset) had seen it reached, plus 20 ns. The
+  operating point with EN high settled with the fast path half on and the gate 14 mV below the
+  diode, because the loop through the gate has an analog equilibrium at the comparator's
+  threshold. The eight-fold DAC also moved the reference gate when it switched, and the diode fell
+  by 30 mV at the hand-over and took 200 ns to recover.
+- **A follower from the diode to the gate has too much offset.** A five-transistor follower,
+  faded out by its tail current, moves no charge of its own as it fades, but the lag of its mirror
+  does. With three times the current on the gate side the fade added 32 mV to the gate. At one to
+  one the offset was -7 to -22 mV. A pfet at L 0.5 has a threshold near 0.99 V, which leaves the
+  input device in triode, and at L 0.15 its gm/gds of 8 turns the load's VSD mismatch into a 10%
+  current error. The operating point was again not unique, and at ff_hot the reference copy's gate
+  settled at 1.83 V.
+- **A replica ended by a ramp leaves a step.** Four times the chain, with source switches on its
+  pfets and a drain switch on its sink, ended by a ramp that a unit current charges after EN, has a
+  unique operating point and waits for a late IREF. Its hand-over put 50 mV on the 4 pF gate,
+  because the sink's switch opened about 0.3 ns before the large source switches, and the tail
+  current was 26 to 30% off 40 ns after EN at tt and ss_cold. The four-fold DAC moved the reference
+  gate again, by 30 mV at the diode.
+
+- **A static mirror gate cures the reference but not the slew or the leakage.** We kept the
+  selected band's DAC and pfet mirror diode running through EN low, switched only the output pfets
+  at their VDD side, and put a fourfold and a single copy of the output mirror and the diode on the
+  gate, each ended by its own ramp. The mirror gate no longer moves at enable, the operating point
+  is unique, and the tail current was within 2.3% of its operating-point value 40 ns after EN at
+  tt and ss_cold. Three faults remain. At code 0 five copies charge the gate's 5 pF with only
+  0.47 mA, so 10 ns after EN the gate was 45 to 100% short. After the hand-over the tail current
+  wandered by 2 to 9% over the next 600 ns. At ff_hot the off source switches leak into the 4 Mohm
+  node, which put the gate of a copy held enabled from its operating point at 1.95 V.
+
+Each way in which the fast path ends moves charge onto the gate: a switch's skew, a mirror's lag
+or an amplifier's offset. The DAC of a replica also disturbs the reference whenever it switches.
+A mirror gate that stays biased through EN low removes that disturbance. What is still
+needed is about ten times the diode's current for the first 10 ns at code 0. A fast path that ends
+in stages down to a fraction of one copy would also help. So would devices on the gate that leak
+little at 110 C (long channels, stacked switches). The leakage also argues for 1 to 2 Mohm with 8 pF
+rather than 4 Mohm with 3 pF.
 
 ### Failures met
 
