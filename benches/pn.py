@@ -405,7 +405,8 @@ def main():
     print(f"pn_pushing_dbc = {worst['pushing_dbc']:.2f}")
     print(f"pn_no_tail_dbc = {worst['pn_no_tail_dbc']:.2f}")
     print(f"pushing_mhz_per_ma = {worst['pushing_hz_per_a'] / 1e9:.4f}")
-    print(f"pushing_window_change_pct = {max(abs(result['pushing_window_change']) for result in results) * 100:.3f}")
+    print(f"pushing_window_change_mhz_per_ma = "
+          f"{max(abs(second - first) for first, second in (result['pushing_windows_hz_per_a'] for result in results)) / 1e9:.4f}")
     print(f"vcal_drift_mv = {max(abs(result['vcal_drift_v']) for result in results) * 1e3:.4f}")
     print(f"tail_noise_pa = {np.sqrt(worst['tail_noise_a2_hz']) * 1e12:.2f}")
     print(f"bias_noise_pa = {max(np.sqrt(result['bias_noise_a2_hz']) for result in results) * 1e12:.2f}")

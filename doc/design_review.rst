@@ -251,4 +251,5 @@ met stands in ``signoff/pending`` with its figure.
        260 ns, after more than three time constants of VCAL. Both windows, their change and
        VCAL's drift between them are printed.
      - Benches ``pn_low`` and ``pn_high`` print K from both windows (rows ``pushing_settled_low``
-       and ``pushing_settled_high``, at most 2% apart). The model bench uses the same code.
+       and ``pushing_settled_high``, at most 0.2 MHz/mA apart, an absolute bound because the low band's
+       pushing crosses zero at ff_hot). The model bench uses the same code.

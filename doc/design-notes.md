@@ -722,14 +722,17 @@ gate, with its capacitor on the gate.
   gate, each ended by its own ramp. The mirror gate no longer moves at enable, the operating point
   is unique, and the tail current was within 2.3% of its operating-point value 40 ns after EN at
   tt and ss_cold. Three faults remain. At code 0 five copies charge the gate's 5 pF with only
-  0.47 mA, so 10 ns after EN the gate was 45 to 100% short. After the hand-over the tail current
+  0.47 mA, and switching the copies on draws their channel charge from the shared mirror gate,
+  which jumped by 0.19 V at EN (tt, code 0) and starved every output of the mirror for about
+  10 ns. 10 ns after EN the gate was 45 to 100% short. After the hand-over the tail current
   wandered by 2 to 9% over the next 600 ns. At ff_hot the off source switches leak into the 4 Mohm
   node, which put the gate of a copy held enabled from its operating point at 1.95 V.
 
 Each way in which the fast path ends moves charge onto the gate: a switch's skew, a mirror's lag
 or an amplifier's offset. The DAC of a replica also disturbs the reference whenever it switches.
-A mirror gate that stays biased through EN low removes that disturbance. What is still
-needed is about ten times the diode's current for the first 10 ns at code 0. A fast path that ends
+A mirror gate that stays biased through EN low removes that disturbance, but not the kick of
+the copies' own channel charge. What is still needed is about ten times the diode's current for
+the first 10 ns at code 0, from a mirror gate that the fast path does not share with the diode. A fast path that ends
 in stages down to a fraction of one copy would also help. So would devices on the gate that leak
 little at 110 C (long channels, stacked switches). The leakage also argues for 1 to 2 Mohm with 8 pF
 rather than 4 Mohm with 3 pF.
