@@ -96,8 +96,8 @@ target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for
 
 ## Results
 
-Every figure below comes from one run of `make check` in the working tree at commit c943b10, which
-holds the sign-off step of `.ci/run`: `signoff run` on `signoff/fintank.toml` and
+Every figure below comes from one run of `.ci/run` in a clean clone at commit 24c0f15 with an
+empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. The core is simulated from its extracted layout: the whole-circuit benches and
 the model's block runs use `make extract`'s netlist with merged fingers, and the core's own row uses
 signoff's extraction as it stands. Extraction is capacitance only, so every bench that holds the
@@ -116,17 +116,22 @@ factor from `.noise` at the balanced bias point, referred to the tank's whole lo
 term of Rael and Abidi added. Its 1/f^3 part is the tail current's slow noise, from a low-frequency
 `.noise` of the tail and the bias cell, turned into frequency noise by the oscillator's pushing,
 which the bench measures with a test current in the tail (design notes, Phase-noise estimate).
+The pushing is the mean of two windows, 160 to 210 ns and 210 to 260 ns after the kick, in which
+the amplitude and VCAL have settled. Read over 45 to 70 ns, while VCAL still drifts, it came out
+about 9% high.
 
 `signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
-full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` meets every
-row at every corner and in mismatch but one, and catches its three planted faults: a divider latch
-of the wrong polarity, bits 1 and 2 of the secondary bank swapped in schematic and layout alike,
-and BAND changed in the cycle in which EN rises. The high band's phase noise misses -108 dBc/Hz by
-0.43 dB at ss_cold and code 0 (-107.57 dBc/Hz), after the recorded attempts of the design notes,
-and stands in `signoff/pending` with that figure, so the configuration ends in `SIGNOFF OPEN`. The
-stretch row on the low band's phase noise at tt (-113.12 against -115 dBc/Hz) gates nothing and is
-listed there too. A clean-clone `.ci/run` at 6e986a9 with an empty HOME gave the same verdicts and
-both configurations' `spec/table.md` files to the last digit, in 17.7 minutes on 8 cores.
+full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
+`SIGNOFF OPEN`. It meets every locked row at every corner and in mismatch, and it catches its three
+planted faults: a divider latch of the wrong polarity, bits 1 and 2 of the secondary bank swapped
+in schematic and layout alike, and BAND changed in the cycle in which EN rises. The high band's
+phase noise is -108.19 dBc/Hz at ss_cold and code 0, 0.19 dB inside -108, now that the pushing is
+read from settled windows. Its margin is thin because the bias cell's noise reaches the tail gate
+unfiltered. The two project rows on the bias cell's share of the tail current's noise (591 and
+687 pA/rtHz against 67) are missed for the same reason. They stand in `signoff/pending` with the
+filtered tail bias, which is not built yet (design notes, Filtered tail bias, first attempts). The
+stretch row on the low band's phase noise at tt (-113.57 against -115 dBc/Hz) gates nothing and is
+listed there too.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -146,9 +151,9 @@ both configurations' `spec/table.md` files to the last digit, in 17.7 minutes on
 | high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.584 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 13.956 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.024 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -109.9 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -107.57 | dBc/Hz | ss_cold | missed on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.12 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -110.28 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -108.19 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.57 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
 | model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1354 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
@@ -156,6 +161,10 @@ both configurations' `spec/table.md` files to the last digit, in 17.7 minutes on
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0488 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0575 | MHz/mA | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 591.27 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 687.18 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
 | coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
 | primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
@@ -200,41 +209,42 @@ both configurations' `spec/table.md` files to the last digit, in 17.7 minutes on
 
 ### Run time
 
-The `make check` run took 19 minutes on 8 cores, and the longest single run was 276 s (the
-model bench at tt). The pn and model benches each take 4 to 5 minutes a corner, above the 3-minute
-aim, because each pn code adds a four-copy transient for the pushing and two low-frequency noise
-sweeps. The table gives the minutes of each bench in that run, as printed by `tools/run_times.py`
-from each run folder's wall time. Every ngspice run is one thread on its own core, so its wall time
+The `.ci/run` took 34.6 minutes on 8 cores, above the 30-minute aim, and the longest single run
+was 814 s (a phase-noise bench). The pn benches take 12 to 14 minutes a corner and the model bench
+about 11, because each pushing run now lasts 260 ns so that the amplitude and VCAL settle before
+the two windows. Each pn code also adds two low-frequency noise sweeps. The table gives the
+minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's wall
+time. Every ngspice run is one thread on its own core, so its wall time
 stands for its CPU time. The flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice
 its wall time. The core bench runs on signoff's own extraction with every finger apart, and all
 other benches with the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | run_low | 9 | 24.0 |
-| fintank | run_high | 9 | 23.7 |
-| fintank | model | 3 | 13.3 |
-| fintank | pn_high | 3 | 13.2 |
-| fintank | pn_low | 3 | 13.1 |
-| fintank | varactor | 3 | 7.1 |
-| fintank | cover_low_top | 3 | 4.9 |
-| fintank | cover_low_bottom | 3 | 4.6 |
-| fintank | cover_high_bottom | 3 | 4.3 |
-| fintank | cal | 3 | 4.0 |
-| fintank | cover_high_top | 3 | 4.0 |
-| fintank | band_switch | 3 | 3.8 |
-| fintank | flow | 1 | 3.3 |
-| core | core | 3 | 3.2 |
-| fintank | divider | 3 | 1.2 |
-| fintank | stress | 1 | 1.2 |
-| fintank | code_step | 9 | 0.5 |
-| fintank | bias | 3 | 0.3 |
+| fintank | pn_low | 3 | 39.9 |
+| fintank | pn_high | 3 | 39.6 |
+| fintank | model | 3 | 32.8 |
+| fintank | run_high | 9 | 25.4 |
+| fintank | run_low | 9 | 25.4 |
+| fintank | varactor | 3 | 8.4 |
+| fintank | cal | 3 | 4.9 |
+| fintank | band_switch | 3 | 4.2 |
+| fintank | flow | 1 | 3.9 |
+| fintank | cover_low_bottom | 3 | 3.8 |
+| fintank | cover_high_top | 3 | 3.7 |
+| fintank | cover_low_top | 3 | 3.7 |
+| fintank | cover_high_bottom | 3 | 3.6 |
+| core | core | 3 | 3.5 |
+| fintank | stress | 1 | 1.4 |
+| fintank | divider | 3 | 1.4 |
+| fintank | code_step | 9 | 0.7 |
+| fintank | bias | 3 | 0.4 |
 | fintank | logic | 1 | 0.3 |
 | fintank | vcal | 3 | 0.1 |
 | fintank | count_smoke | 3 | 0.1 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 81 | 130.3 |
+| all | | 81 | 207.3 |
 
 ## Use
 

@@ -30,7 +30,7 @@ and 2.83 mA at tt, and the tank swings at most 0.82 V differential peak (0.41 V 
 the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The
 largest voltage across any device that the tank drives is then 1.908 V at ff_hot, against 1.95 V.
 These come from the model bench's block and transistor runs and from the stress bench, on the
-extracted core, in the `make check` run at c943b10 that the performance section names.
+extracted core, in the clean-clone `.ci/run` at 24c0f15 that the performance section names.
 
 ## Calibration logic
 
@@ -76,11 +76,12 @@ RC corner.
 
 ## Performance
 
-Every figure in this section comes from one run of `make check` in the working tree at commit
-c943b10, whose sign-off step is `signoff run` on `signoff/fintank.toml` and `signoff/core.toml`, as
-in `.ci/run`. `signoff/core.toml` ended in `SIGNOFF PASS`. `signoff/fintank.toml` met every row but
-the high band's phase noise at ss_cold (-107.57 against -108 dBc/Hz), which stands in
-`signoff/pending` with that figure. The core is simulated from its extracted layout with each MOS's
+Every figure in this section comes from one run of `.ci/run` in a clean clone at commit 24c0f15
+with an empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
+`signoff/core.toml`. `signoff/core.toml` ended in `SIGNOFF PASS`. `signoff/fintank.toml` met every
+locked row, and the high band's phase noise at ss_cold with 0.19 dB to spare (-108.19 against
+-108 dBc/Hz). It missed the two project rows on the bias cell's share of the tail current's noise,
+which wait for a filtered tail bias and stand in `signoff/pending`. The core is simulated from its extracted layout with each MOS's
 parallel fingers merged, except in the core's own row, which uses signoff's extraction as it
 stands, and every bench that holds the core and the transformer holds the lead model of the core's
 tank wiring between them. The bias cell, the buffer and the divider are simulated from their
@@ -111,9 +112,9 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.584 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 13.956 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.024 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -109.9 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -107.57 | dBc/Hz | ss_cold | missed on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.12 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -110.28 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -108.19 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.57 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
 | model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1354 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
@@ -121,6 +122,10 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0488 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0575 | MHz/mA | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 591.27 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 687.18 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
 | coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
 | primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
@@ -172,7 +177,7 @@ in each band and are added at every code, so codes 0 and 15 test the model away 
 which it was fitted. The model's swing is at code 8. Its phase noise is the worst code of the
 Leeson estimate, with the noise factor, the tail's current noise and the pushing from the same code
 as the phase-noise bench but measured at code 8 only, beside the phase-noise bench, which measures
-them at each code. The pushing is largest at code 0, so the model reads up to 2.5 dB better at ss_cold.
+them at each code. The pushing is largest at code 0, so the model reads up to 2.4 dB better at ss_cold.
 Both come from the same run.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -180,8 +185,8 @@ Both come from the same run.
 | Frequency error, worst of both bands (%) | 0.319 | 0.385 | 0.272 |
 | Low band swing at code 8, model / transistors (V, differential peak) | 0.529 / 0.529 | 0.469 / 0.470 | 0.569 / 0.569 |
 | High band swing at code 8, model / transistors (V, differential peak) | 0.510 / 0.507 | 0.447 / 0.444 | 0.551 / 0.547 |
-| Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -113.89 / -113.12 | -112.44 / -109.90 | -115.10 / -115.10 |
-| High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -110.82 / -111.04 | -109.47 / -107.57 | -112.04 / -112.23 |
+| Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -114.13 / -113.57 | -112.67 / -110.28 | -115.22 / -115.22 |
+| High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -111.01 / -111.23 | -109.64 / -108.19 | -112.16 / -112.31 |
 | Low band rejection of the other mode, model, worst code (dB) | 16.36 | 16.42 | 16.24 |
 | High band rejection of the other mode, model, worst code (dB) | 9.15 | 9.01 | 9.22 |
 
@@ -194,7 +199,7 @@ up to 5% high at code 15 against the transistors.
 ## Plots
 
 `tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same
-`make check` run at c943b10. The frequency against code is the model's table at each corner, from block runs of
+clean-clone `.ci/run` at 24c0f15. The frequency against code is the model's table at each corner, from block runs of
 the extracted core, as the calibration bench uses it. The start-up is the tank voltage of run_low
 and run_high at tt, the whole circuit with the extracted core. The phase noise is the Leeson curve
 of the worst code from the phase-noise benches at tt, with its 1/f^3 region below the corner that

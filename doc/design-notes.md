@@ -587,43 +587,48 @@ step. For noise the local slope of the central difference is the one that counts
 
 ### Results
 
-Results of the pn benches in `make check` at c943b10 (extracted core of the compact drawing with
-its tails at L 0.75, lead model in place, bias cell with its mirror chain at L 4 and buffer from
-their schematics), every code the bench runs. K is the pushing, S_i the root density of the tail
-current at 1 MHz, and L_white, L_push and L are in dBc/Hz at 1 MHz.
+Results of the pn benches in the clean-clone `.ci/run` at 24c0f15 (extracted core of the compact
+drawing with its tails at L 0.75, lead model in place, bias cell with its mirror chain at L 4 and
+buffer from their schematics), every code the bench runs. K is the pushing, the mean of its two
+windows, with their difference beside it. S_i is the root density of the tail current at 1 MHz,
+and L_white, L_push and L are in dBc/Hz at 1 MHz.
 
-| Band, corner, code | f0 | V0 | F0 | F | L_white | K | S_i | L_push | fc | L |
-|---|---|---|---|---|---|---|---|---|---|---|
-| low, tt, 0 | 2.479 GHz | 0.714 V | 6.05 | 8.63 | -116.85 | 4.026 MHz/mA | 589 pA/rtHz | -115.51 | 1.36 MHz | -113.12 |
-| low, tt, 8 | 2.123 GHz | 0.527 V | 4.91 | 6.89 | -116.66 | 3.313 MHz/mA | 589 pA/rtHz | -117.20 | 0.88 MHz | -113.91 |
-| low, tt, 15 | 1.916 GHz | 0.467 V | 4.55 | 6.34 | -117.28 | 2.517 MHz/mA | 589 pA/rtHz | -119.59 | 0.59 MHz | -115.28 |
-| low, ss_cold, 0 | 2.385 GHz | 0.663 V | 6.35 | 9.17 | -117.63 | 7.107 MHz/mA | 580 pA/rtHz | -110.71 | 4.92 MHz | -109.90 |
-| low, ss_cold, 8 | 2.025 GHz | 0.468 V | 5.00 | 7.09 | -117.15 | 4.721 MHz/mA | 580 pA/rtHz | -114.26 | 1.95 MHz | -112.46 |
-| low, ss_cold, 15 | 1.819 GHz | 0.406 V | 4.58 | 6.42 | -117.64 | 3.359 MHz/mA | 580 pA/rtHz | -117.22 | 1.10 MHz | -114.41 |
-| low, ff_hot, 0 | 2.568 GHz | 0.751 V | 5.50 | 7.89 | -116.06 | 0.382 MHz/mA | 597 pA/rtHz | -135.86 | 0.01 MHz | -116.01 |
-| low, ff_hot, 8 | 2.222 GHz | 0.567 V | 4.54 | 6.42 | -115.91 | 1.717 MHz/mA | 597 pA/rtHz | -122.80 | 0.20 MHz | -115.10 |
-| low, ff_hot, 15 | 2.015 GHz | 0.508 V | 4.25 | 5.97 | -116.58 | 1.512 MHz/mA | 597 pA/rtHz | -123.91 | 0.18 MHz | -115.84 |
-| high, tt, 0 | 3.728 GHz | 0.788 V | 5.79 | 8.12 | -115.42 | 3.960 MHz/mA | 683 pA/rtHz | -114.37 | 1.27 MHz | -111.85 |
-| high, tt, 8 | 3.179 GHz | 0.504 V | 4.34 | 5.95 | -113.80 | 3.988 MHz/mA | 683 pA/rtHz | -114.31 | 0.89 MHz | -111.04 |
-| high, tt, 15 | 2.863 GHz | 0.411 V | 3.87 | 5.24 | -113.62 | 2.988 MHz/mA | 683 pA/rtHz | -116.81 | 0.48 MHz | -111.92 |
-| high, ss_cold, 0 | 3.592 GHz | 0.734 V | 5.92 | 8.48 | -116.23 | 8.221 MHz/mA | 668 pA/rtHz | -108.21 | 6.34 MHz | -107.57 |
-| high, ss_cold, 8 | 3.032 GHz | 0.441 V | 4.29 | 5.98 | -114.17 | 5.574 MHz/mA | 668 pA/rtHz | -111.59 | 1.81 MHz | -109.68 |
-| high, ss_cold, 15 | 2.717 GHz | 0.352 V | 3.78 | 5.20 | -113.82 | 3.862 MHz/mA | 668 pA/rtHz | -114.77 | 0.80 MHz | -111.26 |
-| high, ff_hot, 0 | 3.854 GHz | 0.817 V | 5.40 | 7.52 | -114.53 | -1.432 MHz/mA | 693 pA/rtHz | -123.08 | 0.14 MHz | -113.96 |
-| high, ff_hot, 8 | 3.324 GHz | 0.542 V | 4.15 | 5.66 | -113.08 | 2.100 MHz/mA | 693 pA/rtHz | -119.75 | 0.22 MHz | -112.23 |
-| high, ff_hot, 15 | 3.011 GHz | 0.447 V | 3.73 | 5.04 | -112.90 | 1.851 MHz/mA | 693 pA/rtHz | -120.85 | 0.16 MHz | -112.25 |
+| Band, corner, code | f0 | V0 | F0 | F | L_white | K | K, second window less first | S_i | L_push | fc | L |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| low, tt, 0 | 2.479 GHz | 0.714 V | 6.05 | 8.63 | -116.85 | 3.665 MHz/mA | -0.0314 MHz/mA | 589.0 pA/rtHz | -116.33 | 1.13 MHz | -113.57 |
+| low, tt, 8 | 2.123 GHz | 0.527 V | 4.91 | 6.89 | -116.66 | 3.116 MHz/mA | -0.0125 MHz/mA | 589.0 pA/rtHz | -117.74 | 0.78 MHz | -114.15 |
+| low, tt, 15 | 1.916 GHz | 0.467 V | 4.55 | 6.34 | -117.28 | 2.362 MHz/mA | -0.0140 MHz/mA | 589.0 pA/rtHz | -120.14 | 0.52 MHz | -115.47 |
+| low, ss_cold, 0 | 2.385 GHz | 0.663 V | 6.35 | 9.17 | -117.63 | 6.741 MHz/mA | -0.0222 MHz/mA | 580.0 pA/rtHz | -111.17 | 4.43 MHz | -110.28 |
+| low, ss_cold, 8 | 2.025 GHz | 0.468 V | 5.00 | 7.09 | -117.15 | 4.535 MHz/mA | -0.0097 MHz/mA | 580.0 pA/rtHz | -114.61 | 1.80 MHz | -112.69 |
+| low, ss_cold, 15 | 1.819 GHz | 0.406 V | 4.58 | 6.42 | -117.64 | 3.219 MHz/mA | -0.0074 MHz/mA | 580.0 pA/rtHz | -117.59 | 1.01 MHz | -114.60 |
+| low, ff_hot, 0 | 2.568 GHz | 0.751 V | 5.50 | 7.89 | -116.06 | -0.008 MHz/mA | -0.0487 MHz/mA | 596.6 pA/rtHz | -169.93 | 0.00 MHz | -116.06 |
+| low, ff_hot, 8 | 2.222 GHz | 0.567 V | 4.54 | 6.42 | -115.91 | 1.568 MHz/mA | -0.0173 MHz/mA | 596.6 pA/rtHz | -123.59 | 0.17 MHz | -115.22 |
+| low, ff_hot, 15 | 2.015 GHz | 0.508 V | 4.25 | 5.97 | -116.58 | 1.377 MHz/mA | -0.0236 MHz/mA | 596.6 pA/rtHz | -124.72 | 0.15 MHz | -115.96 |
+| high, tt, 0 | 3.728 GHz | 0.788 V | 5.79 | 8.12 | -115.42 | 3.417 MHz/mA | -0.0576 MHz/mA | 683.0 pA/rtHz | -115.65 | 0.95 MHz | -112.52 |
+| high, tt, 8 | 3.179 GHz | 0.504 V | 4.34 | 5.95 | -113.80 | 3.796 MHz/mA | -0.0128 MHz/mA | 683.0 pA/rtHz | -114.74 | 0.81 MHz | -111.23 |
+| high, tt, 15 | 2.863 GHz | 0.411 V | 3.87 | 5.24 | -113.62 | 2.887 MHz/mA | -0.0074 MHz/mA | 683.0 pA/rtHz | -117.11 | 0.45 MHz | -112.02 |
+| high, ss_cold, 0 | 3.592 GHz | 0.734 V | 5.92 | 8.48 | -116.23 | 7.564 MHz/mA | +0.0243 MHz/mA | 668.5 pA/rtHz | -108.93 | 5.36 MHz | -108.19 |
+| high, ss_cold, 8 | 3.032 GHz | 0.441 V | 4.29 | 5.98 | -114.17 | 5.396 MHz/mA | -0.0083 MHz/mA | 668.5 pA/rtHz | -111.87 | 1.70 MHz | -109.86 |
+| high, ss_cold, 15 | 2.717 GHz | 0.352 V | 3.78 | 5.20 | -113.82 | 3.777 MHz/mA | -0.0032 MHz/mA | 668.5 pA/rtHz | -114.97 | 0.77 MHz | -111.35 |
+| high, ff_hot, 0 | 3.854 GHz | 0.817 V | 5.40 | 7.52 | -114.53 | -1.947 MHz/mA | -0.0323 MHz/mA | 693.0 pA/rtHz | -120.41 | 0.26 MHz | -113.53 |
+| high, ff_hot, 8 | 3.324 GHz | 0.542 V | 4.15 | 5.66 | -113.08 | 1.930 MHz/mA | -0.0133 MHz/mA | 693.0 pA/rtHz | -120.48 | 0.18 MHz | -112.36 |
+| high, ff_hot, 15 | 3.011 GHz | 0.447 V | 3.73 | 5.04 | -112.90 | 1.762 MHz/mA | -0.0087 MHz/mA | 693.0 pA/rtHz | -121.28 | 0.15 MHz | -112.31 |
 
 The worst figure is code 0 at ss_cold in both bands, where the pushing term exceeds the white part
-by 8 dB in the high band and 7 dB in the low band. K doubles at ss_cold (8.2 and 7.1 MHz/mA at code
-0 against 4.0 at tt), while the swing's sensitivity to the tail current changes little (201 V/A in
-the high band at code 0, both at tt and at ss_cold), so it is the frequency's sensitivity to the swing that doubles: the
-varactors' average capacitance depends more on the swing at that corner. At ff_hot code 0 the
-pushing changes sign near the operating point, so K is small there and the central difference is
-the local slope.
+by 7 dB in the high band and 6 dB in the low band. K doubles at ss_cold (7.6 and 6.7 MHz/mA at code
+0 against 3.4 and 3.7 at tt), while the swing's sensitivity to the tail current changes little
+(about 200 V/A in the high band at code 0 at both corners), so it is the frequency's sensitivity to
+the swing that doubles: the varactors' average capacitance depends more on the swing at that
+corner. At ff_hot code 0 the pushing changes sign near the operating point, so K is small there
+and the central difference is the local slope. In the low band it is -0.008 MHz/mA, and its two
+windows (0.017 and -0.032 MHz/mA) differ in sign, which is why the row on the windows bounds
+their difference in MHz/mA rather than in percent. Read from settled windows, K at ss_cold and
+code 0 is 8% lower than over 45 to 70 ns (7.56 against 8.22 MHz/mA in the high band), which
+moved the high band's worst figure from -107.57 to -108.19 dBc/Hz.
 
-The model, from the same run, gives -113.89 and -110.82 dBc/Hz in the low and high band at tt,
--112.44 and -109.47 at ss_cold, and -115.10 and -112.04 at ff_hot. It takes the pushing of code 8
-for every code, so it reads up to 2.5 dB better than the pn benches at ss_cold, whose worst code
+The model, from the same run, gives -114.13 and -111.01 dBc/Hz in the low and high band at tt,
+-112.67 and -109.64 at ss_cold, and -115.22 and -112.16 at ff_hot. It takes the pushing of code 8
+for every code, so it reads up to 2.4 dB better than the pn benches at ss_cold, whose worst code
 is 0.
 
 ### Design for the pushing term
@@ -660,9 +665,10 @@ capacitance made the bias cell's tail gate settle in 11.5 to 12.4 ns, and W 120 
 original W/L (W 144), which settles in 7.4 to 7.8 ns. Three more attempts were stopped by the bias
 bench before any phase-noise run: the tail and diode at W 120 and L 1 (10.4 ns at ff_hot), the
 reference and DAC nfets at L 8 for gm/ID near 5 (11.4 ns at ff_hot), and that with the pfet mirror
-at L 1 as well (11.0 to 12.5 ns). The design as built misses -108 dBc/Hz by 0.43 dB in the high band
-at ss_cold and code 0 and stands in `signoff/pending` with that figure. Its other figures are in the
-README and the datasheet.
+at L 1 as well (11.0 to 12.5 ns). The design as built missed -108 dBc/Hz by 0.43 dB in the high band
+at ss_cold and code 0 with the pushing read over 45 to 70 ns. Read from settled windows, the same
+design gives -108.19 dBc/Hz there, 0.19 dB inside the row (clean-clone `.ci/run` at 24c0f15). Its
+other figures are in the README and the datasheet.
 
 A low-pass on the tail gate below 1 MHz would remove the bias chain's share altogether, but the
 bias chain is switched with EN and its gate must settle within 10 ns, so such a filter needs a
