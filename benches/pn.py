@@ -56,7 +56,7 @@ print all > {out_noise}
 # current moved from one half of the winding to the other.
 PUSHING_COPIES = ("_zero", "_up", "_down", "_moved")
 # The varactor swing is rectified onto VCAL, which settles with about 45 ns, and K read while it
-# drifts comes out some 9% high. Two windows after 5 time constants are compared.
+# drifts comes out some 9% high. Two windows after more than three time constants are compared.
 PUSHING_WINDOWS = ((160e-9, 210e-9), (210e-9, 260e-9))
 
 # A test current into a node that carries no DC current leaves the bias point as it is.
@@ -217,7 +217,6 @@ def pushing(work, band, code, tag):
     slope = 0.5 * (windows[0]["slope"] + windows[1]["slope"])
     return {"pushing_hz_per_a": slope, "step_a": step, "pushing_frequency_hz": frequency["_zero"],
             "pushing_windows_hz_per_a": [window["slope"] for window in windows],
-            "pushing_window_change": windows[1]["slope"] / windows[0]["slope"] - 1,
             "vcal_drift_v": windows[1]["vcal"] - windows[0]["vcal"],
             "rise_hz_per_a": (frequency["_up"] - frequency["_zero"]) / step,
             "fall_hz_per_a": (frequency["_zero"] - frequency["_down"]) / step,
@@ -389,7 +388,7 @@ def main():
               f"swing {result['amplitude_slope_v_per_a']:.1f} V/A")
         first, second = result["pushing_windows_hz_per_a"]
         print(f"  pushing in the two windows {first / 1e9:.4f} and {second / 1e9:.4f} MHz/mA "
-              f"({result['pushing_window_change'] * 100:+.2f} %), VCAL moved {result['vcal_drift_v'] * 1e3:+.3f} mV between them")
+              f"({(second - first) / 1e9:+.4f} MHz/mA), VCAL moved {result['vcal_drift_v'] * 1e3:+.3f} mV between them")
         print(f"  tail current noise {np.sqrt(result['tail_noise_a2_hz']) * 1e12:.1f} pA/rtHz at 1 MHz, "
               f"{result['flicker_share'] * 100:.1f} % flicker, tail device {result['tail_device_share'] * 100:.1f} %, "
               f"bias cell {(1 - result['tail_device_share']) * 100:.1f} %")
