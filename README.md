@@ -122,7 +122,8 @@ about 9% high.
 
 `signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
 full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
-`SIGNOFF OPEN`. It meets every locked row at every corner and in mismatch, and it catches its three
+`SIGNOFF OPEN`. It meets every locked row but the stretch row at every corner and in mismatch, and
+it catches its three
 planted faults: a divider latch of the wrong polarity, bits 1 and 2 of the secondary bank swapped
 in schematic and layout alike, and BAND changed in the cycle in which EN rises. The high band's
 phase noise is -108.19 dBc/Hz at ss_cold and code 0, 0.19 dB inside -108, now that the pushing is
@@ -210,7 +211,7 @@ listed there too.
 ### Run time
 
 The `.ci/run` took 34.6 minutes on 8 cores, above the 30-minute aim, and the longest single run
-was 814 s (a phase-noise bench). The pn benches take 12 to 14 minutes a corner and the model bench
+was 814 s (a phase-noise bench). The pn benches take about 13 minutes a corner and the model bench
 about 11, because each pushing run now lasts 260 ns so that the amplitude and VCAL settle before
 the two windows. Each pn code also adds two low-frequency noise sweeps. The table gives the
 minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's wall

@@ -79,7 +79,7 @@ RC corner.
 Every figure in this section comes from one run of `.ci/run` in a clean clone at commit 24c0f15
 with an empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. `signoff/core.toml` ended in `SIGNOFF PASS`. `signoff/fintank.toml` met every
-locked row, and the high band's phase noise at ss_cold with 0.19 dB to spare (-108.19 against
+locked row but the stretch row, and the high band's phase noise at ss_cold with 0.19 dB to spare (-108.19 against
 -108 dBc/Hz). It missed the two project rows on the bias cell's share of the tail current's noise,
 which wait for a filtered tail bias and stand in `signoff/pending`. The core is simulated from its extracted layout with each MOS's
 parallel fingers merged, except in the core's own row, which uses signoff's extraction as it

@@ -671,9 +671,9 @@ design gives -108.19 dBc/Hz there, 0.19 dB inside the row (clean-clone `.ci/run`
 other figures are in the README and the datasheet.
 
 A low-pass on the tail gate below 1 MHz would remove the bias chain's share altogether, but the
-bias chain is switched with EN and its gate must settle within 10 ns, so such a filter needs a
-bias that stays charged while EN is low, which costs the idle band's current against the bias
-cell's 0.5 mA. The pushing itself is largest at code 0 and at ss_cold, where the varactors' average
+bias chain is switched with EN and its gate must settle within 10 ns, so such a filter must be
+charged at every enable. The section below records the four ways we tried and why none is in the
+product yet. The pushing itself is largest at code 0 and at ss_cold, where the varactors' average
 capacitance depends most on the swing.
 
 ### Filtered tail bias, first attempts
@@ -710,16 +710,17 @@ gate, with its capacitor on the gate.
   by 30 mV at the hand-over and took 200 ns to recover.
 - **A follower from the diode to the gate has too much offset.** A five-transistor follower,
   faded out by its tail current, moves no charge of its own as it fades, but the lag of its mirror
-  does. With three times the current on the gate side the fade added 32 mV to the gate. At one to
-  one the offset was -7 to -22 mV. A pfet at L 0.5 has a threshold near 0.99 V, which leaves the
+  does. With three times the current on the gate side the offset was -7 mV and the fade added
+  32 mV to the gate. At one to one the offset was -15 to -22 mV. A pfet at L 0.5 has a threshold near 0.99 V, which leaves the
   input device in triode, and at L 0.15 its gm/gds of 8 turns the load's VSD mismatch into a 10%
   current error. The operating point was again not unique, and at ff_hot the reference copy's gate
   settled at 1.83 V.
 - **A replica ended by a ramp leaves a step.** Four times the chain, with source switches on its
   pfets and a drain switch on its sink, ended by a ramp that a unit current charges after EN, has a
-  unique operating point and waits for a late IREF. Its hand-over put 50 mV on the 4 pF gate,
-  because the sink's switch opened about 0.3 ns before the large source switches, and the tail
-  current was 26 to 30% off 40 ns after EN at tt and ss_cold. The four-fold DAC moved the reference
+  unique operating point and waits for a late IREF. Its hand-over put about 50 mV on the 4 pF gate,
+  as much charge as the fourfold current gives in 0.3 ns, which fits the small sink switch opening
+  before the large source switches. The tail current was up to 31% off 40 ns after EN at tt and
+  ss_cold. The four-fold DAC moved the reference
   gate again, by 30 mV at the diode.
 
 - **A static mirror gate cures the reference but not the slew or the leakage.** We kept the
@@ -731,7 +732,7 @@ gate, with its capacitor on the gate.
   0.47 mA, and switching the copies on draws their channel charge from the shared mirror gate,
   which jumped by 0.19 V at EN (tt, code 0) and starved every output of the mirror for about
   10 ns. 10 ns after EN the gate was 45 to 100% short. After the hand-over the tail current
-  wandered by 2 to 9% over the next 600 ns. At ff_hot the off source switches leak into the 4 Mohm
+  wandered by up to 10% over the next 600 ns. At ff_hot the off source switches leak into the 4 Mohm
   node, which put the gate of a copy held enabled from its operating point at 1.95 V.
 
 Each way in which the fast path ends moves charge onto the gate: a switch's skew, a mirror's lag
