@@ -21,6 +21,7 @@ def main():
     print(f"freq_before_ghz = {before / 1e9:.5f}")
     print(f"freq_ghz = {after / 1e9:.5f}")
     print(f"reject_db = {reject:.2f}")
+    print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 
 if __name__ == "__main__":

@@ -40,6 +40,7 @@ def main():
         sys.exit(f"high band at {ratio:.3f} times the low band, outside {MODE_RATIO}: a band runs in the wrong mode")
 
     print(f"settle_ns = {max(settle.values()) * 1e9:.3f}")
+    print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 
 if __name__ == "__main__":

@@ -69,6 +69,7 @@ def main():
     print(f"count_expected = {expected:.3f}")
     print(f"count_error = {abs(count - expected):.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 
 if __name__ == "__main__":

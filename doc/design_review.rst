@@ -6,7 +6,7 @@ Each finding below was worked through as a concrete case, and the plan was fixed
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
 (layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
 R19 to R28, and reviews of the plan's changed parts added R29 to R38. A review of the drawn tank's
-phase noise, leads and current density added R39 to R47. R24 to R31, R33 to R39 and R41 to R47 are
+phase noise, leads and current density added R39 to R47. R24 to R31, R33 to R38, R41 and R42 are
 not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
 last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
@@ -242,6 +242,16 @@ met stands in ``signoff/pending`` with its figure.
        error. The resistance budgets are 0.35 ohm across the primary and 0.44 ohm across the
        secondary.
      - The four lead rows of bench ``transformer``.
+   * - R39
+     - pn_high at ss_cold, code 0, read -107.57 dBc/Hz against -108. The tail current's noise at
+       1 MHz was about 670 pA/rtHz, nearly all from the bias cell's mirror chain, which reached the
+       tail gate through the unfiltered diode while the pushing was 8.2 MHz/mA.
+     - fails spec
+     - Each tail gate is joined to a low-pass of 2.0 Mohm of res_high_po and 10 pF of gate oxide
+       (8 kHz), fed by a copy of the output mirror and diode that runs from EN and is charged while
+       the unfiltered start path holds the gate. The quench of R1 still pulls the gate to VSS.
+     - Benches ``pn_low`` and ``pn_high`` at every corner (rows ``low_pn`` and ``high_pn``), bench
+       ``band_switch`` and both run benches. ``make crossings`` runs both pn benches too.
    * - R40
      - The pushing deck read K from 45 to 70 ns, while VCAL still drifted with about 45 ns as the
        varactor swing was rectified onto it. K read 8.22 MHz/mA there against 7.57 over 150 to
@@ -253,3 +263,51 @@ met stands in ``signoff/pending`` with its figure.
      - Benches ``pn_low`` and ``pn_high`` print K from both windows (rows ``pushing_settled_low``
        and ``pushing_settled_high``, at most 0.2 MHz/mA apart, an absolute bound because the low band's
        pushing crosses zero at ff_hot). The model bench uses the same code.
+   * - R43
+     - A held 20 pF filter charged by the bias cell's own current reaches 98% in 124 to 248 ns, so
+       50 ns after EN the code-3 tail carries nothing when the filter is empty (power-up, a band
+       idle for long, a band change).
+     - fails spec
+     - The start path, the bias as first built, drives the gate from EN. The filter path runs from
+       EN at the full copy current with the filter bypassed onto its diode, for a time that a ramp
+       from IREF sets at about twice the longest charge time of an empty filter. Every EN low
+       returns to the start path at once, and the idle band's chain stays off.
+     - Bench ``bias_filter``: from an empty filter after power-up at codes 0, 3 and 7 at every
+       corner (row ``bias_filter_tail``), and bench ``band_switch``.
+   * - R44
+     - A gate brought back from VSS onto a held filter moves its own charge onto it, 2 to 3% of the
+       gate voltage and 8 to 15% of the tail current, and six quenches 5.4 us apart build the
+       residue up. A bare nfet switch passes at most 0.847 V at ss_cold.
+     - fails spec
+     - The filter joins the gate only after the start path has been turned off with the gate held
+       on the filter's own diode, so the gate is at the filter's voltage when they join. Switches
+       on the gate and the filter are LVT transmission gates, which conduct at 0.9 to 1.15 V at
+       ss_cold. The filter is isolated while EN is low.
+     - Bench ``bias_filter``: after a quench in the same band and after each of six quenches 5.4 us
+       apart, codes 0, 3 and 7, every corner (row ``bias_filter_tail``).
+   * - R45
+     - The bias bench took its final value at 28 to 30 ns and the run benches at the end of their
+       run, while a filter residue decays over about 21 us, so both could pass with the tail
+       current far from its value.
+     - degrades margin
+     - The tail current is compared against a copy with EN high at its operating point, 40 ns after
+       each EN and again just before each quench, once the filter has joined. No bench sets the
+       held node with ``.ic``, and every filter starts empty from the power-up ramp.
+     - Bench ``bias_filter`` (rows ``bias_filter_tail``, ``bias_own_current_joined`` and
+       ``bias_filter_op``). The 10 ns gate row ``bias_settle`` stays as it was.
+   * - R46
+     - A fast path keyed to EN alone would end before an IREF that arrives later, which would then
+       charge the filter through the resistor for tens of microseconds, and the first calibration
+       probes would see a dead tank.
+     - fails spec
+     - The timer's ramp is discharged by a current from IREF, so the fast path waits for IREF, and
+       the start path drives the gate as soon as IREF is there.
+     - Bench ``bias_filter``: IREF 1 us after EN, tail current 50 ns after IREF, codes 0, 3 and 7,
+       every corner (row ``bias_filter_tail``).
+   * - R47
+     - A budget of 67 pA/rtHz on the whole tail current noise is below the tail's own 94 pA/rtHz.
+     - degrades margin
+     - The budget holds the bias cell's share only: the mirror chain, the filter resistor, the
+       filter output's gate resistor and the join switch.
+     - Benches ``pn_low`` and ``pn_high`` print that share at 1 MHz from the tail node's ``.noise``
+       (rows ``bias_noise_low`` and ``bias_noise_high``, at most 67 pA/rtHz).

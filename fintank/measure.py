@@ -256,3 +256,11 @@ def fundamental(time, signal, frequency_hz, start=None, stop=None):
     projection = values * np.exp(-2j * math.pi * frequency_hz * grid)
     integral = np.sum(0.5 * (projection[1:] + projection[:-1]) * np.diff(grid))
     return complex(2 * integral / (end - grid[0]))
+
+
+def operating_point_converged(log_path):
+    """False when ngspice's operating point failed and its transient started from a transient op instead."""
+    text = Path(log_path).read_text()
+    if "Circuit:" not in text:
+        raise ValueError(f"{log_path}: no ngspice run in the log")
+    return "Transient op started" not in text

@@ -183,3 +183,45 @@ def test_fundamental_refuses_short_or_empty_interval():
         measure.fundamental(time, np.cos(2 * np.pi * 0.5e9 * time), 0.5e9)
     with pytest.raises(ValueError):
         measure.fundamental(time, np.cos(time), 3e9, start=2e-9)
+
+
+# OPERATING POINT
+
+# ngspice 45's own lines, from a deck whose operating point converges and from one with a node that
+# has no DC path
+CONVERGED_LOG = """Note: Compatibility modes selected: hs a
+Circuit: * run at tt, 1.8 v, 27 c
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+"""
+FAILED_LOG = """Warning: singular matrix:  check node a
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+Circuit: * op fail test
+"""
+
+
+def test_operating_point_converged(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(CONVERGED_LOG)
+    assert measure.operating_point_converged(log)
+
+
+def test_operating_point_failed(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(FAILED_LOG)
+    assert not measure.operating_point_converged(log)
+
+
+def test_operating_point_needs_a_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("")
+    with pytest.raises(ValueError):
+        measure.operating_point_converged(log)
+    with pytest.raises(OSError):
+        measure.operating_point_converged(tmp_path / "missing.log")

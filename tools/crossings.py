@@ -12,14 +12,16 @@ CONFIG = Path("crossings/fintank.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
-JOBS = 2
+JOBS = 4
 
 # BENCHES
 # The cover benches are as short as band_switch, and each end of both bands is at risk at one of
 # the cap crossings, so all four run. The code step grows with the cap corner and the calibration
-# error with the band ends, so both run too.
+# error with the band ends, so both run too, and so do both phase-noise benches, whose pushing and
+# tail noise move with the crossings of the filtered tail bias.
 BENCHES = {
     "bias": "bias cell",
+    "bias_filter": "bias cell, filtered tail gate",
     "vcal": "bias cell",
     "buffer": "CML buffer",
     "divider": "divider and converter",
@@ -29,6 +31,8 @@ BENCHES = {
     "cover_high_top": "whole circuit, high band, code 0",
     "code_step": "core's capacitance at all 16 codes, with the model",
     "cal": "calibration logic around the model",
+    "pn_low": "whole oscillator, low band phase noise",
+    "pn_high": "whole oscillator, high band phase noise",
 }
 
 FIGURE = re.compile(r"(\w+)=([^,\s]+)")

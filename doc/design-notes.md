@@ -670,20 +670,64 @@ at ss_cold and code 0 with the pushing read over 45 to 70 ns. Read from settled 
 design gives -108.19 dBc/Hz there, 0.19 dB inside the row (clean-clone `.ci/run` at 24c0f15). Its
 other figures are in the README and the datasheet.
 
-A low-pass on the tail gate below 1 MHz would remove the bias chain's share altogether, but the
-bias chain is switched with EN and its gate must settle within 10 ns, so such a filter must be
-charged at every enable. The section below records the four ways we tried and why none is in the
-product yet. The pushing itself is largest at code 0 and at ss_cold, where the varactors' average
-capacitance depends most on the swing.
+A low-pass on the tail gate below 1 MHz removes the bias chain's share altogether, but the bias
+chain is switched with EN and its gate must settle within 10 ns, so such a filter must be charged at
+every enable. The next section describes the filtered tail bias as built, and the one after it the
+attempts that led there. The pushing itself is largest at code 0 and at ss_cold, where the
+varactors' average capacitance depends most on the swing.
 
-### Filtered tail bias, first attempts
+### Filtered tail bias
 
-A low-pass on each tail gate would remove the bias cell's share of the tail current's noise. We
-worked out where the noise comes from and tried four ways to charge such a filter at enable. None
-is in the product yet. The bias cell is still the one described above, and the filtered tail bias
-stays in `signoff/pending`. All figures in this section come from development runs of a scratch
-deck (the bias cell's schematic with one core tail at its drain, plain ngspice with
-`ngbehavior=hsa`), not from sign-off runs.
+Each band's tail gate has two paths. The start path is the bias as first built: the output mirror
+`xout` drives the gate and `xtail` is the diode on it, so the gate settles within 10 ns of EN as
+before. The filter path is a copy of `xout` whose gate sits behind 1 Mohm of res_high_po, feeding a
+copy of `xtail` on the node `diode`. From there 2.0 Mohm of res_high_po (0.35 um wide) runs to the
+node `filter`, which carries 10 pF of gate oxide, a corner near 8 kHz. Both paths run from EN. While
+the fast path lasts, a bypass switch ties `filter` to `diode`, so the copy charges the filter at its
+full current and the filter ends at the copy diode's voltage.
+
+- **End of the fast path.** A 6 pF ramp, full while EN is low, is discharged by about 3 uA from
+  IREF, and the fast path ends when it crosses an inverter's threshold. That takes 1.7 to 2.2 us
+  after IREF is present, about twice the longest charge time of an empty filter, and an IREF that
+  arrives late delays it with it (R46). A comparator of `filter` against `diode` would sit at its own
+  threshold at the end, as the first attempt below showed.
+- **Hand-over.** When the timer ends, the bypass opens and a hold switch ties the gate to
+  `diode`. About 5 ns later the start path turns off: its output's source switch opens and its
+  diode's source is lifted to VDD. About 30 ns after that the filter joins the gate and the hold
+  opens in the same step. Turning the start path off moves the gate while the hold carries it, by
+  up to 92% of the tail current for a few nanoseconds at ss_cold (development runs), and the gate
+  has settled on `diode` when the filter joins at the gate's own voltage. Such a pulse shifts the
+  oscillator's phase by a small fraction of a cycle of the divided clock, so the count of the
+  window it falls in does not see it. The controls are shared by both bands. The idle band's chain
+  is off, so its switches follow the sequence with nothing behind them, and its filter empties into
+  its grounded gate.
+- **Switches.** Every switch that passes the gate, the filter or `diode` is an LVT transmission
+  gate, because a standard one does not conduct at 0.9 to 1.15 V at ss_cold. With both terminals
+  between the rails and their gates at the rails, the off LVT switches leak no more than the
+  standard ones.
+- **Leakage.** An off start diode with its source switch open leaked 2 nA from the gate at ff_hot,
+  8 mV across the filter resistor. Its source is lifted to VDD when off, the start output's switch
+  is at L 0.5, and the leakage into the joined gate is about 0.1 nA.
+- **EN low.** EN low returns every switch to the start path within a gate delay, empties the ramp,
+  isolates the filter and pulls the gate to VSS, so the quench of R1 is as before. The idle band's
+  mirror chain, copy and filter path are off.
+- **Noise.** The bias cell's share of the tail current noise at 1 MHz is the filter resistor
+  (about 23 pA/rtHz), the copy's gate resistor (about 17), the join switch (15 to 30) and the
+  mirror chain (below 4), 35 to 39 pA/rtHz in a development `.noise` at tt, ss_cold and ff_hot. The
+  kit's `res_high_po_0p35` puts no entry in a `.noise` print, because its value depends on its own
+  voltage, so both resistors are the generic `res_high_po` with w 0.35, whose body noise appears.
+
+The bench `bias_filter` powers the bias cell up from 0 V, so that every filter starts empty without
+an `.ic`, and compares the tail current with a copy held enabled at its operating point.
+
+Its figures from the clean-clone CI run are in the README and the datasheet.
+
+### Filtered tail bias, attempts
+
+We worked out where the noise comes from and tried several ways to charge a filter at enable
+before the design above. All figures in this section come from development runs of a scratch deck
+(the bias cell's schematic with one core tail at its drain, plain ngspice with `ngbehavior=hsa`),
+not from sign-off runs.
 
 The tail current's noise at 1 MHz, primary at code 3, tt, is 667 pA/rtHz. The tail's own diode in
 the bias cell (one finger, 6/0.75) makes 431 pA/rtHz of it, the pfet mirror diode 260, the fixed
@@ -735,14 +779,44 @@ gate, with its capacitor on the gate.
   wandered by up to 10% over the next 600 ns. At ff_hot the off source switches leak into the 4 Mohm
   node, which put the gate of a copy held enabled from its operating point at 1.95 V.
 
-Each way in which the fast path ends moves charge onto the gate: a switch's skew, a mirror's lag
-or an amplifier's offset. The DAC of a replica also disturbs the reference whenever it switches.
-A mirror gate that stays biased through EN low removes that disturbance, but not the kick of
-the copies' own channel charge. What is still needed is about ten times the diode's current for
-the first 10 ns at code 0, from a mirror gate that the fast path does not share with the diode. A fast path that ends
-in stages down to a fraction of one copy would also help. So would devices on the gate that leak
-little at 110 C (long channels, stacked switches). The leakage also argues for 1 to 2 Mohm with 8 pF
-rather than 4 Mohm with 3 pF.
+Each way in which the fast path ended moved charge onto the gate: a switch's skew, a mirror's lag
+or an amplifier's offset. The DAC of a replica also disturbed the reference whenever it switched.
+These four attempts all put the filter capacitor on the gate, charged at every EN within the 10 ns
+of the gate row. The design above instead leaves the gate on the start path for the first
+microseconds and joins the filter to it later. The attempts that led there:
+
+- **A start switch between the diode and the gate slowed the gate.** With the diode on its own
+  node and the gate behind an LVT transmission gate, the switch's resistance adds to the diode's
+  1/gm, and the gate was 2.4% short 10 ns after EN at ss_cold, code 0. The poly resistor's end
+  capacitance on the diode node (the kit's model puts half the body's capacitance at each end)
+  slowed it further until the resistor was switched off the diode during the start. The design
+  keeps the diode on the gate itself.
+- **Steering the output mirror between the gate and the filter path slowed the gate too.** An LVT
+  switch in the output's drain, with the copy behind 0.5 Mohm, left the gate 3% short at 10 ns at
+  ss_cold. The start output is now switched off at its source after the start.
+- **A copy on the mirror gate doubled its capacitance.** With the copy's gate on the mirror gate the
+  tail gate was 3.9 to 4.4% short at 10 ns. Behind 0.5 Mohm it was 1% short, and the copy's current
+  follows within a few hundred nanoseconds.
+- **A copy switched at its source kicked its own gate.** The source coupling pushed charge through
+  the gate resistor into the mirror gate, and the tail current was 1.7% low 40 ns after EN for about
+  200 ns. The copy is switched at its drain.
+- **A late IREF leaves the mirror gate at VDD.** Without IREF the mirror gate floats up, and the
+  copy's gate follows through its resistor. When IREF arrives, that charge flows back into the
+  mirror gate, and behind 0.5 Mohm the tail current was 3 to 3.5% low 50 ns after IREF at tt. Behind
+  2 Mohm the copy charged the filter too slowly for the timer. It is 1 Mohm, with the timer at 6 pF.
+- **Two diodes on one current drained the filter.** A hand-over that kept both diodes on while the
+  output moved drew one diode's current from the filter for a few nanoseconds, and the filter fell
+  by 23 mV. The hold step now ties the gate to the copy's diode, and the filter joins after the start
+  path is off.
+- **A copy pulled to VSS when off conducted backwards.** At ss_cold the mirror gate sits at 0.25 V,
+  so a pfet whose source is pulled to VSS turns on from the filter side, and it drained the filter by
+  40 mV after the join. Nothing pulls the copy's source now.
+- **Delay stages at L 8 took 40 ns each at ss_cold.** The hand-over's stages use L 2, and only the
+  third, which waits for the gate to settle on the copy's diode, uses L 8.
+- **A join before the start path was off moved the filter.** Turning the start diode and output
+  off while the filter was already joined put their skew's charge onto the filter, and the tail
+  current after the join was off by up to 5% at ss_cold, an error that decays only over the
+  filter's 20 us. The filter now joins after the start path has turned off under the hold.
 
 ### Failures met
 
