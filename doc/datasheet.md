@@ -32,6 +32,29 @@ largest voltage across any device that the tank drives is then 1.908 V at ff_hot
 These come from the model bench's block and transistor runs and from the stress bench, on the
 extracted core, in the clean-clone `.ci/run` at 24c0f15 that the performance section names.
 
+## Tail bias
+
+EN enables the selected band's tail. Its gate is driven first by the unfiltered start path, so
+it settles within 10 ns and the tail current is within 3% of its enabled value 40 ns after EN. A
+copy of the output mirror meanwhile charges each tail gate's low-pass (2.0 Mohm and 10 pF, about
+8 kHz). A timer, run from IREF, ends this fast path 1.76 to 2.12 us after IREF is present, and the
+low-pass then joins the gate at the gate's own voltage. From then on the bias cell adds less than
+67 pA/rtHz to the tail current's noise at 1 MHz. The hand-over moves the tail current for a few
+nanoseconds, which shifts the oscillator's phase by a small fraction of a divided cycle. EN low
+pulls the gate to VSS within a gate delay and keeps the low-pass isolated, so a quench, a band
+change or an IREF that arrives late is followed by the same start.
+
+| Figure | Value | Bench figure |
+|---|---|---|
+| tail current against its enabled value 40 ns after EN (empty filter, quench, band change, six quenches), 50 ns after a late IREF, and just before each quench, codes 0, 3 and 7 | 2.01% at worst (late IREF, tt) | `bias_filter.tail_error_pct` |
+| fast path, EN (or IREF) to the join | 1.76 to 2.12 us | `bias_filter.fast_path_us` |
+| bias cell's own current with EN low (buffer and divider bias stay on) | 132.5 uA at most | `bias_filter.idd_en_low_ua` |
+| bias cell's own current while the fast path runs | 0.686 mA at most | `bias_filter.idd_fast_path_ma` |
+| bias cell's own current with the filter joined | 0.465 mA at most | `bias_filter.idd_joined_ma` |
+
+These come from the bias cell's schematic at tt, ss_cold and ff_hot in the clean-clone `.ci/run`
+that the performance section names.
+
 ## Calibration logic
 
 `rtl/fintank_cal.sv` runs in the REF domain around the window counter `rtl/fintank_counter.sv`.

@@ -691,10 +691,11 @@ full current and the filter ends at the copy diode's voltage.
   after IREF is present, about twice the longest charge time of an empty filter, and an IREF that
   arrives late delays it with it (R46). A comparator of `filter` against `diode` would sit at its own
   threshold at the end, as the first attempt below showed.
-- **Hand-over.** When the timer ends, the bypass opens and a hold switch ties the gate to
-  `diode`. About 5 ns later the start path turns off: its output's source switch opens and its
-  diode's source is lifted to VDD. About 30 ns after that the filter joins the gate and the hold
-  opens in the same step. Turning the start path off moves the gate while the hold carries it, by
+- **Hand-over.** When the timer ends, the bypass opens. A few nanoseconds later a hold switch ties
+  the gate to `diode`, and a few nanoseconds after that the start path turns off: its output's
+  source switch opens and its diode's source is lifted to VDD. Tens of nanoseconds later the filter
+  joins the gate and the hold opens in the same step. Two inverters square the ramp's slow crossing,
+  and each step has its own delay stage. Turning the start path off moves the gate while the hold carries it, by
   up to 92% of the tail current for a few nanoseconds at ss_cold (development runs), and the gate
   has settled on `diode` when the filter joins at the gate's own voltage. Such a pulse shifts the
   oscillator's phase by a small fraction of a cycle of the divided clock, so the count of the
@@ -813,6 +814,11 @@ microseconds and joins the filter to it later. The attempts that led there:
   40 mV after the join. Nothing pulls the copy's source now.
 - **Delay stages at L 8 took 40 ns each at ss_cold.** The hand-over's stages use L 2, and only the
   third, which waits for the gate to settle on the copy's diode, uses L 8.
+- **Overlapping steps left a residue.** With the bypass opening and the hold closing in one step,
+  and the hand-over taken from the same slow edge of the timer, the tail current after the join
+  was 1.7 to 1.9% off at tt and ff_hot, against 1.0 and 0.6% with separate steps (bias_filter runs
+  at those corners), a residue that decays only over the filter's 20 us. The timer's edge is now
+  squared, each step has its own stage, and the join waits longer.
 - **A join before the start path was off moved the filter.** Turning the start diode and output
   off while the filter was already joined put their skew's charge onto the filter, and the tail
   current after the join was off by up to 5% at ss_cold, an error that decays only over the
