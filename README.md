@@ -96,7 +96,7 @@ target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone at commit 24c0f15 with an
+Every figure below comes from one run of `.ci/run` in a clean clone at commit 75ce54a with an
 empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. The core is simulated from its extracted layout: the whole-circuit benches and
 the model's block runs use `make extract`'s netlist with merged fingers, and the core's own row uses
@@ -122,50 +122,48 @@ about 9% high.
 
 `signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
 full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
-`SIGNOFF OPEN`. It meets every locked row but the stretch row at every corner and in mismatch, and
-it catches its three
-planted faults: a divider latch of the wrong polarity, bits 1 and 2 of the secondary bank swapped
-in schematic and layout alike, and BAND changed in the cycle in which EN rises. The high band's
-phase noise is -108.19 dBc/Hz at ss_cold and code 0, 0.19 dB inside -108, now that the pushing is
-read from settled windows. Its margin is thin because the bias cell's noise reaches the tail gate
-unfiltered. The two project rows on the bias cell's share of the tail current's noise (591 and
-687 pA/rtHz against 67) are missed for the same reason. They stand in `signoff/pending` with the
-filtered tail bias, which is not built yet (design notes, Filtered tail bias, first attempts). The
-stretch row on the low band's phase noise at tt (-113.57 against -115 dBc/Hz) gates nothing and is
-listed there too.
+`SIGNOFF PASS`, with the parts of the specification not built yet listed in `signoff/pending`
+under keys that no check uses. It meets every locked row at every corner and in mismatch, the stretch row
+included, and it catches its three planted faults: a divider latch of the wrong polarity, bits 1
+and 2 of the secondary bank swapped in schematic and layout alike, and BAND changed in the cycle in
+which EN rises. Each tail gate is now joined to a low-pass of about 8 kHz once the bias cell's fast
+path has charged it (design notes, Filtered tail bias), so the bias cell's share of the tail
+current's noise at 1 MHz is 43.14 pA/rtHz at worst, against 67. The phase noise is -116.00 dBc/Hz
+in the low band and -113.03 dBc/Hz in the high band at worst, against -108, and the low band's
+stretch row reads -116.70 dBc/Hz at tt, against -115.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9424 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.479 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.901 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7339 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 17.465 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.123 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.75 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 109.81 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.459 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.43 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.497 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.531 | counts | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.55 | counts | tt sample 2 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.584 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 13.956 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.024 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -110.28 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -108.19 | dBc/Hz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -113.57 | dBc/Hz | tt | missed on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9425 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.4793 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9011 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7344 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 17.495 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.91 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.68 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 109.87 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.463 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.577 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.503 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.577 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.533 | counts | tt sample 4 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.59 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.158 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.328 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -116 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -113.03 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -116.7 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
 | model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1354 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1207 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
 | reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
-| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0488 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0575 | MHz/mA | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 591.27 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
-| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 687.18 | pA/rtHz | ff_hot | missed on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0527 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.056 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 40.3 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 43.14 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
 | primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
@@ -179,18 +177,24 @@ listed there too.
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.07 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0312 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.24 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.474 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.13 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the low band's run bench found its operating point, so that its transient starts from it | `run_low.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the high band's run bench found its operating point, so that its transient starts from it | `run_high.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the band switch bench found its operating point, so that its transient starts from it | `band_switch.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0318 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.236 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.477 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
 | VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61619 | V | ss_cold | met on the schematic | schematic |
-| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9078 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00399 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0721 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 7.8007 | ns | ff_hot | met on the schematic | schematic |
-| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.2706 | mA | ss_cold | met on the schematic | schematic |
-| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.46535 | mA | ff_hot | met on the schematic | schematic |
+| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9083 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00407 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0716 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 8.654 | ns | ff_hot | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.6799 | mA | ff_hot | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.48127 | mA | ff_hot | met on the schematic | schematic |
+| tail current against its operating-point value 40 ns after EN from an empty filter, after a quench, after a band change and after each of six quenches 5.4 us apart, 50 ns after an IREF 1 us late, and just before each quench, codes 0, 3 and 7 (R43 to R46) | `bias_filter.tail_error_pct` | at most 3 | 2.007 | % | tt | met on the schematic | schematic |
+| bias cell's own supply current with EN high once the filter has joined the tail gate | `bias_filter.idd_joined_ma` | at most 0.5 | 0.4646 | mA | ff_hot | met on the schematic | schematic |
+| the filter bench found its operating point, so that every filter starts empty from the power-up and not from a transient op | `bias_filter.op_converged` | at least 1 | 1 |  | tt | met on the schematic | schematic |
 | buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
 | buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
 | buffer input capacitance on each side of the primary | `buffer.cin_ff` | at most 60 | 29.432 | fF | ss_cold | met on the schematic | schematic |
@@ -201,19 +205,22 @@ listed there too.
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.8969 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9048 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2284 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
 | largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2469 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2847 | % | tt sample 5 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1445 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 17.351 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2853 | % | tt sample 3 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1405 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 17.346 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| the core bench found its operating point, so that its transient starts from it and not from a transient op | `core.op_converged` | at least 1 | 1 |  | tt | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 
 ### Run time
 
-The `.ci/run` took 34.6 minutes on 8 cores, above the 30-minute aim, and the longest single run
-was 814 s (a phase-noise bench). The pn benches take about 13 minutes a corner and the model bench
-about 11, because each pushing run now lasts 260 ns so that the amplitude and VCAL settle before
-the two windows. Each pn code also adds two low-frequency noise sweeps. The table gives the
+The `.ci/run` took 56 minutes on 8 cores, above the 30-minute aim, and the longest single run
+was 1573 s (the high band's phase-noise bench at ss_cold). The filtered bias cell holds about twice
+the devices of the one before it, and each pushing run of the pn and model benches holds four
+oscillators with their bias cells for 260 ns, so that the amplitude and VCAL settle before the two
+windows. The pn benches take about 26 minutes a corner and the model bench about 20, and they have
+45 and 40 minutes before signoff stops them. The table gives the
 minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's wall
 time. Every ngspice run is one thread on its own core, so its wall time
 stands for its CPU time. The flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice
@@ -222,30 +229,31 @@ other benches with the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | pn_low | 3 | 39.9 |
-| fintank | pn_high | 3 | 39.6 |
-| fintank | model | 3 | 32.8 |
-| fintank | run_high | 9 | 25.4 |
-| fintank | run_low | 9 | 25.4 |
-| fintank | varactor | 3 | 8.4 |
-| fintank | cal | 3 | 4.9 |
-| fintank | band_switch | 3 | 4.2 |
-| fintank | flow | 1 | 3.9 |
-| fintank | cover_low_bottom | 3 | 3.8 |
-| fintank | cover_high_top | 3 | 3.7 |
-| fintank | cover_low_top | 3 | 3.7 |
-| fintank | cover_high_bottom | 3 | 3.6 |
-| core | core | 3 | 3.5 |
-| fintank | stress | 1 | 1.4 |
-| fintank | divider | 3 | 1.4 |
+| fintank | pn_high | 3 | 76.9 |
+| fintank | pn_low | 3 | 75.5 |
+| fintank | model | 3 | 59.0 |
+| fintank | run_high | 9 | 34.3 |
+| fintank | run_low | 9 | 34.3 |
+| fintank | varactor | 3 | 14.5 |
+| fintank | bias_filter | 3 | 7.8 |
+| fintank | cal | 3 | 6.5 |
+| fintank | cover_high_bottom | 3 | 6.0 |
+| fintank | cover_high_top | 3 | 5.9 |
+| fintank | cover_low_top | 3 | 5.7 |
+| fintank | band_switch | 3 | 5.7 |
+| fintank | cover_low_bottom | 3 | 5.6 |
+| core | core | 3 | 3.7 |
+| fintank | flow | 1 | 3.4 |
+| fintank | stress | 1 | 2.2 |
+| fintank | divider | 3 | 1.1 |
 | fintank | code_step | 9 | 0.7 |
-| fintank | bias | 3 | 0.4 |
-| fintank | logic | 1 | 0.3 |
-| fintank | vcal | 3 | 0.1 |
-| fintank | count_smoke | 3 | 0.1 |
+| fintank | bias | 3 | 0.6 |
+| fintank | logic | 1 | 0.2 |
+| fintank | vcal | 3 | 0.2 |
+| fintank | count_smoke | 3 | 0.0 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 81 | 207.3 |
+| all | | 84 | 349.7 |
 
 ## Use
 
@@ -261,8 +269,11 @@ the core, and `make datasheet-plots` redraws the datasheet's plots from the run 
 
 `make crossings` runs the shortest bench of each block at four corners outside CI (ss at 110 C and
 1.62 V, ff at 110 C and 1.62 V, ss with cap low and ff with cap high) and writes the figures and
-signoff's verdicts to `doc/crossings.md`. Its run at 4dc826b, on the compact core with its leads,
-met every row at all four crossings and took 15.4 minutes with two simulations side by side.
+signoff's verdicts to `doc/crossings.md`, and it also runs the filtered-bias bench and both
+phase-noise benches there. Its last run, at 4dc826b on the compact core with its leads and the
+unfiltered bias cell, met every row at all four crossings and took 15.4 minutes with two
+simulations side by side. It has not been run on the filtered bias cell, whose phase-noise benches
+take about half an hour a corner.
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and the Icarus shim), Icarus
 Verilog 13 (Icarus 12 cannot compile the table oscillator of the logic benches), Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, the SKY130 PDK at

@@ -587,49 +587,43 @@ step. For noise the local slope of the central difference is the one that counts
 
 ### Results
 
-Results of the pn benches in the clean-clone `.ci/run` at 24c0f15 (extracted core of the compact
-drawing with its tails at L 0.75, lead model in place, bias cell with its mirror chain at L 4 and
-buffer from their schematics), every code the bench runs. K is the pushing, the mean of its two
-windows, with their difference beside it. S_i is the root density of the tail current at 1 MHz,
-and L_white, L_push and L are in dBc/Hz at 1 MHz.
+Results of the pn benches in the clean-clone `.ci/run` at 75ce54a (extracted core of the compact
+drawing with its tails at L 0.75, lead model in place, the filtered bias cell and the buffer from
+their schematics), every code the bench runs. K is the pushing, the mean of its two windows, with
+their difference beside it. S_i is the root density of the tail current at 1 MHz, and L_white,
+L_push and L are in dBc/Hz at 1 MHz.
 
 | Band, corner, code | f0 | V0 | F0 | F | L_white | K | K, second window less first | S_i | L_push | fc | L |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| low, tt, 0 | 2.479 GHz | 0.714 V | 6.05 | 8.63 | -116.85 | 3.665 MHz/mA | -0.0314 MHz/mA | 589.0 pA/rtHz | -116.33 | 1.13 MHz | -113.57 |
-| low, tt, 8 | 2.123 GHz | 0.527 V | 4.91 | 6.89 | -116.66 | 3.116 MHz/mA | -0.0125 MHz/mA | 589.0 pA/rtHz | -117.74 | 0.78 MHz | -114.15 |
-| low, tt, 15 | 1.916 GHz | 0.467 V | 4.55 | 6.34 | -117.28 | 2.362 MHz/mA | -0.0140 MHz/mA | 589.0 pA/rtHz | -120.14 | 0.52 MHz | -115.47 |
-| low, ss_cold, 0 | 2.385 GHz | 0.663 V | 6.35 | 9.17 | -117.63 | 6.741 MHz/mA | -0.0222 MHz/mA | 580.0 pA/rtHz | -111.17 | 4.43 MHz | -110.28 |
-| low, ss_cold, 8 | 2.025 GHz | 0.468 V | 5.00 | 7.09 | -117.15 | 4.535 MHz/mA | -0.0097 MHz/mA | 580.0 pA/rtHz | -114.61 | 1.80 MHz | -112.69 |
-| low, ss_cold, 15 | 1.819 GHz | 0.406 V | 4.58 | 6.42 | -117.64 | 3.219 MHz/mA | -0.0074 MHz/mA | 580.0 pA/rtHz | -117.59 | 1.01 MHz | -114.60 |
-| low, ff_hot, 0 | 2.568 GHz | 0.751 V | 5.50 | 7.89 | -116.06 | -0.008 MHz/mA | -0.0487 MHz/mA | 596.6 pA/rtHz | -169.93 | 0.00 MHz | -116.06 |
-| low, ff_hot, 8 | 2.222 GHz | 0.567 V | 4.54 | 6.42 | -115.91 | 1.568 MHz/mA | -0.0173 MHz/mA | 596.6 pA/rtHz | -123.59 | 0.17 MHz | -115.22 |
-| low, ff_hot, 15 | 2.015 GHz | 0.508 V | 4.25 | 5.97 | -116.58 | 1.377 MHz/mA | -0.0236 MHz/mA | 596.6 pA/rtHz | -124.72 | 0.15 MHz | -115.96 |
-| high, tt, 0 | 3.728 GHz | 0.788 V | 5.79 | 8.12 | -115.42 | 3.417 MHz/mA | -0.0576 MHz/mA | 683.0 pA/rtHz | -115.65 | 0.95 MHz | -112.52 |
-| high, tt, 8 | 3.179 GHz | 0.504 V | 4.34 | 5.95 | -113.80 | 3.796 MHz/mA | -0.0128 MHz/mA | 683.0 pA/rtHz | -114.74 | 0.81 MHz | -111.23 |
-| high, tt, 15 | 2.863 GHz | 0.411 V | 3.87 | 5.24 | -113.62 | 2.887 MHz/mA | -0.0074 MHz/mA | 683.0 pA/rtHz | -117.11 | 0.45 MHz | -112.02 |
-| high, ss_cold, 0 | 3.592 GHz | 0.734 V | 5.92 | 8.48 | -116.23 | 7.564 MHz/mA | +0.0243 MHz/mA | 668.5 pA/rtHz | -108.93 | 5.36 MHz | -108.19 |
-| high, ss_cold, 8 | 3.032 GHz | 0.441 V | 4.29 | 5.98 | -114.17 | 5.396 MHz/mA | -0.0083 MHz/mA | 668.5 pA/rtHz | -111.87 | 1.70 MHz | -109.86 |
-| high, ss_cold, 15 | 2.717 GHz | 0.352 V | 3.78 | 5.20 | -113.82 | 3.777 MHz/mA | -0.0032 MHz/mA | 668.5 pA/rtHz | -114.97 | 0.77 MHz | -111.35 |
-| high, ff_hot, 0 | 3.854 GHz | 0.817 V | 5.40 | 7.52 | -114.53 | -1.947 MHz/mA | -0.0323 MHz/mA | 693.0 pA/rtHz | -120.41 | 0.26 MHz | -113.53 |
-| high, ff_hot, 8 | 3.324 GHz | 0.542 V | 4.15 | 5.66 | -113.08 | 1.930 MHz/mA | -0.0133 MHz/mA | 693.0 pA/rtHz | -120.48 | 0.18 MHz | -112.36 |
-| high, ff_hot, 15 | 3.011 GHz | 0.447 V | 3.73 | 5.04 | -112.90 | 1.762 MHz/mA | -0.0087 MHz/mA | 693.0 pA/rtHz | -121.28 | 0.15 MHz | -112.31 |
+| low, tt, 0 | 2.480 GHz | 0.728 V | 6.10 | 8.69 | -116.99 | 3.487 MHz/mA | -0.0322 MHz/mA | 89.8 pA/rtHz | -133.10 | 0.02 MHz | -116.88 |
+| low, tt, 8 | 2.124 GHz | 0.537 V | 4.95 | 6.94 | -116.78 | 3.110 MHz/mA | -0.0134 MHz/mA | 89.8 pA/rtHz | -134.09 | 0.02 MHz | -116.70 |
+| low, tt, 15 | 1.916 GHz | 0.475 V | 4.59 | 6.38 | -117.41 | 2.377 MHz/mA | -0.0096 MHz/mA | 89.8 pA/rtHz | -136.43 | 0.01 MHz | -117.35 |
+| low, ss_cold, 0 | 2.386 GHz | 0.679 V | 6.42 | 9.25 | -117.78 | 6.494 MHz/mA | -0.0223 MHz/mA | 94.7 pA/rtHz | -127.23 | 0.11 MHz | -117.32 |
+| low, ss_cold, 8 | 2.026 GHz | 0.479 V | 5.06 | 7.15 | -117.30 | 4.455 MHz/mA | -0.0082 MHz/mA | 94.7 pA/rtHz | -130.50 | 0.05 MHz | -117.10 |
+| low, ss_cold, 15 | 1.820 GHz | 0.415 V | 4.63 | 6.48 | -117.79 | 3.174 MHz/mA | -0.0079 MHz/mA | 94.7 pA/rtHz | -133.45 | 0.03 MHz | -117.67 |
+| low, ff_hot, 0 | 2.569 GHz | 0.764 V | 5.54 | 7.93 | -116.18 | -0.284 MHz/mA | -0.0527 MHz/mA | 86.4 pA/rtHz | -155.22 | 0.00 MHz | -116.18 |
+| low, ff_hot, 8 | 2.223 GHz | 0.576 V | 4.57 | 6.45 | -116.02 | 1.589 MHz/mA | -0.0127 MHz/mA | 86.4 pA/rtHz | -140.26 | 0.00 MHz | -116.00 |
+| low, ff_hot, 15 | 2.016 GHz | 0.516 V | 4.28 | 6.00 | -116.68 | 1.407 MHz/mA | -0.0117 MHz/mA | 86.4 pA/rtHz | -141.31 | 0.00 MHz | -116.67 |
+| high, tt, 0 | 3.728 GHz | 0.804 V | 5.84 | 8.17 | -115.57 | 2.856 MHz/mA | -0.0434 MHz/mA | 101.9 pA/rtHz | -133.73 | 0.02 MHz | -115.50 |
+| high, tt, 8 | 3.180 GHz | 0.514 V | 4.37 | 5.99 | -113.94 | 3.736 MHz/mA | -0.0128 MHz/mA | 101.9 pA/rtHz | -131.39 | 0.02 MHz | -113.87 |
+| high, tt, 15 | 2.863 GHz | 0.420 V | 3.90 | 5.27 | -113.77 | 2.858 MHz/mA | -0.0122 MHz/mA | 101.9 pA/rtHz | -133.72 | 0.01 MHz | -113.73 |
+| high, ss_cold, 0 | 3.593 GHz | 0.753 V | 5.98 | 8.56 | -116.42 | 7.117 MHz/mA | +0.0107 MHz/mA | 105.7 pA/rtHz | -125.48 | 0.12 MHz | -115.91 |
+| high, ss_cold, 8 | 3.033 GHz | 0.452 V | 4.33 | 6.03 | -114.35 | 5.283 MHz/mA | -0.0116 MHz/mA | 105.7 pA/rtHz | -128.07 | 0.04 MHz | -114.17 |
+| high, ss_cold, 15 | 2.718 GHz | 0.361 V | 3.82 | 5.25 | -114.01 | 3.701 MHz/mA | -0.0042 MHz/mA | 105.7 pA/rtHz | -131.16 | 0.02 MHz | -113.93 |
+| high, ff_hot, 0 | 3.854 GHz | 0.833 V | 5.44 | 7.56 | -114.67 | -2.692 MHz/mA | -0.0560 MHz/mA | 97.7 pA/rtHz | -134.61 | 0.01 MHz | -114.62 |
+| high, ff_hot, 8 | 3.325 GHz | 0.553 V | 4.18 | 5.69 | -113.22 | 1.892 MHz/mA | -0.0169 MHz/mA | 97.7 pA/rtHz | -137.67 | 0.00 MHz | -113.20 |
+| high, ff_hot, 15 | 3.011 GHz | 0.455 V | 3.76 | 5.07 | -113.05 | 1.760 MHz/mA | -0.0072 MHz/mA | 97.7 pA/rtHz | -138.31 | 0.00 MHz | -113.03 |
 
-The worst figure is code 0 at ss_cold in both bands, where the pushing term exceeds the white part
-by 7 dB in the high band and 6 dB in the low band. K doubles at ss_cold (7.6 and 6.7 MHz/mA at code
-0 against 3.4 and 3.7 at tt), while the swing's sensitivity to the tail current changes little
-(about 200 V/A in the high band at code 0 at both corners), so it is the frequency's sensitivity to
-the swing that doubles: the varactors' average capacitance depends more on the swing at that
-corner. At ff_hot code 0 the pushing changes sign near the operating point, so K is small there
-and the central difference is the local slope. In the low band it is -0.008 MHz/mA, and its two
-windows (0.017 and -0.032 MHz/mA) differ in sign, which is why the row on the windows bounds
-their difference in MHz/mA rather than in percent. Read from settled windows, K at ss_cold and
-code 0 is 8% lower than over 45 to 70 ns (7.56 against 8.22 MHz/mA in the high band), which
-moved the high band's worst figure from -107.57 to -108.19 dBc/Hz.
+With the tail gate filtered, S_i falls from 580 to 693 pA/rtHz to 86 to 106 pA/rtHz, most of it
+the core tail's own noise, and the pushing term lies 9 to 39 dB below the white part, so the
+corner drops from up to 5.4 MHz to at most 0.12 MHz. The worst figures are now at ff_hot and the highest
+codes, where the tank's loaded Q and swing are lowest: -116.00 dBc/Hz in the low band (code 8) and
+-113.03 dBc/Hz in the high band (code 15). Before the filter the worst was code 0 at ss_cold,
+-110.28 and -108.19 dBc/Hz (clean-clone run at 24c0f15). The bias cell's share of the tail noise is
+40.3 and 43.1 pA/rtHz at worst, against 67.
 
-The model, from the same run, gives -114.13 and -111.01 dBc/Hz in the low and high band at tt,
--112.67 and -109.64 at ss_cold, and -115.22 and -112.16 at ff_hot. It takes the pushing of code 8
-for every code, so it reads up to 2.4 dB better than the pn benches at ss_cold, whose worst code
-is 0.
+The model, from the same run, gives -116.67 and -113.48 dBc/Hz in the low and high band at tt,
+-117.05 and -113.61 at ss_cold, and -115.99 and -112.97 at ff_hot, within 0.3 dB of the pn benches.
 
 ### Design for the pushing term
 
@@ -721,7 +715,12 @@ full current and the filter ends at the copy diode's voltage.
 The bench `bias_filter` powers the bias cell up from 0 V, so that every filter starts empty without
 an `.ic`, and compares the tail current with a copy held enabled at its operating point.
 
-Its figures from the clean-clone CI run are in the README and the datasheet.
+In the clean-clone `.ci/run` at 75ce54a (bias cell schematic), the tail current was within 2.01%
+of its enabled value in every case at every corner, the worst being 50 ns after a late IREF at tt.
+After an empty filter it was within 1.41%, after a quench or six quenches within 1.09%, after a
+band change within 0.84%, and once joined within 0.89%. The fast path ended 1.76 to 2.12 us after
+IREF was present, with the filter within 0.03 mV of its diode 20 ns before. The cell drew at most
+132.5 uA with EN low (the buffer and divider bias), 0.686 mA on the fast path and 0.465 mA joined.
 
 ### Filtered tail bias, attempts
 
@@ -819,6 +818,13 @@ microseconds and joins the filter to it later. The attempts that led there:
   was 1.7 to 1.9% off at tt and ff_hot, against 1.0 and 0.6% with separate steps (bias_filter runs
   at those corners), a residue that decays only over the filter's 20 us. The timer's edge is now
   squared, each step has its own stage, and the join waits longer.
+- **The filtered bias cell slows the pushing runs.** The cell went from 87 to about 170 devices, and a
+  20 ns cut of the pushing deck (four oscillators, high band, ss_cold) took 29 s against 17 s with
+  the old cell. A first version with per-band sequencing (204 devices) took 47 s, so the controls are
+  now shared by both bands. In the clean-clone CI run at 91850f9 both phase-noise benches were
+  stopped at their 20-minute limit in their third pushing run, and they now have 45 minutes. A
+  10 ps time step instead of 5 ps would have saved 38% but moved the high band's frequency by 0.3%
+  and the up-down difference of the pushing by up to 23%, so the step stays at 5 ps.
 - **A join before the start path was off moved the filter.** Turning the start diode and output
   off while the filter was already joined put their skew's charge onto the filter, and the tail
   current after the join was off by up to 5% at ss_cold, an error that decays only over the
