@@ -21,6 +21,8 @@ AFTER_EN = 40e-9
 AFTER_IREF = 50e-9
 BEFORE_QUENCH = 90e-9
 BEFORE_END = 20e-9
+# a dead reference would make every ratio meaningless, so the reference tail must carry current
+MIN_REFERENCE_A = 1e-3
 
 
 def main():
@@ -50,7 +52,12 @@ def main():
 
     worst = 0.0
     for case, points in cases.items():
+        for sense, ref, code, t in points:
+            if at(f"vs{ref}{code}", t) < MIN_REFERENCE_A:
+                raise ValueError(f"code {code}: the reference tail carries {at(f'vs{ref}{code}', t) * 1e3:.3f} mA at {t * 1e6:.3f} us")
         errors = [100 * (at(f"vs{sense}{code}", t) / at(f"vs{ref}{code}", t) - 1) for sense, ref, code, t in points]
+        if not all(np.isfinite(errors)):
+            raise ValueError(f"{case}: a tail current is not a number")
         largest = max(errors, key=abs)
         worst = max(worst, abs(largest))
         print(f"{case}_error_pct = {largest:.3f}")

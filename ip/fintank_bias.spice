@@ -136,7 +136,7 @@ xsjsn filter_s join VBS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3 as
 xsjsp filter_s join_b VBS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6 as=6 pd=80 ps=80
 
 * FAST PATH TIMER
-xtreset ramp EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the ramp while EN is low
+xtreset ramp EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the ramp at VDD while EN is low
 xtsw ramp EN tmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtsink tmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ about 3 uA from IREF, so that the fast path ends 1.7 to 2.2 us after IREF is present, about twice the filter's charge time
 xtlatch tmid done VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ snaps the ramp to VSS once the timer has ended
@@ -149,7 +149,7 @@ xndone done done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xpdone done done_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HAND-OVER STEPS
-* Each step rises slowly and falls at once, so that EN low resets the sequence within a gate delay.
+* Each step rises slowly and falls at once, so that EN low resets the sequence as soon as the ramp is back at VDD.
 xdn1a stage1 done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ weak at L 2, a few ns: the hold closes after the bypass has opened
 xdp1a stage1 done VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn1b early stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -41,7 +41,7 @@ copy of the output mirror meanwhile charges each tail gate's low-pass (2.0 Mohm 
 low-pass then joins the gate at the gate's own voltage. From then on the bias cell adds less than
 67 pA/rtHz to the tail current's noise at 1 MHz. The hand-over moves the tail current for a few
 nanoseconds, which shifts the oscillator's phase by a small fraction of a divided cycle. EN low
-pulls the gate to VSS within a gate delay and keeps the low-pass isolated, so a quench, a band
+opens the join at once, pulls the gate to VSS as before and keeps the low-pass isolated, so a quench, a band
 change or an IREF that arrives late is followed by the same start.
 
 | Figure | Value | Bench figure |
@@ -206,7 +206,7 @@ in each band and are added at every code, so codes 0 and 15 test the model away 
 which it was fitted. The model's swing is at code 8. Its phase noise is the worst code of the
 Leeson estimate, with the noise factor, the tail's current noise and the pushing from the same code
 as the phase-noise bench but measured at code 8 only, beside the phase-noise bench, which measures
-them at each code. With the filtered tail bias the pushing adds little at any code, and the model is within 0.3 dB of the pn bench.
+them at each code. With the filtered tail bias the pushing adds little at any code, and the model is within 0.35 dB of the pn bench.
 Both come from the same run.
 
 | Figure | tt | ss_cold | ff_hot |

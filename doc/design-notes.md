@@ -623,7 +623,7 @@ codes, where the tank's loaded Q and swing are lowest: -116.00 dBc/Hz in the low
 40.3 and 43.1 pA/rtHz at worst, against 67.
 
 The model, from the same run, gives -116.67 and -113.48 dBc/Hz in the low and high band at tt,
--117.05 and -113.61 at ss_cold, and -115.99 and -112.97 at ff_hot, within 0.3 dB of the pn benches.
+-117.05 and -113.61 at ss_cold, and -115.99 and -112.97 at ff_hot, within 0.35 dB of the pn benches.
 
 ### Design for the pushing term
 
@@ -703,9 +703,9 @@ full current and the filter ends at the copy diode's voltage.
 - **Leakage.** An off start diode with its source switch open leaked 2 nA from the gate at ff_hot,
   8 mV across the filter resistor. Its source is lifted to VDD when off, the start output's switch
   is at L 0.5, and the leakage into the joined gate is about 0.1 nA.
-- **EN low.** EN low returns every switch to the start path within a gate delay, empties the ramp,
-  isolates the filter and pulls the gate to VSS, so the quench of R1 is as before. The idle band's
-  mirror chain, copy and filter path are off.
+- **EN low.** EN low opens the join and the bypass at once, which isolates the filter, and pulls the
+  gate to VSS as before, so the quench of R1 is unchanged. It also recharges the ramp to VDD, and
+  the hold and the start path return with it. The idle band's mirror chain and copy are off.
 - **Noise.** The bias cell's share of the tail current noise at 1 MHz is the filter resistor
   (about 23 pA/rtHz), the copy's gate resistor (about 17), the join switch (15 to 30) and the
   mirror chain (below 4), 35 to 39 pA/rtHz in a development `.noise` at tt, ss_cold and ff_hot. The
