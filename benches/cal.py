@@ -12,7 +12,7 @@ UNIT_MHZ = 5
 TARGETS = list(range(400, 481)) + list(range(600, 721))   # 2.000 to 2.400 and 3.000 to 3.600 GHz
 SHOWN = (400, 440, 480, 600, 660, 720)
 MISS_PCT = 1.5
-RTL = ["rtl/fintank_counter_pkg.sv", "rtl/fintank_counter.sv", "rtl/fintank_cal.sv",
+RTL = ["rtl/fintank_counter_pkg.sv", "rtl/fintank_counter.sv", "rtl/fintank_prescaler.sv", "rtl/fintank_cal.sv",
        "benches/fintank_osc_table.sv", "benches/cal_sweep_tb.sv"]
 
 

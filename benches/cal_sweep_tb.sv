@@ -3,7 +3,9 @@
 
 module cal_sweep_tb;
 
-  localparam int HANG_CYCLES = 8000;   // about four times the longest calibration
+  localparam int HANG_CYCLES  = 25000;  // about four times the longest calibration
+  localparam int START_HIGH   = 2;      // REF cycles of a START pulse, the shortest the synchroniser takes for certain
+  localparam int START_CYCLES = 3;      // REF cycles from a START rise to the logic's answer
 
   logic       REF    = 1'b0;
   logic       RST_N  = 1'b1;
@@ -79,14 +81,17 @@ module cal_sweep_tb;
     reset_pulse();
 
     // RUNS
-    // Each run starts from the end of the last, and a hung run is reset.
+    // Each run starts from the end of the last, and a hung run is reset. The
+    // status is read only once the synchroniser has passed the START edge,
+    // because until then it is still the last run's.
     foreach (targets[i]) begin
       @(negedge REF);
       TARGET = 10'(targets[i]);
       START  = 1'b1;
-      @(negedge REF);
+      repeat (START_HIGH) @(negedge REF);
       START  = 1'b0;
-      cycles = 1;
+      repeat (START_CYCLES - START_HIGH) @(negedge REF);
+      cycles = START_CYCLES;
       while ((!(CAL_DONE || CAL_FAIL) || CAL_BUSY) && cycles < HANG_CYCLES) begin
         @(negedge REF);
         cycles++;

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
-RTL = ["rtl/fintank_counter_pkg.sv", "rtl/fintank_counter.sv", "rtl/fintank_cal.sv"]
+RTL = ["rtl/fintank_counter_pkg.sv", "rtl/fintank_counter.sv", "rtl/fintank_prescaler.sv", "rtl/fintank_cal.sv"]
 TABLE = "tests/cases/model_table_tt.txt"
 
 # top module, sources after the RTL, plusargs, and the figure on its last line

@@ -15,6 +15,11 @@ from tank import corner_tank, running_additions, tank_at  # noqa: E402
 CODES = (0, 8, 15)
 OFFSET_HZ = 1e6
 
+# The wanted mode is at full swing by the settle limit, and the run benches open their FFT window
+# 100 ns after enable.
+FULL_SWING_S = 50e-9
+FFT_START_S = 100e-9
+
 
 # The core with its buffer and the buffer's next-stage load, three codes side by side, from a 1 mV kick.
 def transistor_runs(work, band):
@@ -49,7 +54,6 @@ def main():
 
     errors = []
     for band in ("low", "high"):
-        other_band = "high" if band == "low" else "low"
         block = running[band]
         added = block["added"]
         print(f"{band} band block run: tail {block['tail_a'] * 1e3:.3f} mA, pair current {block['pair_current_a'] * 1e3:.3f} mA "
@@ -58,16 +62,15 @@ def main():
         transistors = transistor_runs(work, band)
         noise = noise_terms(work, band, 8, block["frequency_hz"], temperature_k)
         factor = noise["noise_factor"]
-        worst_pn = worst_reject = None
+        worst_pn = worst_decay = worst_ratio = None
         swings = {}
         for code in CODES:
             tank = tank_at(code, tank_data["tables"], tank_data["frequency"], tank_data["transformer"], added)
             mode = tank.mode(band)
-            # the other mode as the running pair's port sees it
-            other = tank.mode_at(band, tank.mode(other_band).frequency_hz)
+            other, decay = model.other_mode_decay(tank, band)
             swing = model.amplitude(block["pair_current_a"], mode)
             swings[code] = swing
-            reject = model.rejection_db(mode, other)
+            ratio = model.decay_tone_ratio_db(decay, FULL_SWING_S, FFT_START_S)
             white = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, 0.0)
             pushed = pn.pushing_terms(noise, noise["pushing_hz_per_a"], white, OFFSET_HZ)
             estimate = model.phase_noise_dbc(mode, swing, factor, OFFSET_HZ, temperature_k, pushed["flicker_corner_hz"])
@@ -75,16 +78,19 @@ def main():
             error = (mode.frequency_hz / measured["frequency_hz"] - 1) * 100
             errors.append(abs(error))
             worst_pn = estimate if worst_pn is None else max(worst_pn, estimate)
-            worst_reject = reject if worst_reject is None else min(worst_reject, reject)
+            worst_decay = decay if worst_decay is None else min(worst_decay, decay)
+            worst_ratio = ratio if worst_ratio is None else min(worst_ratio, ratio)
             print(f"{band} code {code}: model {mode.frequency_hz / 1e9:.4f} GHz, transistors "
                   f"{measured['frequency_hz'] / 1e9:.4f} GHz, error {error:+.3f} %; swing model {swing:.3f} V, "
                   f"transistors {measured['swing_v']:.3f} V; Q {mode.q_loaded:.2f}, {1 / mode.conductance:.1f} ohm; "
-                  f"other mode {other.frequency_hz / 1e9:.4f} GHz, rejection {reject:.2f} dB; F {factor:.2f}, "
+                  f"other mode {other.frequency_hz / 1e9:.4f} GHz, decay {decay:.2f} dB/ns, tone ratio from the decay "
+                  f"{ratio:.0f} dB at {FFT_START_S * 1e9:.0f} ns; F {factor:.2f}, "
                   f"pushing {noise['pushing_hz_per_a'] / 1e9:.3f} MHz/mA, flicker corner {pushed['flicker_corner_hz'] / 1e3:.1f} kHz, "
                   f"Leeson estimate {estimate:.2f} dBc/Hz")
         print(f"{band}_swing_v = {swings[8]:.4f}")
         print(f"{band}_transistor_swing_v = {transistors[8]['swing_v']:.4f}")
-        print(f"{band}_reject_db = {worst_reject:.3f}")
+        print(f"{band}_decay_db_per_ns = {worst_decay:.3f}")
+        print(f"{band}_decay_ratio_db = {worst_ratio:.1f}")
         print(f"{band}_pn_dbc = {worst_pn:.2f}")
     print(f"error_pct = {max(errors):.4f}")
 

@@ -34,6 +34,8 @@ wrdata {out} tank
 .endc
 .end
 """
+FREQUENCY_START = 30e-9
+AMPLITUDE_START = 35e-9
 
 SMALL_SIGNAL = """pn small signal
 {circuit}
@@ -348,21 +350,24 @@ def estimate(code, band, work, temperature_k):
     wave = work / f"tran_{band}_{code}.txt"
     run(TRANSIENT.format(circuit=circuit, port_p=port_p, port_n=port_n, out=wave), work / f"tran_{band}_{code}.sp", wave)
     time, (tank,) = measure.read_wrdata(wave, 1)
-    f0 = measure.frequency(time, tank, start=30e-9, stop=time[-1])
-    amplitude = measure.amplitude(time, tank, start=35e-9, stop=time[-1])
+    stop = measure.tran_stop(TRANSIENT)
+    f0 = measure.frequency(time, tank, start=FREQUENCY_START, stop=stop)
 
     terms = noise_terms(work, band, code, f0, temperature_k, f"{band}_{code}")
     push = pushing(work, band, code, f"{band}_{code}")
-    power = leeson.tank_power(amplitude, terms["resistance_ohm"])
-    white = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor"],
-                                   temperature_k=temperature_k)
-    pushed = pushing_terms(terms, push["pushing_hz_per_a"], white)
-    pn = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor"],
-                                temperature_k=temperature_k, flicker_corner_hz=pushed["flicker_corner_hz"])
-    pn_no_tail = leeson.phase_noise_dbc(OFFSET_HZ, f0, terms["q_loaded"], power, terms["noise_factor_no_tail"],
-                                        temperature_k=temperature_k)
-    return dict(terms, **push, **pushed, code=code, pn_dbc=pn, pn_white_dbc=white, pn_no_tail_dbc=pn_no_tail,
-                f0_ghz=f0 / 1e9, amplitude_v=amplitude)
+
+    def leeson_at(noise_factor, flicker_corner_hz=0.0):
+        return leeson.running_estimate(time, tank, FREQUENCY_START, stop, terms["resistance_ohm"], terms["q_loaded"],
+                                       noise_factor, OFFSET_HZ, temperature_k=temperature_k,
+                                       flicker_corner_hz=flicker_corner_hz, amplitude_start=AMPLITUDE_START)
+
+    white = leeson_at(terms["noise_factor"])
+    pushed = pushing_terms(terms, push["pushing_hz_per_a"], white.phase_noise_dbc)
+    pn = leeson_at(terms["noise_factor"], pushed["flicker_corner_hz"])
+    pn_no_tail = leeson_at(terms["noise_factor_no_tail"])
+    return dict(terms, **push, **pushed, code=code, pn_dbc=pn.phase_noise_dbc, pn_white_dbc=white.phase_noise_dbc,
+                pn_no_tail_dbc=pn_no_tail.phase_noise_dbc, f0_ghz=white.frequency_hz / 1e9,
+                amplitude_v=white.amplitude_v)
 
 
 def main():

@@ -9,20 +9,32 @@ sys.path.insert(0, str(ROOT))
 
 from fintank import measure  # noqa: E402
 
-MODE_RATIO = 1.5
+DECK = ROOT / "benches" / "band_switch.sp"
+MODE_RATIO = 1.5  # the model gives 1.496 to 1.502 over codes and corners
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, (clock, secondary) = measure.read_wrdata(run_dir / "switch_wave.txt", 2)
+    stop = measure.tran_stop(DECK.read_text())
+
+    # LOW BAND before the quench, HIGH BAND after it
     before = measure.frequency(time, clock, start=40e-9, stop=58e-9)
-    after = measure.frequency(time, clock, start=160e-9, stop=time[-1])
-    reject = measure.tone_ratio_db(time, clock, after, after / MODE_RATIO, start=160e-9, stop=time[-1])
+    measure.check_band(before, "low")
+    after = measure.frequency(time, clock, start=160e-9, stop=stop)
+    measure.check_band(after, "high")
+
+    reject = measure.tone_ratio(time, clock, after, after / MODE_RATIO, start=160e-9, stop=stop)
+    print(f"other mode: {reject.describe()}")
     print(f"freq_before_ghz = {before / 1e9:.5f}")
     print(f"freq_ghz = {after / 1e9:.5f}")
-    print(f"reject_db = {reject:.2f}")
+    print(f"reject_db = {reject.ratio_db:.2f}")
+    print(f"reject_bound = {int(reject.bound)}")
     print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"post_band_switch: {error}")

@@ -1,4 +1,4 @@
-"""Figures of a run bench from its waveform file and log: settle_ns, reject_db, count_error, power_mw, freq_ghz."""
+"""Figures of a run bench from its waveform file and log: settle_ns, reject_db and reject_bound, count_error, power_mw, freq_ghz."""
 
 import argparse
 import os
@@ -11,10 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from fintank import measure  # noqa: E402
 
+DECK = ROOT / "benches" / "run_body.inc"
 REF_HZ = 50e6
 WINDOW_CYCLES = 16
 DIVIDE = 16
-MODE_RATIO = 1.5
+MODE_RATIO = 1.5  # the model gives 1.496 to 1.502 over codes and corners
 READ_DELAY_S = 1e-9  # count read after done
 
 
@@ -35,7 +36,8 @@ def main():
     time, (clock, primary, secondary, supply) = measure.read_wrdata(run_dir / "run_wave.txt", 4)
     log_text = (run_dir / "run.log").read_text()
     t_enable = args.enable_ns * 1e-9
-    t_end = time[-1]
+    # the interval ends at the deck's stop time, so that a record cut short is refused
+    t_end = measure.tran_stop(DECK.read_text())
 
     # SETTLING on the winding whose pair is running
     tank = primary if args.band == "high" else secondary
@@ -44,10 +46,11 @@ def main():
     # FREQUENCY from 100 ns after enable to the end, a span that holds the counter window
     window_start = t_enable + 100e-9
     frequency = measure.frequency(time, clock, start=window_start, stop=t_end)
+    measure.check_band(frequency, args.band)
 
     # OTHER MODE at the buffer output
     other = frequency * MODE_RATIO if args.band == "low" else frequency / MODE_RATIO
-    reject = measure.tone_ratio_db(time, clock, frequency, other, start=window_start, stop=t_end)
+    reject = measure.tone_ratio(time, clock, frequency, other, start=window_start, stop=t_end)
 
     # COUNT against the buffer frequency
     done_time = logged_figure(log_text, "done_time")
@@ -61,8 +64,10 @@ def main():
 
     amplitude = measure.amplitude(time, tank, start=window_start, stop=t_end)
 
+    print(f"other mode: {reject.describe()}")
     print(f"settle_ns = {settle * 1e9:.3f}")
-    print(f"reject_db = {reject:.2f}")
+    print(f"reject_db = {reject.ratio_db:.2f}")
+    print(f"reject_bound = {int(reject.bound)}")
     print(f"freq_ghz = {frequency / 1e9:.5f}")
     print(f"amplitude_v = {amplitude:.4f}")
     print(f"count = {count:.0f}")
@@ -73,4 +78,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"post_run: {error}")

@@ -167,6 +167,10 @@ def driven(work, name, band, code, frequency, swing, ratio):
     time, (v1, v2, i1p, i1n, i2p, i2n, ibp, ibn) = measure.read_wrdata(out, 8)
     # the last 16 whole periods, after the bias and the tail have settled
     start = stop - 16 * period
+    # linearize ends the record on the whole step nearest the deck's stop, which can lie just before it
+    if stop - time[-1] > time[-1] - time[-2]:
+        raise ValueError(f"the driven run ends at {time[-1] * 1e9:.4f} ns, before its stop at {stop * 1e9:.4f} ns")
+    stop = min(stop, time[-1])
 
     def fundamental(signal):
         return measure.fundamental(time, signal, frequency, start=start, stop=stop)

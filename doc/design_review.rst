@@ -6,7 +6,7 @@ Each finding below was worked through as a concrete case, and the plan was fixed
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
 (layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
 R19 to R28, and reviews of the plan's changed parts added R29 to R38. A review of the drawn tank's
-phase noise, leads and current density added R39 to R47. R24 to R31, R33 to R38, R41 and R42 are
+phase noise, leads and current density added R39 to R47. R29 to R31, R33 to R38, R41 and R42 are
 not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
 last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
@@ -118,7 +118,8 @@ met stands in ``signoff/pending`` with its figure.
        differ by a factor of 1.6.
      - blocks the specification
      - Reset, START and TARGET ports. TARGET is in 5 MHz units, converted inside the logic at 1.6
-       counts per unit for a 256-cycle window, and sampled only on START.
+       counts per unit for a 256-cycle window (1024 cycles after the divide-by-4 prescaler of R27),
+       and sampled only on START.
      - Bench ``logic``: ``tests/rtl/cal_tb.sv`` changes TARGET and raises START again in mid-search
        and checks that the result does not move, and the conversion is checked at every band edge and
        over all 202 targets (row ``logic_failures``).
@@ -234,6 +235,70 @@ met stands in ``signoff/pending`` with its figure.
        tail's current noise, the corner and the estimate without them (rows ``low_pn`` and
        ``high_pn``). ``tests/test_pushing.py`` checks the pushing term and the corner by hand. The
        datasheet's curve shows the 1/f^3 region.
+   * - R24
+     - The run benches looked for the other tone at exactly 1.5 or 1/1.5 times the measured
+       frequency within 3 bins, so a tone at a mode ratio of 1.483 went unseen, and a high band
+       started in the low mode searched near 1.4 GHz, read the floor and failed nothing.
+     - blocks the specification
+     - The other tone is the largest peak within 5% of the model's other mode (1.5 times or 1/1.5
+       times the wanted tone, the model giving 1.496 to 1.502), and it must stand 15 dB above a floor
+       taken from the window's median and from the resampling error. Otherwise the figure is printed
+       as a bound (``reject_bound = 1``). A run in the wrong band (the low band at or above 2.7 GHz,
+       the high band below it) fails its bench.
+     - ``tests/test_measure.py`` with the other tone at a ratio of 1.485 in both orders and with it
+       left out, and with a high band at 2.1 GHz and a low band at 3.2 GHz, which must raise.
+       ``tests/test_posts.py`` runs both run posts on generated waveforms in the wrong band. Benches
+       ``run_low``, ``run_high`` and ``band_switch`` (before the quench the low band, after it the
+       high band), and the planted fault ``tests/faults/bias_band_decode_crossed.patch``, which
+       fails ``band_switch_reject`` through the wrong-band check.
+   * - R25
+     - A waveform cut at 300 ns and measured over 105 to 530 ns returned 40 dB from the tone ratio
+       and 3.13 GHz from the frequency.
+     - blocks the specification
+     - Every measurement interval must lie inside the record, and the run posts take the
+       interval's end from the deck's own stop time, not from the last sample.
+     - ``tests/test_measure.py`` and ``tests/test_leeson.py`` give a truncated and an empty
+       waveform to the frequency, the tone ratio and the phase-noise estimate, each of which must
+       raise. ``tests/test_posts.py`` runs the posts on a record cut short.
+   * - R26
+     - The model printed 20 log of the other mode's loss over half the saturated pair's
+       conductance, about 9 dB in the high band, beside a row of 30 dB whose figure is an FFT tone
+       ratio.
+     - degrades margin
+     - The model gives the other mode's envelope decay in dB/ns with the running pair offering it
+       minus half the wanted mode's conductance, from the other mode's net conductance and
+       capacitance at its own port, and the tone ratio this decay gives by the run benches' FFT
+       window (100 ns after enable) from the other mode at the wanted mode's level at the 50 ns
+       settle limit. Both are named so in the datasheet, beside the run benches' FFT figures.
+     - Bench ``model`` prints ``low_decay_db_per_ns``, ``high_decay_db_per_ns``,
+       ``low_decay_ratio_db`` and ``high_decay_ratio_db`` (rows ``model_low_decay`` and
+       ``model_high_decay``, above 0). ``tests/test_model.py`` checks the decay against an ngspice
+       ring-down of the transformer with a negative conductance across the primary.
+   * - R27
+     - With no input the divider's first stage sits with its clock balanced and runs by itself, DIV
+       at 364 to 493 MHz over the corners, faster than the counter was timed for (270 MHz), so a
+       tank that never started could count inside a band's range and end in CAL_DONE with no clock.
+     - blocks the specification
+     - A clock-bias offset large enough to hold the divider (about 200 mV) broke the division of
+       the 1.7 GHz input at ff_hot, and a held first stage does not hold the AC-coupled stages after
+       it (design notes, Divider). The logic now counts DIV through a divide-by-4 prescaler timed
+       for 555 MHz, over a window of 1024 REF cycles, so a free-running divider counts above the
+       4.3 GHz end of the range for certain and the calibration ends in CAL_FAIL.
+     - Bench ``divider`` runs a third divider with its input at rest and prints its DIV frequency
+       (rows ``divider_idle_fast``, at most 555 MHz, and ``divider_idle_slow``, at least 300 MHz).
+       Bench ``logic``: a dead tank as DIV held low, and as DIV at 270, 360, 420, 490 and 555 MHz for
+       both bands and for every high-band code, each ends in CAL_FAIL after at most one window.
+       Bench ``flow`` times the prescaler at 1.8 ns and the counter on its output.
+   * - R28
+     - The count range was 1.7 to 4.3 GHz for both bands, so a high band held in the low mode (2.0
+       to 2.5 GHz) passed and the search ended in CAL_DONE at code 0, about 25% off.
+     - blocks the specification
+     - The high band must count above 2.7 GHz (864 counts in a window) and the low band
+       below it, else CAL_FAIL with EN low. START also passes a two-flop synchroniser in REF.
+     - Bench ``logic`` (row ``logic_failures``): each band's table replaced by the other's ends in
+       CAL_FAIL, a DIV 10 MHz either side of 2.7 GHz is refused in the wrong band and kept in the
+       right one, and both bands end in CAL_DONE once the tables are restored. Bench ``cal`` at every
+       corner keeps every target's calibration with the new bound.
    * - R32
      - 50 and 62 pH of lead add to L1 and L2 but not to M, so the bands move 0.8% and 1.5% rather
        than within 1%, and 0.5 ohm across a winding leaves its Q below 9 at 2.0 GHz.

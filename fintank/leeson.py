@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from fintank import measure
+
 BOLTZMANN = 1.380649e-23  # J/K
 
 
@@ -42,6 +44,32 @@ def phase_noise_dbc(offset_hz, carrier_hz, q_loaded, signal_power_w, noise_facto
     flicker = 1.0 + flicker_corner_hz / offset
     result = 10.0 * np.log10(floor * resonator * flicker)
     return float(result) if result.ndim == 0 else result
+
+
+@dataclass
+class Estimate:
+    """A Leeson estimate at one offset and the carrier that it was taken from."""
+
+    phase_noise_dbc: float
+    frequency_hz: float
+    amplitude_v: float
+    signal_power_w: float
+
+
+def running_estimate(time, signal, start, stop, resistance_ohm, q_loaded, noise_factor, offset_hz,
+                     temperature_k=300.0, flicker_corner_hz=0.0, amplitude_start=None):
+    """Leeson estimate of an oscillator whose carrier frequency and peak amplitude come from its waveform.
+
+    The frequency is read over [start, stop] and the amplitude over [amplitude_start, stop], which may
+    begin later to leave the swing time to settle. A waveform that is empty or ends before stop is refused.
+    """
+    frequency = measure.frequency(time, signal, start=start, stop=stop)
+    amplitude = measure.amplitude(time, signal, start=start if amplitude_start is None else amplitude_start,
+                                  stop=stop)
+    power = tank_power(amplitude, resistance_ohm)
+    value = phase_noise_dbc(offset_hz, frequency, q_loaded, power, noise_factor, temperature_k=temperature_k,
+                            flicker_corner_hz=flicker_corner_hz)
+    return Estimate(value, frequency, amplitude, power)
 
 
 def noise_factor_from_db(noise_figure_db):

@@ -1,4 +1,6 @@
 import math
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,12 @@ SETTLE_FINAL_CYCLES = 8
 SETTLE_HOLD_CYCLES = 24
 TONE_SEARCH_BINS = 3
 TONE_LOBE_BINS = 2
+OTHER_SPAN = 0.05           # other tone searched within 5% of the model's other mode
+TONE_MARGIN_DB = 15.0       # a tone stands this far above the floor
+MIN_FLOOR_BINS = 4
+INTERVAL_TOLERANCE = 0.1    # of a step, for rounding between a deck's stop time and the last sample
+BAND_SPLIT_HZ = 2.7e9       # between the low band's 2.4 GHz and the high band's 3.0 GHz
+SPICE_SCALES = {"meg": 6, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "g": 9, "t": 12}
 
 
 def read_wrdata(path, columns, single_scale=False, min_rows=MIN_ROWS):
@@ -64,12 +72,48 @@ def _interval(time, signal, start, stop):
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.ndim != 1:
         raise ValueError("time and signal must be 1-D arrays of equal length")
+    if time.size == 0:
+        raise ValueError("the waveform is empty")
+    tolerance = INTERVAL_TOLERANCE * float(np.median(np.diff(time))) if time.size > 1 else 0.0
+    if start is not None and start < time[0] - tolerance:
+        raise ValueError(f"the interval starts at {start * 1e9:.4f} ns, before the record begins at "
+                         f"{time[0] * 1e9:.4f} ns")
+    if stop is not None and stop > time[-1] + tolerance:
+        raise ValueError(f"the interval ends at {stop * 1e9:.4f} ns, after the record ends at "
+                         f"{time[-1] * 1e9:.4f} ns")
     keep = np.ones(time.shape, dtype=bool)
     if start is not None:
         keep &= time >= start
     if stop is not None:
         keep &= time <= stop
     return time[keep], signal[keep]
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 5p, 530n, 2meg or 1.82605e-08, with any unit letters after the scale."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+))(e[-+]?\d+)?(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    mantissa, exponent, scale = found.groups()
+    if scale == "m" and text.strip().lower()[found.start(3):].startswith("mil"):
+        raise ValueError(f"{text!r}: mil is not read")
+    power = (int(exponent[1:]) if exponent else 0) + (SPICE_SCALES[scale] if scale else 0)
+    # built as a decimal string, so that 530n is exactly the value that ngspice prints as 5.3e-07
+    return float(f"{mantissa}e{power}")
+
+
+def tran_stop(deck_text):
+    """Stop time of the one transient analysis of a deck, from its tran line."""
+    stops = []
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in ("tran", ".tran"):
+            if len(fields) < 3:
+                raise ValueError(f"tran line without a stop time: {line.strip()}")
+            stops.append(spice_number(fields[2]))
+    if len(stops) != 1:
+        raise ValueError(f"{len(stops)} tran lines in the deck, exactly one needed")
+    return stops[0]
 
 
 def rising_crossings(time, signal, level=0.0):
@@ -102,48 +146,120 @@ def _uniform(time, signal, highest_hz):
     return grid, np.interp(grid, time, signal), step
 
 
-def tone_ratio_db(time, signal, wanted_hz, other_hz, start, stop):
-    """Level of the wanted tone over the other tone in dB, from a Hann-windowed FFT.
+def _cubic(grid, time, signal):
+    """Cubic Hermite resampling with slopes from the neighbouring samples."""
+    distinct = np.append(True, np.diff(time) > 0)
+    time, signal = time[distinct], signal[distinct]
+    slope = np.gradient(signal, time, edge_order=2)
+    index = np.clip(np.searchsorted(time, grid, side="right") - 1, 0, time.size - 2)
+    step = time[index + 1] - time[index]
+    x = (grid - time[index]) / step
+    return ((2 * x ** 3 - 3 * x ** 2 + 1) * signal[index] + (x ** 3 - 2 * x ** 2 + x) * step * slope[index]
+            + (3 * x ** 2 - 2 * x ** 3) * signal[index + 1] + (x ** 3 - x ** 2) * step * slope[index + 1])
 
-    Each tone's level is the power summed over the main lobe around the largest
-    bin within a few bins of its frequency, which makes it independent of where
-    the tone falls between bins.
+
+@dataclass
+class ToneRatio:
+    """The wanted tone over the other tone, or over the lowest tone that would have been seen above the floor."""
+
+    ratio_db: float
+    bound: bool             # no tone above the floor, so ratio_db is a lower bound
+    other_hz: float         # largest bin in the other tone's window
+    expected_hz: float      # centre of that window
+    span: float
+    floor_db: float         # floor below the wanted tone
+
+    def describe(self):
+        if self.bound:
+            return (f"no tone within {self.span * 100:.0f} % of {self.expected_hz / 1e9:.4f} GHz: at least "
+                    f"{self.ratio_db:.2f} dB, limited by the FFT floor {self.floor_db:.2f} dB below the wanted tone")
+        return (f"tone at {self.other_hz / 1e9:.4f} GHz ({(self.other_hz / self.expected_hz - 1) * 100:+.2f} % from "
+                f"{self.expected_hz / 1e9:.4f} GHz), {self.ratio_db:.2f} dB below the wanted tone and "
+                f"{self.floor_db - self.ratio_db:.1f} dB above the FFT floor")
+
+
+def tone_ratio(time, signal, wanted_hz, other_hz, start, stop, span=OTHER_SPAN):
+    """Wanted tone over the largest tone within span of other_hz, from a Hann-windowed FFT.
+
+    The wanted tone is the largest bin within a few bins of wanted_hz. Each tone's level is the power
+    summed over the main lobe around its largest bin, which makes it independent of where the tone
+    falls between bins. When nothing in the other tone's window stands clear of the floor, the result
+    is a bound.
     """
     if wanted_hz <= 0 or other_hz <= 0:
         raise ValueError("tone frequencies must be positive")
+    if not 0 < span < 0.5:
+        raise ValueError("span must lie between 0 and 0.5")
     time, signal = _interval(time, signal, start, stop)
     if time.size < 16:
         raise ValueError(f"{time.size} samples in the interval, at least 16 needed")
     duration = time[-1] - time[0]
     resolution = 1.0 / duration
-    spacing = 2 * (TONE_SEARCH_BINS + TONE_LOBE_BINS)
-    if abs(wanted_hz - other_hz) < spacing * resolution:
+    lowest, highest = other_hz * (1 - span), other_hz * (1 + span)
+    clearance = (TONE_SEARCH_BINS + 2 * TONE_LOBE_BINS + 1) * resolution
+    if lowest - clearance < wanted_hz < highest + clearance:
         raise ValueError(
-            f"interval of {duration:.3g} s resolves {resolution:.3g} Hz, too coarse for tones "
-            f"{abs(wanted_hz - other_hz):.3g} Hz apart"
+            f"interval of {duration:.3g} s resolves {resolution:.3g} Hz, too coarse to keep the wanted tone at "
+            f"{wanted_hz:.4g} Hz out of the other tone's window from {lowest:.4g} to {highest:.4g} Hz"
         )
-    if min(wanted_hz, other_hz) < spacing * resolution:
+    if min(wanted_hz, lowest) < clearance:
         raise ValueError("a tone lies too close to DC for this interval")
 
-    _, samples, step = _uniform(time, signal, max(wanted_hz, other_hz))
-    samples = samples - samples.mean()
-    spectrum = np.abs(np.fft.rfft(samples * np.hanning(samples.size))) ** 2
+    grid, samples, step = _uniform(time, signal, max(wanted_hz, highest))
+    window = np.hanning(samples.size)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    error = np.abs(np.fft.rfft((samples - _cubic(grid, time, signal)) * window)) ** 2
     bin_hz = 1.0 / (samples.size * step)
+    lobe = np.ones(2 * TONE_LOBE_BINS + 1)
+    lobes = np.convolve(spectrum, lobe, mode="same")
 
-    def level(tone_hz):
-        centre = int(round(tone_hz / bin_hz))
-        low = max(centre - TONE_SEARCH_BINS, 0)
-        high = min(centre + TONE_SEARCH_BINS + 1, spectrum.size)
-        if high - low < 2 * TONE_SEARCH_BINS + 1:
-            raise ValueError(f"tone at {tone_hz:.4g} Hz lies outside the resampled band")
-        peak = low + int(np.argmax(spectrum[low:high]))
-        return spectrum[max(peak - TONE_LOBE_BINS, 0):peak + TONE_LOBE_BINS + 1].sum()
+    # WANTED TONE near its measured frequency
+    centre = int(round(wanted_hz / bin_hz))
+    low, high = centre - TONE_SEARCH_BINS, centre + TONE_SEARCH_BINS + 1
+    if low < TONE_LOBE_BINS or high + TONE_LOBE_BINS > spectrum.size:
+        raise ValueError(f"tone at {wanted_hz:.4g} Hz lies outside the resampled band")
+    wanted = lobes[low + int(np.argmax(spectrum[low:high]))]
 
-    wanted = level(wanted_hz)
-    other = level(other_hz)
-    if wanted <= 0 or other <= 0:
-        raise ValueError("a tone has no power")
-    return 10.0 * math.log10(wanted / other)
+    # OTHER TONE anywhere in its window
+    low, high = int(math.ceil(lowest / bin_hz)), int(math.floor(highest / bin_hz)) + 1
+    if high + TONE_LOBE_BINS > spectrum.size:
+        raise ValueError(f"tone at {other_hz:.4g} Hz lies outside the resampled band")
+    peak = low + int(np.argmax(spectrum[low:high]))
+    other = lobes[peak]
+
+    # FLOOR
+    # The floor is the larger of the window's median bin, taken over a lobe, and the largest lobe of the
+    # resampling error. That error is estimated as the linear resampling minus a cubic one, because
+    # around the simulator's breakpoints the linear one makes spurs that stand far above the median and
+    # would otherwise pass for tones. White noise tops its median by 10 dB in about one window in a
+    # thousand, so a tone must stand 15 dB above the floor.
+    rest = np.concatenate([spectrum[low:max(peak - TONE_LOBE_BINS, low)], spectrum[peak + TONE_LOBE_BINS + 1:high]])
+    if rest.size < MIN_FLOOR_BINS:
+        raise ValueError(f"{rest.size} bins beside the other tone, at least {MIN_FLOOR_BINS} needed for a floor")
+    floor = max(float(np.median(rest)) * lobe.size, float(np.convolve(error, lobe, mode="same")[low:high].max()))
+    if wanted <= 0 or floor <= 0:
+        raise ValueError("the wanted tone or the floor has no power")
+    threshold = floor * 10 ** (TONE_MARGIN_DB / 10)
+    bound = other <= threshold
+    return ToneRatio(ratio_db=10.0 * math.log10(wanted / (threshold if bound else other)), bound=bool(bound),
+                     other_hz=peak * bin_hz, expected_hz=other_hz, span=span,
+                     floor_db=10.0 * math.log10(wanted / floor))
+
+
+def tone_ratio_db(time, signal, wanted_hz, other_hz, start, stop, span=OTHER_SPAN):
+    """The figure of tone_ratio alone, in dB, whether measured or a bound."""
+    return tone_ratio(time, signal, wanted_hz, other_hz, start, stop, span).ratio_db
+
+
+def check_band(frequency_hz, band):
+    """Refuse a run whose frequency lies on the other band's side of the split between the bands."""
+    if band not in ("low", "high"):
+        raise ValueError(f"unknown band {band!r}")
+    if (frequency_hz < BAND_SPLIT_HZ) == (band == "low"):
+        return
+    found = "low" if frequency_hz < BAND_SPLIT_HZ else "high"
+    raise ValueError(f"the {band} band runs at {frequency_hz / 1e9:.4f} GHz, in the {found} band's mode, "
+                     f"{'above' if band == 'low' else 'below'} {BAND_SPLIT_HZ / 1e9:.1f} GHz")
 
 
 def cycle_amplitudes(time, signal, level=0.0):

@@ -251,13 +251,35 @@ def amplitude(fundamental_current, mode):
     return abs(fundamental_current) / mode.conductance
 
 
-def rejection_db(wanted, other):
-    """The other mode's loss over the conductance that the saturated pair offers it, in dB.
+def other_mode_decay(tank, band):
+    """The other mode with the band's pair at full swing, and its envelope decay in dB/ns.
 
-    In steady state the pair cancels the wanted mode's loss, and a weak tone of the other mode sees
-    about half of that large-signal conductance. Above 0 dB the other mode decays.
+    The saturated pair offers a weak tone of the other mode about half of the conductance that
+    cancels the wanted mode's loss, as a negative conductance on the pair's own port. The other mode
+    is then the zero phase at its own port, where its net conductance G and the susceptance's slope
+    2C give an envelope that falls as exp(-G t / 2C), that is exp(-omega t / 2Q). A negative rate
+    means that the other mode grows.
     """
-    return 20 * math.log10(other.conductance / (wanted.conductance / 2))
+    wanted = tank.mode(band)
+    offered = -wanted.conductance / 2
+    if BANDS[band] == 1:
+        loaded = Tank(tank.transformer, tank.primary.plus(conductance=offered), tank.secondary)
+    else:
+        loaded = Tank(tank.transformer, tank.primary, tank.secondary.plus(conductance=offered))
+    other = loaded.mode("low" if band == "high" else "high")
+    omega = 2 * math.pi * other.frequency_hz
+    return other, 20 * math.log10(math.e) * omega / (2 * other.q_loaded) * 1e-9
+
+
+def decay_tone_ratio_db(decay, full_swing_s, window_s):
+    """Tone ratio that the decay alone gives when the window opens.
+
+    The other mode is taken at the wanted mode's level when the wanted mode reaches full swing, the
+    most it can have, and it decays from then until the window opens.
+    """
+    if window_s < full_swing_s:
+        raise ValueError("the window opens before the wanted mode reaches full swing")
+    return decay * (window_s - full_swing_s) * 1e9
 
 
 def phase_noise_dbc(mode, swing, noise_factor, offset_hz, temperature_k, flicker_corner_hz):

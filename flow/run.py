@@ -214,12 +214,21 @@ def time_corner(design, corner):
         raise FlowError(f"OpenSTA failed at {corner}, log {log_path}")
 
     figures = {}
+    domains = {}
     crossings = []
     for line in run.stdout.splitlines():
         match = re.fullmatch(r"(setup_ns|hold_ns) = (\S+)", line.strip())
         if match:
             figures[match.group(1)] = number(match.group(2), f"{corner} {match.group(1)}")
             continue
+        match = re.fullmatch(r"domain (\S+) (setup_ns|hold_ns) = (\S+)", line.strip())
+        if match:
+            clock, name, text = match.groups()
+            what = f"{corner} {clock} {name}"
+            domains.setdefault(clock, {})[name] = None if text == "none" else number(text, what)
+            continue
+        if line.startswith("domain"):
+            raise FlowError(f"cannot read {line!r}")
         match = CROSSING.match(line.strip())
         if match:
             launch, capture, check, kind, start, end, slack = match.groups()
@@ -230,7 +239,10 @@ def time_corner(design, corner):
     for name in ("setup_ns", "hold_ns"):
         if name not in figures:
             raise FlowError(f"no {name} at {corner}, log {log_path}")
-    return figures, crossings
+    for clock, slacks in domains.items():
+        if set(slacks) != {"setup_ns", "hold_ns"}:
+            raise FlowError(f"no setup and hold for {clock} at {corner}, log {log_path}")
+    return figures, domains, crossings
 
 
 def main():
@@ -250,9 +262,13 @@ def main():
         slack = {"slow": [], "fast": []}
         problems = [f"no reason given for {entry['command']}" for entry in exceptions if not entry["reason"]]
         for corner, role in CORNERS:
-            figures, crossings = time_corner(design, corner)
+            figures, domains, crossings = time_corner(design, corner)
             slack[role].append(min(figures["setup_ns"], figures["hold_ns"]))
             print(f"timing {corner}: setup {figures['setup_ns']:.3f} ns, hold {figures['hold_ns']:.3f} ns")
+            for clock, slacks in sorted(domains.items()):
+                shown = ", ".join(f"{name[:-3]} " + ("no paths" if value is None else f"{value:.3f} ns")
+                                  for name, value in sorted(slacks.items(), reverse=True))
+                print(f"  {clock} to {clock}: {shown}")
             problems += check_crossings(corner, crossings, exceptions)
     except FlowError as error:
         print(f"flow failed: {error}")

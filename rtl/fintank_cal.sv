@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module fintank_cal #(
-  parameter int WINDOW = 256   // REF cycles per count window
+  parameter int WINDOW = 1024   // REF cycles per count window
 ) (
   input  logic       REF,
   input  logic       RST_N,
@@ -19,22 +19,34 @@ module fintank_cal #(
 
   import fintank_counter_pkg::*;
 
+  // COUNT RATIO
+  // The counter is clocked by DIV over 4 from the prescaler, so its bounds are
+  // taken at the divider input over 16 times 4.
+  localparam int PRESCALE     = 4;
+  localparam int COUNT_DIVIDE = DIVIDE * PRESCALE;
+
   // TARGET SCALE
   // A count of c in a window matches TARGET t when c * SCALE equals t * WINDOW
-  // (SCALE is 160 in the product), so both sides are compared as integers.
+  // (SCALE is 640 in the product), so both sides are compared as integers.
   localparam int UNIT_KHZ       = 5_000;
-  localparam int SCALE          = DIVIDE * REF_KHZ / UNIT_KHZ;
-  localparam int COUNT_WIDTH    = count_width(count_high(WINDOW, REF_KHZ, DIVIDE, F_HIGH_MHZ));
+  localparam int SCALE          = COUNT_DIVIDE * REF_KHZ / UNIT_KHZ;
+  localparam int COUNT_WIDTH    = count_width(count_high(WINDOW, REF_KHZ, COUNT_DIVIDE, F_HIGH_MHZ));
   localparam int COUNT_PRODUCT  = $clog2((2 ** COUNT_WIDTH) * SCALE);
   localparam int TARGET_PRODUCT = $clog2(1024 * WINDOW);
   localparam int PRODUCT_WIDTH  = COUNT_PRODUCT > TARGET_PRODUCT ? COUNT_PRODUCT : TARGET_PRODUCT;
 
   // BAND LIMITS
-  localparam logic [9:0] LOW_MIN    = 10'd400;
-  localparam logic [9:0] LOW_MAX    = 10'd480;
-  localparam logic [9:0] HIGH_MIN   = 10'd600;
-  localparam logic [9:0] HIGH_MAX   = 10'd720;
-  localparam logic [9:0] BAND_SPLIT = 10'd540;
+  localparam int         F_SPLIT_MHZ = 2700;   // between the bands, at the divider input
+  localparam logic [9:0] LOW_MIN     = 10'd400;
+  localparam logic [9:0] LOW_MAX     = 10'd480;
+  localparam logic [9:0] HIGH_MIN    = 10'd600;
+  localparam logic [9:0] HIGH_MAX    = 10'd720;
+  localparam logic [9:0] BAND_SPLIT  = 10'(F_SPLIT_MHZ * 1000 / UNIT_KHZ);
+
+  // A high band held in the low mode counts inside 1.7 to 4.3 GHz, so each
+  // band's count must also fall on its own side of the split.
+  localparam int SPLIT_FLOOR   = count_low(WINDOW, REF_KHZ, COUNT_DIVIDE, F_SPLIT_MHZ);    // high band fails at or below
+  localparam int SPLIT_CEILING = count_high(WINDOW, REF_KHZ, COUNT_DIVIDE, F_SPLIT_MHZ);   // low band fails at or above
 
   // SEQUENCE TIMES
   localparam int QUENCH_CYCLES = 2;   // EN low before BAND and D change
@@ -47,6 +59,17 @@ module fintank_cal #(
     if (!RST_N) {rst_sync, rst_meta} <= 2'b00;
     else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
+  // DIV PRESCALER
+  // A dead tank leaves the divider running by itself at up to 555 MHz, which
+  // only the prescaler is timed for. Its count then lies above the range.
+  logic count_clk;
+
+  fintank_prescaler prescaler (
+    .div_clk   (DIV),
+    .rst_n     (RST_N),
+    .count_clk (count_clk)
+  );
+
   // WINDOW COUNTER
   logic                   count_start;
   logic                   count_done;
@@ -56,10 +79,11 @@ module fintank_cal #(
 
   /* verilator lint_off PINCONNECTEMPTY */
   fintank_counter #(
-    .WINDOW(WINDOW)
+    .WINDOW (WINDOW),
+    .DIVIDE (COUNT_DIVIDE)
   ) counter (
     .ref_clk      (REF),
-    .div_clk      (DIV),
+    .div_clk      (count_clk),
     .rst_n        (RST_N),
     .start        (count_start),
     .busy         (),
@@ -70,17 +94,17 @@ module fintank_cal #(
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  // START EDGE
-  // start_last is reset high, so a START held high through reset must fall
+  // START SYNCHRONISER
+  // Every stage is reset high, so a START held high through reset must fall
   // and rise again before a calibration begins.
-  logic start_last;
+  logic start_meta, start_sync, start_last;
   logic start_rise;
 
   always_ff @(posedge REF or negedge rst_sync)
-    if (!rst_sync) start_last <= 1'b1;
-    else           start_last <= START;
+    if (!rst_sync) {start_last, start_sync, start_meta} <= 3'b111;
+    else           {start_last, start_sync, start_meta} <= {start_sync, start_meta, START};
 
-  assign start_rise = START && !start_last;
+  assign start_rise = start_sync && !start_last;
 
   // COUNT COMPARE
   logic [9:0]               target;
@@ -113,6 +137,11 @@ module fintank_cal #(
   logic [PRODUCT_WIDTH-1:0] upper_error;   // error of the code above the one found
 
   assign kept = above ? code : code & ~mask;
+
+  // count on the far side of the split for the band
+  logic wrong_mode;
+
+  assign wrong_mode = band ? count <= COUNT_WIDTH'(SPLIT_FLOOR) : count >= COUNT_WIDTH'(SPLIT_CEILING);
 
   always_ff @(posedge REF or negedge rst_sync)
     if (!rst_sync) begin
@@ -186,7 +215,7 @@ module fintank_cal #(
 
         MEASURE:
           if (count_done) begin
-            if (count_timeout || count_out_of_range) begin
+            if (count_timeout || count_out_of_range || wrong_mode) begin
               state    <= IDLE;
               EN       <= 1'b0;
               CAL_BUSY <= 1'b0;

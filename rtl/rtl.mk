@@ -3,7 +3,7 @@ VVP      ?= vvp
 
 RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/fintank_counter_pkg.sv rtl/fintank_counter.sv
-CAL_SOURCES := $(RTL_SOURCES) rtl/fintank_cal.sv
+CAL_SOURCES := $(RTL_SOURCES) rtl/fintank_prescaler.sv rtl/fintank_cal.sv
 CAL_TABLE   := tests/cases/model_table_tt.txt
 
 .PHONY: rtl rtl-test cal-test

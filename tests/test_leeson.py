@@ -57,3 +57,30 @@ def test_thirty_db_a_decade_below_the_corner():
     expected = 10 * math.log10((1 + 1375.0 ** 2) * 501 / ((1 + 137.5 ** 2) * 51))
     assert values[0] - values[1] == pytest.approx(expected, abs=1e-6)
     assert expected == pytest.approx(29.92, abs=0.01)
+
+
+# ESTIMATE FROM A RUNNING OSCILLATOR
+def running_tank(stop):
+    # 2.2 GHz at 0.6 V peak, as in the estimate by hand above
+    time = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
+    return time, 0.6 * np.sin(2 * math.pi * 2.2e9 * time + 0.4)
+
+
+def test_running_estimate_reads_the_carrier():
+    time, tank = running_tank(45e-9)
+    estimate = leeson.running_estimate(time, tank, 30e-9, 45e-9, 220.0, 8.0, 2.0, 1e6, amplitude_start=35e-9)
+    assert estimate.frequency_hz == pytest.approx(2.2e9, rel=1e-5)
+    assert estimate.amplitude_v == pytest.approx(0.6, rel=1e-3)
+    assert estimate.signal_power_w == pytest.approx(8.181818e-4, rel=2e-3)
+    assert estimate.phase_noise_dbc == pytest.approx(-124.1696, abs=0.01)
+
+
+def test_running_estimate_refuses_truncated_waveform():
+    time, tank = running_tank(40e-9)
+    with pytest.raises(ValueError, match="after the record ends"):
+        leeson.running_estimate(time, tank, 30e-9, 45e-9, 220.0, 8.0, 2.0, 1e6, amplitude_start=35e-9)
+
+
+def test_running_estimate_refuses_empty_waveform():
+    with pytest.raises(ValueError, match="empty"):
+        leeson.running_estimate(np.array([]), np.array([]), 30e-9, 45e-9, 220.0, 8.0, 2.0, 1e6)

@@ -16,6 +16,18 @@ def uneven_time(stop, smallest, largest, seed=1):
     return time[time <= stop]
 
 
+def run_time(stop):
+    # ngspice's points in the run decks: 5 ps steps, cut to 0.5 ps at each breakpoint of the reference
+    # clock's edges and doubled back up
+    edges = np.sort(np.concatenate([np.arange(3e-9, stop, 10e-9), np.arange(3.2e-9, stop, 10e-9)]))
+    pieces = []
+    for begin, end in zip(np.append(0.0, edges), np.append(edges, stop)):
+        ramp = begin + np.array([0.0, 0.5e-12, 1.5e-12, 3.5e-12, 7.5e-12])
+        pieces += [ramp, np.arange(ramp[-1] + 5e-12, end - 1e-13, 5e-12)]
+    pieces.append([stop])
+    return np.concatenate(pieces)
+
+
 # FREQUENCY
 
 def test_frequency_of_uneven_sine():
@@ -36,6 +48,42 @@ def test_rising_crossings_not_falling():
     crossings = measure.rising_crossings(time, signal)
     expected = (np.arange(1, 6) - 0.5 / (2 * math.pi)) * 1e-9
     assert crossings == pytest.approx(expected, abs=1e-13)
+
+
+def truncated_run(frequency_hz=3.2e9):
+    # a run that ends at 300 ns, measured over the run benches' 105 to 530 ns
+    time = run_time(300e-9)
+    return time, 0.4 * np.sin(2 * math.pi * frequency_hz * time)
+
+
+def test_frequency_refuses_truncated_record():
+    time, signal = truncated_run()
+    with pytest.raises(ValueError, match="after the record ends"):
+        measure.frequency(time, signal, start=105e-9, stop=530e-9)
+
+
+def test_frequency_refuses_empty_waveform():
+    with pytest.raises(ValueError, match="empty"):
+        measure.frequency(np.array([]), np.array([]), start=105e-9, stop=530e-9)
+    with pytest.raises(ValueError, match="empty"):
+        measure.frequency(np.array([]), np.array([]))
+
+
+def test_interval_may_not_start_before_the_record():
+    time = np.linspace(10e-9, 60e-9, 50001)
+    signal = np.sin(2 * math.pi * 2.2e9 * time)
+    with pytest.raises(ValueError, match="before the record begins"):
+        measure.frequency(time, signal, start=5e-9, stop=60e-9)
+    with pytest.raises(ValueError, match="before the record begins"):
+        measure.amplitude(time, signal, start=5e-9)
+
+
+def test_interval_takes_a_stop_rounded_within_the_last_step():
+    time = run_time(60e-9)
+    signal = np.sin(2 * math.pi * 2.2e9 * time)
+    assert measure.frequency(time, signal, start=10e-9, stop=60e-9 + 1e-16) == pytest.approx(2.2e9, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.frequency(time, signal, start=10e-9, stop=60e-9 + 1e-12)
 
 
 def test_frequency_needs_three_crossings():
@@ -73,6 +121,94 @@ def test_tone_ratio_refuses_short_interval():
     signal = np.sin(2 * math.pi * 2.2e9 * time) + 0.1 * np.sin(2 * math.pi * 2.3e9 * time)
     with pytest.raises(ValueError):
         measure.tone_ratio_db(time, signal, 2.2e9, 2.3e9, 0.0, 20e-9)
+
+
+# OTHER TONE OFF THE MODEL RATIO
+# The model puts the other mode at 1.496 to 1.502 times the low band, so the search must reach
+# further than a few bins around 1.5.
+
+@pytest.mark.parametrize("band", ["low", "high"])
+@pytest.mark.parametrize("level_db", [20.0, 60.0])
+def test_other_tone_at_ratio_1_485_found(band, level_db):
+    time = run_time(530e-9)
+    wanted_hz = 2.2e9 if band == "low" else 3.2e9
+    other_hz = wanted_hz * 1.485 if band == "low" else wanted_hz / 1.485
+    signal = (0.4 * np.sin(2 * math.pi * wanted_hz * time)
+              + 0.4 * 10 ** (-level_db / 20) * np.sin(2 * math.pi * other_hz * time + 1.0))
+    model_hz = wanted_hz * 1.5 if band == "low" else wanted_hz / 1.5
+    result = measure.tone_ratio(time, signal, wanted_hz, model_hz, 105e-9, 530e-9)
+    assert not result.bound
+    assert result.ratio_db == pytest.approx(level_db, abs=0.5)
+    assert result.other_hz == pytest.approx(other_hz, abs=5e6)
+    assert measure.tone_ratio_db(time, signal, wanted_hz, model_hz, 105e-9, 530e-9) == result.ratio_db
+
+
+@pytest.mark.parametrize("grid", ["run", "uneven"])
+@pytest.mark.parametrize("band", ["low", "high"])
+def test_absent_other_tone_is_a_floor_bound(grid, band):
+    time = run_time(530e-9) if grid == "run" else np.append(uneven_time(530e-9, 0.5e-12, 5e-12), 530e-9)
+    wanted_hz = 2.2e9 if band == "low" else 3.2e9
+    signal = 0.4 * np.sin(2 * math.pi * wanted_hz * time + 0.3)
+    model_hz = wanted_hz * 1.5 if band == "low" else wanted_hz / 1.5
+    result = measure.tone_ratio(time, signal, wanted_hz, model_hz, 105e-9, 530e-9)
+    assert result.bound
+    assert result.floor_db > 100
+    assert result.ratio_db == pytest.approx(result.floor_db - measure.TONE_MARGIN_DB)
+    assert "limited by the FFT floor" in result.describe()
+
+
+def test_tone_ratio_refuses_truncated_record():
+    time, signal = truncated_run()
+    with pytest.raises(ValueError, match="after the record ends"):
+        measure.tone_ratio_db(time, signal, 3.2e9, 3.2e9 / 1.5, 105e-9, 530e-9)
+
+
+def test_tone_ratio_refuses_empty_waveform():
+    with pytest.raises(ValueError, match="empty"):
+        measure.tone_ratio_db(np.array([]), np.array([]), 3.2e9, 3.2e9 / 1.5, 105e-9, 530e-9)
+
+
+# BAND
+def test_high_band_run_in_the_low_mode_fails():
+    with pytest.raises(ValueError, match="high band runs at 2.1000 GHz"):
+        measure.check_band(2.1e9, "high")
+
+
+def test_low_band_run_in_the_high_mode_fails():
+    with pytest.raises(ValueError, match="low band runs at 3.2000 GHz"):
+        measure.check_band(3.2e9, "low")
+
+
+def test_runs_in_their_own_band_pass():
+    measure.check_band(2.1e9, "low")
+    measure.check_band(3.2e9, "high")
+    with pytest.raises(ValueError):
+        measure.check_band(3.2e9, "middle")
+
+
+# DECK STOP TIME
+def test_stop_times_of_the_benches():
+    root = Path(__file__).parent.parent
+    assert measure.tran_stop((root / "benches" / "run_body.inc").read_text()) == 5.3e-07
+    assert measure.tran_stop((root / "benches" / "band_switch.sp").read_text()) == 2.4e-07
+
+
+@pytest.mark.parametrize("text, value", [("5p", 5e-12), ("530n", 5.3e-07), ("240ns", 2.4e-07),
+                                         ("1.82605e-08", 1.82605e-08), ("2MEG", 2e6), ("1.5u", 1.5e-06)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == value
+
+
+@pytest.mark.parametrize("deck", ["* no analysis\n.end\n", ".control\ntran 5p 1n\ntran 5p 2n\n.endc\n",
+                                  "tran 5p {stop}\n", "tran 5p\n", "tran 1p 2mil\n"])
+def test_stop_time_refuses_unreadable_deck(deck):
+    with pytest.raises(ValueError):
+        measure.tran_stop(deck)
+
+
+def test_stop_time_skips_measures():
+    deck = "tran 5p 45n 0 5p\nmeas tran done_time when v(done)=0.9 rise=1\n"
+    assert measure.tran_stop(deck) == 4.5e-08
 
 
 # WRDATA FILES

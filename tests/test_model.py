@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fintank import model
+from fintank import measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSFORMER = ROOT / "ip" / "fintank_transformer.spice"
@@ -151,10 +151,70 @@ def test_garbled_transformer_is_refused(tmp_path):
         model.read_transformer(path)
 
 
-def test_amplitude_and_rejection_follow_the_conductances():
+def test_amplitude_follows_the_conductance():
     wanted = model.Mode("high", 3.3e9, 4e-3, 8.0, 0j)
-    other = model.Mode("high", 2.2e9, 8e-3, 8.0, 0j)
     assert model.amplitude(2e-3, wanted) == pytest.approx(0.5)
-    # the other mode's loss is four times the half of the wanted mode's conductance
-    assert model.rejection_db(wanted, other) == pytest.approx(20 * math.log10(4))
-    assert model.rejection_db(other, wanted) == pytest.approx(0.0)
+
+
+def ringdown_decay(tmp_path, primary_f, secondary_f, conductance, offered, frequency_hz):
+    """Decay in dB/ns of the tone at frequency_hz on the secondary after a kick, from an ngspice transient
+    of the transformer with ideal loads and a conductance `offered` across the primary."""
+    out = tmp_path / "ringdown.txt"
+    deck = f"""ringdown
+.include {TRANSFORMER}
+xt p1p p1n s2p s2n vdd fintank_transformer
+vdd vdd 0 0
+c1 p1p p1n {primary_f}
+c2 s2p s2n {secondary_f}
+rg1 p1p p1n {1 / conductance}
+rg2 s2p s2n {1 / conductance}
+gpair p1p p1n p1p p1n {offered}
+ikick s2n s2p pwl(0 0 10p 1m 20p 0)
+.control
+tran 0.5p 16n 0 0.5p
+linearize v(s2p) v(s2n)
+wrdata {out} v(s2p)-v(s2n)
+.endc
+.end
+"""
+    path = tmp_path / "ringdown.sp"
+    path.write_text(deck)
+    subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, check=True, cwd=tmp_path)
+    data = np.loadtxt(out)
+    time, signal = data[:, 0], data[:, 1]
+    early = abs(measure.fundamental(time, signal, frequency_hz, start=3e-9, stop=7e-9))
+    late = abs(measure.fundamental(time, signal, frequency_hz, start=11e-9, stop=15e-9))
+    return 20 * math.log10(early / late) / 8.0
+
+
+def test_other_mode_decay_against_a_ringdown(tmp_path):
+    # the high band's pair at full swing offers the low mode half of the high mode's loss, with a
+    # minus sign, across the primary
+    primary_f, secondary_f = CAPACITANCES[1]
+    conductance = 2e-3
+    tank = passive_tank(primary_f, secondary_f, conductance=conductance)
+    wanted = tank.mode("high")
+    other, decay = model.other_mode_decay(tank, "high")
+    assert other.band == "low" and other.frequency_hz < wanted.frequency_hz / 1.4
+    assert decay > 0
+    simulated = ringdown_decay(tmp_path, primary_f, secondary_f, conductance, -wanted.conductance / 2,
+                               other.frequency_hz)
+    assert decay == pytest.approx(simulated, rel=0.05)
+
+
+def test_other_mode_that_grows_has_a_negative_decay():
+    # a secondary that gains more than the primary's net loss, as a second pair would, lets the low
+    # mode grow beside the high band
+    primary_f, secondary_f = CAPACITANCES[1]
+    transformer = model.read_transformer(TRANSFORMER)
+    tank = model.Tank(transformer, model.PortLoad(capacitance=primary_f, conductance=2e-3),
+                      model.PortLoad(capacitance=secondary_f, conductance=-3e-3))
+    other, decay = model.other_mode_decay(tank, "high")
+    assert other.conductance < 0
+    assert decay < 0
+
+
+def test_tone_ratio_from_the_decay():
+    assert model.decay_tone_ratio_db(2.0, 50e-9, 100e-9) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        model.decay_tone_ratio_db(2.0, 50e-9, 40e-9)

@@ -39,7 +39,7 @@ def source(config, bench):
         "model": "model against short transistor runs; extracted core, fingers merged; bias and buffer schematic",
         "code_step": "model from the extracted core's capacitance at all 16 codes, fingers merged",
         "cal": "model from block runs of the extracted core, fingers merged; logic in Icarus",
-        "logic": "logic in Icarus around the typical model table",
+        "logic": "logic in Icarus",
         "flow": "logic routed by the stock OpenROAD flow, sky130hd",
     }
     if bench["name"] in own:
@@ -49,6 +49,22 @@ def source(config, bench):
     else:
         uses_core = "fintank_core" in bench.get("cell", [])
     return "extracted core, fingers merged; other blocks schematic" if uses_core else "schematic"
+
+
+# the benches without transistor corners say where their figures come from
+WHERE = {
+    "flow.slack_slow_ns": "ss_100C_1v60 and ss_n40C_1v60",
+    "flow.slack_fast_ns": "ff_n40C_1v95",
+    "flow.violations": "routed design",
+    "logic.failures": "Icarus, no corner",
+    "logic.unknowns": "Icarus, no corner",
+}
+
+# the logic bench holds two testbenches, and only the first reads the model table
+ORIGIN = {
+    "logic.failures": "logic in Icarus around the typical model table",
+    "logic.unknowns": "logic in Icarus with a fixed DIV clock, no model table",
+}
 
 
 def main():
@@ -70,6 +86,8 @@ def main():
             figure = figure_of.get(about, "?")
             bench = bench_of.get(figure.split(".")[0])
             origin = source(config, bench) if bench else "none"
+            where = WHERE.get(figure, where)
+            origin = ORIGIN.get(figure, origin)
             print(f"| {about} | `{figure}` | {limit} | {worst} | {unit} | {where} | {status} | {origin} |")
 
 

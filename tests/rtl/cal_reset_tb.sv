@@ -1,9 +1,10 @@
-// Reset test of the calibration logic with unknown and settled inputs.
+// Reset test of the calibration logic alone, with DIV from a bench clock or held and the other inputs unknown or settled.
 `timescale 1ns/1ps
 
 module cal_reset_tb;
 
-  localparam int OUTPUTS = 9;
+  localparam int OUTPUTS     = 9;
+  localparam int START_DELAY = 2;   // REF cycles that the START synchroniser adds
 
   logic       REF    = 1'b0;
   logic       RST_N  = 1'bx;
@@ -112,7 +113,7 @@ module cal_reset_tb;
   task automatic reset_in_calibration(input int cycles);
     string label;
 
-    label = $sformatf("(in a calibration, %0d REF cycles after START)", cycles);
+    label = $sformatf("(in a calibration, %0d REF cycles after the synchronised START)", cycles);
     div_source = RUNNING;
     START      = 1'b0;
     TARGET     = 10'd450;
@@ -120,7 +121,7 @@ module cal_reset_tb;
     START = 1'b1;
     sample_cycles(2, {"at START ", label});
     START = 1'b0;
-    sample_cycles(cycles, {"during ", label});
+    sample_cycles(START_DELAY + cycles, {"during ", label});
 
     #2.9 RST_N = 1'b0;
     div_source = UNKNOWN;

@@ -3,9 +3,12 @@
 
 module cal_tb;
 
-  localparam int  WINDOW        = 256;
-  localparam int  CAL_CYCLES    = 8000;   // bound on one calibration, about four times its length
+  localparam int  WINDOW        = 1024;
+  localparam int  COUNT_DIVIDE  = 64;     // divider and prescaler, DIV pin to counter clock
+  localparam int  CAL_CYCLES    = 25000;  // bound on one calibration, about four times its length
   localparam real ALLOWANCE_PCT = 0.2;    // sweep: percent of the target allowed above the nearest code, for count quantisation
+  localparam int  START_HIGH    = 2;      // REF cycles of a START pulse, the shortest the synchroniser takes for certain
+  localparam int  START_CYCLES  = 3;      // REF cycles from a START rise to the logic's answer
 
   logic       REF    = 1'b0;
   logic       RST_N  = 1'b1;
@@ -129,10 +132,14 @@ module cal_tb;
   // A count is taken at the frequency of BAND and D, so an oscillator left in
   // the other mode shows as a wrong count.
   real expected_count;
+  real count_full;
 
   always @(posedge REF)
     if (monitor && div_source == OSCILLATOR && dut.count_done && !dut.count_timeout) begin
-      expected_count = osc.table_mhz[BAND][D] * WINDOW * 20.0 / 16_000.0;
+      expected_count = osc.table_mhz[BAND][D] * WINDOW * 20.0 / (COUNT_DIVIDE * 1000.0);
+      count_full     = 2.0 ** $bits(dut.count) - 1.0;
+      if (expected_count > count_full)   // the counter stops at all ones
+        expected_count = count_full;
       check(dut.count >= expected_count - 1.0 && dut.count <= expected_count + 1.0,
             $sformatf("count %0d at BAND %b D %0d, %0.2f wanted", dut.count, BAND, D, expected_count));
     end
@@ -153,17 +160,19 @@ module cal_tb;
   endfunction
 
   // CALIBRATION TASKS
+  // returns once the synchroniser has passed the edge, so the status is the new one
   task automatic pulse_start(input int target);
     @(negedge REF);
     TARGET = 10'(target);
     START  = 1'b1;
-    @(negedge REF);
+    repeat (START_HIGH) @(negedge REF);
     START = 1'b0;
+    repeat (START_CYCLES - START_HIGH) @(negedge REF);
   endtask
 
-  // returns the REF cycles from START to the end, or -1 on no end
+  // returns the REF cycles from the START rise to the end, or -1 on no end
   task automatic wait_end(input string label, output int cycles);
-    cycles = 1;
+    cycles = START_CYCLES;
     while (!(CAL_DONE || CAL_FAIL) || CAL_BUSY) begin
       if (cycles >= CAL_CYCLES) begin
         check(1'b0, $sformatf("%s: no end within %0d REF cycles", label, CAL_CYCLES));
@@ -175,9 +184,40 @@ module cal_tb;
     end
   endtask
 
+  // The status answers on the third REF edge after START rises, through the
+  // synchroniser. A refusal after a refusal changes nothing and is not timed.
+  realtime start_rose = -1.0e9;
+  realtime answered   = -1.0e9;
+
+  always @(posedge START)
+    start_rose = $realtime;
+
+  always @(CAL_BUSY or CAL_DONE or CAL_FAIL)
+    answered = $realtime;
+
+  // waits in a running calibration until a number of windows have opened
+  task automatic wait_windows(input int count, input string label);
+    int cycles;
+
+    cycles = 0;
+    while (windows < count) begin
+      if (CAL_BUSY !== 1'b1 || cycles >= CAL_CYCLES) begin
+        check(1'b0, $sformatf("%s: calibration ended or stalled after %0d windows, %0d wanted",
+                              label, windows, count));
+        return;
+      end
+      @(negedge REF);
+      cycles++;
+    end
+  endtask
+
   task automatic calibrate(input int target, input string label, output int cycles);
     windows = 0;
     pulse_start(target);
+    if (answered > start_rose)
+      check(answered - start_rose > 40.0 && answered - start_rose <= 60.0,
+            $sformatf("%s: status answered %0.1f ns after START rose, 40 to 60 ns wanted", label,
+                      answered - start_rose));
     wait_end(label, cycles);
   endtask
 
@@ -213,6 +253,19 @@ module cal_tb;
   task automatic expect_fail(input string label);
     check(CAL_FAIL === 1'b1 && CAL_DONE === 1'b0 && CAL_BUSY === 1'b0 && EN === 1'b0,
           $sformatf("%s: status FAIL %b DONE %b BUSY %b EN %b", label, CAL_FAIL, CAL_DONE, CAL_BUSY, EN));
+  endtask
+
+  // No code moves the bench clock's count, so the search runs to an end code. At
+  // code 0 the last compare weighs codes 0 and 1, whose counts differ only by
+  // the clock's phase, so it may keep either.
+  task automatic expect_end_code(input int code, input string label);
+    check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b0 && CAL_BUSY === 1'b0 && EN === 1'b1,
+          $sformatf("%s: status DONE %b FAIL %b BUSY %b EN %b", label, CAL_DONE, CAL_FAIL, CAL_BUSY, EN));
+    if (code == 0)
+      check(D === 4'd0 || D === 4'd1, $sformatf("%s: code %0d, 0 or 1 wanted", label, D));
+    else
+      check(D === 4'(code), $sformatf("%s: code %0d, %0d wanted", label, D, code));
+    check(windows == 5 || windows == 6, $sformatf("%s: %0d windows, 5 or 6 wanted", label, windows));
   endtask
 
   task automatic expect_reset_levels(input string label);
@@ -266,8 +319,9 @@ module cal_tb;
       end
       setting = {BAND, D};
       calibrate(targets[i], $sformatf("target %0d", targets[i]), cycles);
-      check(cycles >= 0 && cycles <= 2,
-            $sformatf("target %0d: refused after %0d REF cycles, at once wanted", targets[i], cycles));
+      check(cycles >= 0 && cycles <= START_CYCLES,
+            $sformatf("target %0d: refused after %0d REF cycles, at most %0d wanted", targets[i], cycles,
+                      START_CYCLES));
       check(windows == 0, $sformatf("target %0d: %0d windows opened", targets[i], windows));
       check({BAND, D} === setting, $sformatf("target %0d: BAND or D moved", targets[i]));
       expect_fail($sformatf("target %0d", targets[i]));
@@ -290,10 +344,10 @@ module cal_tb;
     // a second START with a new TARGET in mid-search
     windows = 0;
     pulse_start(450);
-    while (windows < 2)
-      @(negedge REF);
+    wait_windows(2, "START while busy");
     idle(37);
     pulse_start(700);
+    idle(1);
     TARGET = 10'd610;
     idle(300);
     START = 1'b1;
@@ -329,8 +383,7 @@ module cal_tb;
     div_source = OSCILLATOR;
     windows    = 0;
     pulse_start(650);
-    while (windows < 3)
-      @(negedge REF);
+    wait_windows(3, "DIV stopped in mid-search");
     div_source = HELD_LOW;
     wait_end("DIV stopped in mid-search", cycles);
     expect_fail("DIV stopped in mid-search");
@@ -356,10 +409,110 @@ module cal_tb;
     bench_half = 8000.0 / 4400.0;
     calibrate(700, "DIV at 4.4 GHz", cycles);
     expect_fail("DIV at 4.4 GHz");
+
+    // Just inside 1.7 to 4.3 GHz. The slowest counter clock must close its
+    // window before the timeout. Codes 0 and 1 count the same to within one,
+    // so the last compare may keep either.
+    bench_half = 8000.0 / 1710.0;
+    calibrate(400, "DIV at 1.71 GHz", cycles);
+    check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b0 && EN === 1'b1 && D <= 4'd1 && windows >= 5 && windows <= 6,
+          $sformatf("DIV at 1.71 GHz: DONE %b FAIL %b EN %b, code %0d with %0d windows, code 0 or 1 wanted",
+                    CAL_DONE, CAL_FAIL, EN, D, windows));
+    bench_half = 8000.0 / 4290.0;
+    calibrate(720, "DIV at 4.29 GHz", cycles);
+    expect_end_code(15, "DIV at 4.29 GHz");
     div_source = OSCILLATOR;
 
     calibrate(700, "after DIV faults", cycles);
     expect_done(700, 1'b0, "after DIV faults");
+  endtask
+
+  // A dead tank leaves the divider oscillating by itself, whatever EN, BAND and D
+  // are. It must be refused by its count, above the range, and not by the timeout.
+  task automatic dead_tank();
+    int    cycles;
+    int    targets [2] = '{450, 660};
+    real   rates_mhz [5] = '{270.0, 360.0, 420.0, 490.0, 555.0};
+    real   high_mhz [16];
+    string label;
+
+    div_source = BENCH_CLOCK;
+    foreach (rates_mhz[i])
+      foreach (targets[j]) begin
+        label      = $sformatf("dead tank, DIV at %0.0f MHz, target %0d", rates_mhz[i], targets[j]);
+        bench_half = 500.0 / rates_mhz[i];
+        calibrate(targets[j], label, cycles);
+        expect_fail(label);
+        check(windows == 1, $sformatf("%s: refused after %0d windows, 1 wanted", label, windows));
+        check(dut.count_timeout === 1'b0 && dut.count_out_of_range === 1'b1,
+              $sformatf("%s: timeout %b, out of range %b at count %0d", label, dut.count_timeout,
+                        dut.count_out_of_range, dut.count));
+      end
+    div_source = OSCILLATOR;
+
+    // the table oscillator gives DIV at 490 MHz for every high band code
+    foreach (high_mhz[code]) begin
+      high_mhz[code]         = osc.table_mhz[1][code];
+      osc.table_mhz[1][code] = 16.0 * 490.0;
+    end
+    calibrate(660, "dead high band", cycles);
+    expect_fail("dead high band");
+    check(windows == 1, $sformatf("dead high band: refused after %0d windows, 1 wanted", windows));
+    check(dut.count_timeout === 1'b0 && dut.count_out_of_range === 1'b1,
+          $sformatf("dead high band: timeout %b, out of range %b at count %0d", dut.count_timeout,
+                    dut.count_out_of_range, dut.count));
+    foreach (high_mhz[code])
+      osc.table_mhz[1][code] = high_mhz[code];
+
+    calibrate(660, "after the dead tank", cycles);
+    expect_done(660, 1'b1, "after the dead tank");
+  endtask
+
+  // one band's table replaced by the other's
+  task automatic wrong_mode();
+    int  cycles;
+    real low_mhz [16];
+    real high_mhz [16];
+
+    foreach (low_mhz[code]) begin
+      low_mhz[code]  = osc.table_mhz[0][code];
+      high_mhz[code] = osc.table_mhz[1][code];
+    end
+
+    foreach (low_mhz[code])
+      osc.table_mhz[1][code] = low_mhz[code];
+    calibrate(660, "high band in the low mode", cycles);
+    expect_fail("high band in the low mode");
+    check(windows == 1, $sformatf("high band in the low mode: refused after %0d windows, 1 wanted", windows));
+    foreach (high_mhz[code])
+      osc.table_mhz[1][code] = high_mhz[code];
+
+    foreach (high_mhz[code])
+      osc.table_mhz[0][code] = high_mhz[code];
+    calibrate(450, "low band in the high mode", cycles);
+    expect_fail("low band in the high mode");
+    check(windows == 1, $sformatf("low band in the high mode: refused after %0d windows, 1 wanted", windows));
+    foreach (low_mhz[code])
+      osc.table_mhz[0][code] = low_mhz[code];
+
+    calibrate(660, "high band restored", cycles);
+    expect_done(660, 1'b1, "high band restored");
+    calibrate(450, "low band restored", cycles);
+    expect_done(450, 1'b1, "low band restored");
+
+    // DIV 10 MHz either side of the split at the divider input
+    div_source = BENCH_CLOCK;
+    bench_half = 8000.0 / 2690.0;
+    calibrate(660, "high band at 2.69 GHz", cycles);
+    expect_fail("high band at 2.69 GHz");
+    calibrate(450, "low band at 2.69 GHz", cycles);
+    expect_end_code(15, "low band at 2.69 GHz");
+    bench_half = 8000.0 / 2710.0;
+    calibrate(660, "high band at 2.71 GHz", cycles);
+    expect_end_code(0, "high band at 2.71 GHz");
+    calibrate(450, "low band at 2.71 GHz", cycles);
+    expect_fail("low band at 2.71 GHz");
+    div_source = OSCILLATOR;
   endtask
 
   task automatic reset_in_search(input int target, input int windows_before, input int extra);
@@ -370,8 +523,7 @@ module cal_tb;
     label   = $sformatf("reset at %0d after %0d windows and %0d cycles", target, windows_before, extra);
     windows = 0;
     pulse_start(target);
-    while (windows < windows_before)
-      @(negedge REF);
+    wait_windows(windows_before, label);
     idle(extra);
     #3.3 RST_N = 1'b0;
     windows_at_reset = windows;
@@ -434,10 +586,14 @@ module cal_tb;
     outside_bands();
     start_while_busy();
     div_stopped();
+    dead_tank();
+    wrong_mode();
     reset_in_search(700, 0, 2);
     reset_in_search(700, 0, 5);
     reset_in_search(430, 2, 100);
     reset_in_search(650, 4, 270);
+    reset_in_search(650, 4, 1028);   // counter waiting for the echo to fall
+    reset_in_search(650, 4, 1040);   // settling before the fifth window
     reset_in_search(410, 5, 7);
     reset_after_done();
     sweep(1);

@@ -82,15 +82,17 @@ with each winding, and a measured load on each port. The transformer and the lea
 netlists. Each port's load is the extracted core's admittance
 at all 16 codes with both tails off and VTUNE at VCAL (one `.ac`), plus what the running pair and
 the buffer add, taken from the fundamental of a block run at code 8 driven at the model's own swing
-and frequency. The same parameters give the swing of the current-limited pair, the rejection of the
-other mode and the Leeson estimate. `benches/tank.py` makes these block runs at each corner for
+and frequency. The same parameters give the swing of the current-limited pair, the other mode's
+envelope decay once the wanted mode runs at full swing, and the Leeson estimate. `benches/tank.py` makes these block runs at each corner for
 the model, code-step and calibration benches. `tests/test_model.py` checks the model against an
 ngspice `.ac` of the transformer, with and without the leads, and ideal capacitors, and against the
 closed-form coupled-resonator frequencies.
 
 `rtl/fintank_cal.sv` is the calibration logic. It picks the band from TARGET, binary-searches the
 code, keeps the closer of two neighbouring codes, and quenches the oscillator for every new
-setting. The calibration bench runs it in Icarus around each corner's model table for every 5 MHz
+setting. It counts DIV through a divide-by-4 prescaler (`rtl/fintank_prescaler.sv`), so that a
+divider running by itself with a dead tank counts above the range and fails, and it refuses a count
+on the wrong side of 2.7 GHz for its band. The calibration bench runs it in Icarus around each corner's model table for every 5 MHz
 target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for sky130hd.
 `doc/datasheet.md` has the pins, the calibration sequence, every row with its source and the plots.
 

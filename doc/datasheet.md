@@ -63,17 +63,19 @@ that the performance section names.
 |---|---|---|
 | REF | input | 50 MHz reference |
 | RST_N | input | Asynchronous reset, released in REF |
-| START | input | A rising edge samples TARGET and starts a calibration. Ignored while CAL_BUSY is high |
-| TARGET[9:0] | input | Wanted frequency in 5 MHz units (400 to 480 and 600 to 720), synchronous to REF |
+| START | input | Asynchronous. A rising edge starts a calibration, ignored while CAL_BUSY is high. High for at least 2 REF cycles, and low for at least 2 before each rise |
+| TARGET[9:0] | input | Wanted frequency in 5 MHz units (400 to 480 and 600 to 720). Stable from the rise of START until 4 REF cycles after it |
 | DIV | input | From the DIV pin of the oscillator |
 | EN, BAND, D[3:0] | output | To the oscillator pins of the same names |
 | CAL_BUSY | output | High during a calibration. The PLL holds VTUNE at VCAL meanwhile |
 | CAL_DONE | output | High after a calibration that found a code, with EN high and BAND and D held |
-| CAL_FAIL | output | High after a refused target, a stopped DIV or a count out of range, with EN low |
+| CAL_FAIL | output | High after a refused target, a stopped DIV, a count out of range or a count on the wrong side of 2.7 GHz for its band, with EN low |
 
 A calibration runs as follows:
 
-- TARGET is sampled on the rising edge of START. A target outside both bands sets CAL_FAIL at once.
+- START passes a two-flop synchroniser in REF, and TARGET is sampled when its rise comes through, so
+  CAL_BUSY rises (or CAL_FAIL, for a refused target) 2 to 3 REF cycles after START. A target
+  outside both bands sets CAL_FAIL at once.
   Targets below 540 (2.7 GHz) take the low band and the rest the high band.
 - The code is searched from its top bit down. Each trial sets one more bit and keeps it when the
   count is still above the target, because a larger code lowers the frequency.
@@ -83,19 +85,26 @@ A calibration runs as follows:
   after that, and the counter is started eight REF cycles after EN rises. Its window opens two
   cycles later. The high band is bistable, so a band
   change made while the oscillator runs could keep the low mode.
-- A window is 256 REF cycles (5.12 us), which gives 1.6 counts per 5 MHz unit. The target is
-  compared as count x 160 against TARGET x 256, with no rounding.
+- DIV passes a divide-by-4 prescaler before the window counter. A window is 1024 REF cycles
+  (20.48 us), which gives 1.6 counts per 5 MHz unit. The target is compared as count x 640 against
+  TARGET x 1024, with no rounding.
 - A window whose DIV has stopped ends by timeout, and a count outside 1.7 to 4.3 GHz is refused.
-  Either ends in CAL_FAIL with EN low.
+  So is a count on the wrong side of 2.7 GHz (864 counts) for its band: the high band must count
+  above it and the low band below it, so a high band held in the low mode fails. Each ends in
+  CAL_FAIL with EN low.
+- A tank that does not start leaves the divider running by itself, with DIV at 364 to 493 MHz over
+  the corners (divider bench, schematic). Only the prescaler runs at that rate, and it is timed for
+  555 MHz, so such a DIV counts above the 4.3 GHz end of the range and the calibration fails.
 
-The longest calibration in the logic bench took 1653 REF cycles (33.1 us) around the typical model
-table. The stock OpenROAD flow for sky130hd places and routes the logic with its counter in 985
-cells (8954 um2 without fill and taps), with no routing, DRC or antenna violation. Its worst slack,
-with a 5% derate, REF at 20 ns and DIV at 3.7 ns, is 0.170 ns at the slow corners (a hold check at
-ss_n40C_1v60, whose setup slack is 0.459 ns) and 0.131 ns at ff_n40C_1v95. REF and DIV cross only
-at the window level, its echo, the reset and the handshaked count bus, each with its own bounded
-delay in `flow/fintank_cal.sdc`. The slack comes from the flow's own parasitic extraction at one
-RC corner.
+The longest calibration in the logic bench took 6280 REF cycles (125.6 us) around the typical model
+table. The stock OpenROAD flow for sky130hd places and routes the logic with its prescaler and
+counter in 990 cells (9175 um2 without fill and taps), with no routing, DRC or antenna violation.
+Its worst slack, with a 5% derate, REF at 20 ns, DIV at 1.8 ns and the counter on DIV over 4, is
+0.179 ns at the slow corners (a removal check at ss_n40C_1v60, whose worst setup slack is 0.397
+ns, in the prescaler) and 0.134 ns at ff_n40C_1v95. REF and the counter's clock cross only at the
+window level, its echo, the reset and the handshaked count bus, START and TARGET enter through
+their own bounds, and each has its bounded delay in `flow/fintank_cal.sdc`. The slack comes from
+the flow's own parasitic extraction at one RC corner.
 
 ## Performance
 

@@ -389,6 +389,26 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
 - **Sizes outside the kit's model bins.** A few small widths fail the model's parameter check
   (negative mobility) at ff or ss. The divider avoids them.
 
+- **Running by itself with no input.** With a dead tank the buffer's outputs rest balanced, and the
+  first stage's clock pair sits exactly at balance, so the divider runs by itself. The divider bench
+  now has a third divider with its input at rest. DIV ran at 404 MHz at ss_cold, 442 MHz at tt and
+  493 MHz at ff_hot, and at 364 to 482 MHz at the four crossings (divider bench, schematic,
+  development runs). The counter was timed for 270 MHz, so such a count was undefined.
+- **A clock-bias offset does not hold it.** We tried three ways of holding DIV static, all in
+  development runs of the divider bench at tt, ss_cold and ff_hot. First, with KN held below KP
+  (ideal sources), stage 1 still ran at 88, 150 and 190 mV at tt and stopped only near 200 mV,
+  because a latch holds against opposing data only above 140 to 200 mV over the corners while the
+  stage-1 clock swings just 0.35 V a side at 4.3 GHz at ff_hot. At ff_hot 150 mV miscounted the
+  1.7 GHz input (ratio error 8) with the idle divider still running, and 200 to 300 mV held it but
+  broke the 1.7 GHz division. Second, giving each latch its own coupling capacitors with its hold
+  gate above its track gate still ran at 150 mV. A held stage 1 does not stop stages 2 to 4 either,
+  because their AC-coupled clocks relax to balance within about 2 ns. Third, a signal detector that
+  gated DIV worked at tt and ss_cold but missed the 4.3 GHz input at ff_hot, where the preamplifier
+  gives only 0.2 V a side. The random offsets, from the kit's mismatch figures and a 40-seed
+  Monte Carlo, are 11.8 mV (1 sigma) on the stage-1 clock pair and 5.8 mV on the preamplifier pair.
+  We left the divider as it is and made the logic count its free-running DIV for certain (Model and
+  calibration). The divider bench bounds the idle DIV between 300 and 555 MHz.
+
 ## Counter and measurement
 
 - **Acknowledge from an older window.** If DIV stopped in mid-window and restarted during the next
@@ -416,6 +436,25 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
   growing slowly at its end. It now needs at least 24 cycles inside the band after entry.
 - **Tone level between bins.** The raw Hann peak loses up to 1.4 dB when a tone falls between bins.
   `tone_ratio_db` sums the power over two bins either side of the largest bin near each tone.
+- **Other tone searched at exactly 1.5.** The run posts looked for the other tone within 3 bins of
+  1.5 or 1/1.5 times the wanted tone, so a tone at a mode ratio of 1.485 went unseen, and a high
+  band started in the low mode searched near 1.4 GHz and passed. The other tone is now the largest
+  peak within 5% of the model's other mode, and every run post fails a frequency on the wrong side
+  of 2.7 GHz for its band.
+- **The FFT figures were spurs, not the floor.** With a floor estimated from the window's median and
+  from the resampling error (linear against cubic resampling), most run benches' figures are
+  measured tones about 110 dB down (post scripts replayed on the run folders of 75ce54a). In the
+  high band they sit at the wanted tone less 1.0 and 1.1 GHz, on multiples of 100 MHz, where REF's
+  edges make ngspice cut its step, so we take them to be numerical. In the low band the tone sits
+  at exactly 1.5 times the wanted one, which is also three times the first divide-by-2 output,
+  and moves from 99.6 to 110.0 dB with mismatch. We have not simulated either further. Where no
+  tone stands 15 dB above the floor, the post prints the figure as a bound (`reject_bound = 1`).
+- **A record cut short was measured.** A waveform cut at 300 ns and measured over 105 to 530 ns
+  gave a frequency and a tone ratio, because the interval was clipped to the samples. Every
+  measurement interval must now lie inside the record, and the posts take its end from the
+  deck's own stop time. The model's driven runs end on the 1 ps step nearest their stop, up to
+  0.5 ps short, so they clip their stop to the last sample after checking that it lies within one
+  step.
 - **Counter never reset in the run benches.** With its reset released at 2 ns, before the first REF
   edge at 3 ns, the probe never finished a window. d_cosim hands the inputs to Icarus only at an input
   event, so the probe never saw its reset low and its registers stayed unknown. The run benches hold
@@ -480,7 +519,41 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
   into the count's mux, from a reset flop with 0.82 ns of clock to Q. The saturation flag is now a
   register set one count ahead, so the increment's enable comes straight from a flop. The worse slow
   slack then became 0.170 ns, a hold check at ss_n40C_1v60, with 0.459 ns of setup slack there
-  (flow bench, development run).
+  (flow bench, development run). The counter now runs on DIV over 4 (below), where its worst setup
+  slack is 2.868 ns at ss_n40C_1v60.
+- **Rejection as a conductance ratio.** The model printed 20 log of the other mode's loss over half
+  the saturated pair's conductance (9 dB in the high band) beside an FFT tone ratio of 30 dB, two
+  different quantities. It now gives the other mode's envelope decay in dB/ns. The running pair
+  offers the other mode minus half the wanted mode's conductance on its own port, and the other
+  mode's zero phase at its own port then gives its net conductance and capacitance. A first version
+  took the other mode at the running pair's port, where it shows no clean resonance, and read 22 to
+  41 dB/ns in the low band, against 10 to 11 dB/ns at its own port (model bench at tt, development
+  runs). The second agrees within 3.2% with an ngspice ring-down of the transformer with ideal
+  loads and a negative conductance across the primary (`tests/test_model.py`).
+- **A high band held in the low mode.** The count range was 1.7 to 4.3 GHz for both bands, so the
+  low mode in the high band passed and the search ended at code 0. Each band's count must now lie
+  on its own side of 2.7 GHz (864 counts). The high band's code 15 at VCAL is lowest at ss_cold,
+  2.728 GHz in the model, 1% above the split (model bench at 75ce54a).
+- **A free-running divider counted by a counter timed for 270 MHz.** With the divider left as it
+  is (Divider), the logic must count its free-running DIV for certain. A divide-by-4 prescaler now
+  feeds the counter, and only its three flops and reset synchroniser run at the DIV pin's rate,
+  timed for 555 MHz (1.8 ns), with 0.397 ns of setup slack at ss_n40C_1v60 (flow bench,
+  development run). The window grew from 256 to 1024 REF cycles to keep 1.6 counts per unit, so
+  the longest calibration in the logic bench grew from 1653 to 6280 REF cycles (125.6 us). A dead
+  tank at 360 to 490 MHz counts 1843 to 2509 against the range's top of 1376. The first prescaler
+  reset its divide flops asynchronously and missed the removal check by 0.087 ns at ss_n40C_1v60,
+  where the kit's removal time is 0.83 ns. Only its synchroniser keeps the asynchronous reset now,
+  and the first divide flop is cleared through its data input, which gave 0.179 ns slow and
+  0.134 ns fast. The worst calibration error at tt rose from 0.997% to 1.120% (cal bench, development
+  runs), because at 2.400 GHz codes 1 and 2 now count within one count of the same error, and
+  count quantisation keeps code 1.
+- **An end-code case that assumed a tie.** A logic bench case with DIV at 2.71 GHz in the high band
+  expected the search to end at code 0. Every code then gives the same DIV, and the last compare
+  weighs codes 0 and 1 by counts that differ only by the clock's phase, so with the longer window it
+  kept code 1. The case now accepts code 0 or 1 at the low end, as the 1.71 GHz case does.
+- **START without a synchroniser.** START fed the edge detect directly. It now passes two flops in
+  REF, which delays the answer to 2 to 3 REF cycles. The logic bench first read the previous
+  calibration's status one cycle after START, so it now waits for the synchroniser.
 
 
 ## Phase-noise estimate
