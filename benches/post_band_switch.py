@@ -20,16 +20,18 @@ def main():
 
     # LOW BAND before the quench, HIGH BAND after it
     before = measure.frequency(time, clock, start=40e-9, stop=58e-9)
-    measure.check_band(before, "low")
     after = measure.frequency(time, clock, start=160e-9, stop=stop)
-    measure.check_band(after, "high")
+    wrong_band = [error for error in (measure.band_error(before, "low"), measure.band_error(after, "high")) if error]
 
     reject = measure.tone_ratio(time, clock, after, after / MODE_RATIO, start=160e-9, stop=stop)
+    for error in wrong_band:
+        print(f"wrong band: {error}")
     print(f"other mode: {reject.describe()}")
     print(f"freq_before_ghz = {before / 1e9:.5f}")
     print(f"freq_ghz = {after / 1e9:.5f}")
     print(f"reject_db = {reject.ratio_db:.2f}")
     print(f"reject_bound = {int(reject.bound)}")
+    print(f"wrong_band = {len(wrong_band)}")
     print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 

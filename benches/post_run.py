@@ -46,7 +46,7 @@ def main():
     # FREQUENCY from 100 ns after enable to the end, a span that holds the counter window
     window_start = t_enable + 100e-9
     frequency = measure.frequency(time, clock, start=window_start, stop=t_end)
-    measure.check_band(frequency, args.band)
+    wrong_band = measure.band_error(frequency, args.band)
 
     # OTHER MODE at the buffer output
     other = frequency * MODE_RATIO if args.band == "low" else frequency / MODE_RATIO
@@ -64,6 +64,8 @@ def main():
 
     amplitude = measure.amplitude(time, tank, start=window_start, stop=t_end)
 
+    if wrong_band:
+        print(f"wrong band: {wrong_band}")
     print(f"other mode: {reject.describe()}")
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"reject_db = {reject.ratio_db:.2f}")
@@ -74,6 +76,7 @@ def main():
     print(f"count_expected = {expected:.3f}")
     print(f"count_error = {abs(count - expected):.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"wrong_band = {int(wrong_band is not None)}")
     print(f"op_converged = {int(measure.operating_point_converged(run_dir / 'run.log'))}")
 
 

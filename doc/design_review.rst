@@ -244,13 +244,13 @@ met stands in ``signoff/pending`` with its figure.
        times the wanted tone, the model giving 1.496 to 1.502), and it must stand 15 dB above a floor
        taken from the window's median and from the resampling error. Otherwise the figure is printed
        as a bound (``reject_bound = 1``). A run in the wrong band (the low band at or above 2.7 GHz,
-       the high band below it) fails its bench.
+       the high band below it) fails a row of its bench.
      - ``tests/test_measure.py`` with the other tone at a ratio of 1.485 in both orders and with it
        left out, and with a high band at 2.1 GHz and a low band at 3.2 GHz, which must raise.
-       ``tests/test_posts.py`` runs both run posts on generated waveforms in the wrong band. Benches
-       ``run_low``, ``run_high`` and ``band_switch`` (before the quench the low band, after it the
-       high band), and the planted fault ``tests/faults/bias_band_decode_crossed.patch``, which
-       fails ``band_switch_reject`` through the wrong-band check.
+       ``tests/test_posts.py`` runs both run posts on generated waveforms in the wrong band. Rows
+       ``run_low_band``, ``run_high_band`` and ``band_switch_band`` (before the quench the low band,
+       after it the high band), and the planted fault ``tests/faults/bias_band_decode_crossed.patch``,
+       which fails ``band_switch_band`` while ``band_switch_reject`` still passes on the floor.
    * - R25
      - A waveform cut at 300 ns and measured over 105 to 530 ns returned 40 dB from the tone ratio
        and 3.13 GHz from the frequency.

@@ -251,15 +251,22 @@ def tone_ratio_db(time, signal, wanted_hz, other_hz, start, stop, span=OTHER_SPA
     return tone_ratio(time, signal, wanted_hz, other_hz, start, stop, span).ratio_db
 
 
-def check_band(frequency_hz, band):
-    """Refuse a run whose frequency lies on the other band's side of the split between the bands."""
+def band_error(frequency_hz, band):
+    """Why a run's frequency lies on the other band's side of the split between the bands, or None."""
     if band not in ("low", "high"):
         raise ValueError(f"unknown band {band!r}")
     if (frequency_hz < BAND_SPLIT_HZ) == (band == "low"):
-        return
+        return None
     found = "low" if frequency_hz < BAND_SPLIT_HZ else "high"
-    raise ValueError(f"the {band} band runs at {frequency_hz / 1e9:.4f} GHz, in the {found} band's mode, "
-                     f"{'above' if band == 'low' else 'below'} {BAND_SPLIT_HZ / 1e9:.1f} GHz")
+    return (f"the {band} band runs at {frequency_hz / 1e9:.4f} GHz, in the {found} band's mode, "
+            f"{'above' if band == 'low' else 'below'} {BAND_SPLIT_HZ / 1e9:.1f} GHz")
+
+
+def check_band(frequency_hz, band):
+    """Refuse a run whose frequency lies on the other band's side of the split between the bands."""
+    error = band_error(frequency_hz, band)
+    if error:
+        raise ValueError(error)
 
 
 def cycle_amplitudes(time, signal, level=0.0):

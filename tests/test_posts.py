@@ -37,13 +37,15 @@ def test_band_switch_to_the_high_band(tmp_path):
     assert code == 0, err
     assert "freq_ghz = 3.18000" in out
     assert "reject_bound = 1" in out
+    assert "wrong_band = 0" in out
 
 
 def test_band_switch_left_in_the_low_band_fails(tmp_path):
     switch_folder(tmp_path, after_hz=2.12e9)
-    code, _, err = post("post_band_switch.py", tmp_path)
-    assert code != 0
-    assert len(err.splitlines()) == 1 and "high band runs at 2.1200 GHz" in err
+    code, out, err = post("post_band_switch.py", tmp_path)
+    assert code == 0, err
+    assert "wrong_band = 1" in out
+    assert "wrong band: the high band runs at 2.1200 GHz" in out
 
 
 def test_band_switch_cut_short_fails(tmp_path):
@@ -65,9 +67,10 @@ def run_folder(folder, clock_hz, stop=530e-9):
 
 def test_high_band_run_in_the_low_mode_fails(tmp_path):
     run_folder(tmp_path, 2.12e9)
-    code, _, err = post("post_run.py", tmp_path, "--band", "high", "--enable-ns", "5")
-    assert code != 0
-    assert len(err.splitlines()) == 1 and "high band runs at 2.1200 GHz" in err
+    code, out, err = post("post_run.py", tmp_path, "--band", "high", "--enable-ns", "5")
+    assert code == 0, err
+    assert "wrong_band = 1" in out
+    assert "wrong band: the high band runs at 2.1200 GHz" in out
 
 
 def test_run_cut_short_fails(tmp_path):
@@ -83,3 +86,4 @@ def test_run_in_its_band(tmp_path):
     assert code == 0, err
     assert "freq_ghz = 3.18000" in out
     assert "reject_bound = 1" in out
+    assert "wrong_band = 0" in out

@@ -439,8 +439,11 @@ limit, the highest being its via 3 into the straps (0.130 against 0.227).
 - **Other tone searched at exactly 1.5.** The run posts looked for the other tone within 3 bins of
   1.5 or 1/1.5 times the wanted tone, so a tone at a mode ratio of 1.485 went unseen, and a high
   band started in the low mode searched near 1.4 GHz and passed. The other tone is now the largest
-  peak within 5% of the model's other mode, and every run post fails a frequency on the wrong side
-  of 2.7 GHz for its band.
+  peak within 5% of the model's other mode, and every run post prints `wrong_band`, whose row fails
+  a frequency on the wrong side of 2.7 GHz for its band. The first version raised in the post
+  instead. signoff counts a post that exits with an error as a run with no value, not as a failing
+  row, so the planted fault with the band decode crossed was not counted as caught (clean-clone
+  `.ci/run` at f92ad60).
 - **The FFT figures were spurs, not the floor.** With a floor estimated from the window's median and
   from the resampling error (linear against cubic resampling), most run benches' figures are
   measured tones about 110 dB down (post scripts replayed on the run folders of 75ce54a). In the
