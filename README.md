@@ -98,7 +98,7 @@ target in both bands. `flow/run.py` takes it through the stock OpenROAD flow for
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone at commit 75ce54a with an
+Every figure below comes from one run of `.ci/run` in a clean clone at commit 9ec2c74 with an
 empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. The core is simulated from its extracted layout: the whole-circuit benches and
 the model's block runs use `make extract`'s netlist with merged fingers, and the core's own row uses
@@ -124,15 +124,24 @@ about 9% high.
 
 `signoff/core.toml` ends in `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's
 full rules, an LVS match, and the layout fault caught by LVS. `signoff/fintank.toml` ends in
-`SIGNOFF PASS`, with the parts of the specification not built yet listed in `signoff/pending`
-under keys that no check uses. It meets every locked row at every corner and in mismatch, the stretch row
-included, and it catches its three planted faults: a divider latch of the wrong polarity, bits 1
-and 2 of the secondary bank swapped in schematic and layout alike, and BAND changed in the cycle in
-which EN rises. Each tail gate is now joined to a low-pass of about 8 kHz once the bias cell's fast
-path has charged it (design notes, Filtered tail bias), so the bias cell's share of the tail
-current's noise at 1 MHz is 43.14 pA/rtHz at worst, against 67. The phase noise is -116.00 dBc/Hz
-in the low band and -113.03 dBc/Hz in the high band at worst, against -108, and the low band's
-stretch row reads -116.70 dBc/Hz at tt, against -115.
+`SIGNOFF PASS`, with the parts of the specification not built yet listed in `signoff/pending` under
+keys that no check uses. It meets every locked row at every corner and in mismatch, the stretch row
+included, and it catches its four planted faults: a divider latch of the wrong polarity, bits 1 and
+2 of the secondary bank swapped in schematic and layout alike, BAND changed in the cycle in which EN
+rises, and the bias cell's band decode crossed, which only the wrong-band row catches. Each tail
+gate is now joined to a low-pass of about 8 kHz once the bias cell's fast path has charged it
+(design notes, Filtered tail bias), so the bias cell's share of the tail current's noise at 1 MHz is
+43.14 pA/rtHz at worst, against 67. The phase noise is -116.00 dBc/Hz in the low band and -113.03
+dBc/Hz in the high band at worst, against -108, and the low band's stretch row reads -116.70 dBc/Hz
+at tt, against -115.
+
+The other mode's tone in the run benches is the largest peak within 5% of the model's other mode.
+In run_low and run_high it is a tone about 110 dB down and 20 to 30 dB above the FFT's floor, far
+above what the model's decay of the other mode leaves, so we take it to be a spur of the simulation
+(design notes, Counter and measurement). The band switch bench finds no tone above the floor, and
+its figure is a bound (`reject_bound = 1`), at least 104.79 dB. A tank that never starts leaves the
+divider running by itself at 364 to 493 MHz of DIV over the corners, which the logic's prescaler
+counts above the range, so the calibration fails.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -157,11 +166,11 @@ stretch row reads -116.70 dBc/Hz at tt, against -115.
 | stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -116.7 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
 | model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1207 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
-| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
-| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
-| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | Icarus, no corner | met | logic in Icarus around the typical model table |
+| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | Icarus, no corner | met | logic in Icarus with a fixed DIV clock, no model table |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.179 | ns | ss_100C_1v60 and ss_n40C_1v60 | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.134 | ns | ff_n40C_1v95 | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | routed design | met | logic routed by the stock OpenROAD flow, sky130hd |
 | change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0527 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.056 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 40.3 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
@@ -179,11 +188,16 @@ stretch row reads -116.70 dBc/Hz at tt, against -115.
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.13 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 104.79 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the low band's run bench found its operating point, so that its transient starts from it | `run_low.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the high band's run bench found its operating point, so that its transient starts from it | `run_high.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the low band runs below 2.7 GHz, not in the high mode, so that its FFT figures are the low band's (R24) | `run_low.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the high band runs above 2.7 GHz, not in the low mode, so that its FFT figures are the high band's (R24) | `run_high.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the band switch bench runs below 2.7 GHz before the quench and above it after, so that its FFT figure is the high band's (R24) | `band_switch.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the band switch bench found its operating point, so that its transient starts from it | `band_switch.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0318 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the high mode's envelope decays once the low mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.low_decay_db_per_ns` | at least 0 | 9.546 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| high band: the low mode's envelope decays once the high mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.high_decay_db_per_ns` | at least 0 | 4.402 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.236 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.477 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
@@ -204,6 +218,8 @@ stretch row reads -116.70 dBc/Hz at tt, against -115.
 | divide ratio's distance from 16 at 1.7 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_low` | at most 0.05 | 8e-06 |  | tt | met on the schematic | schematic |
 | divide ratio's distance from 16 at 4.3 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_high` | at most 0.05 | 9.2381e-06 |  | ss_cold | met on the schematic | schematic |
 | DIV low level from the real fourth stage (R4) | `divider.vol_v` | at most 0.1 | 0.00020074 | V | ff_hot | met on the schematic | schematic |
+| DIV frequency with the divider input at rest, as with a dead tank, within the 555 MHz that the logic's prescaler is timed for (R27) | `divider.idle_mhz` | at most 555 | 492.74 | MHz | ff_hot | met on the schematic | schematic |
+| DIV frequency with the divider input at rest, as with a dead tank, above the 269 MHz of a 4.3 GHz input, the top of the count range (R27) | `divider.idle_mhz` | at least 300 | 404.15 | MHz | ss_cold | met on the schematic | schematic |
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
@@ -217,11 +233,11 @@ stretch row reads -116.70 dBc/Hz at tt, against -115.
 
 ### Run time
 
-The `.ci/run` took 56 minutes on 8 cores, above the 30-minute aim, and the longest single run
-was 1573 s (the high band's phase-noise bench at ss_cold). The filtered bias cell holds about twice
+The `.ci/run` took 54 minutes on 8 cores, above the 30-minute aim, and the longest single run
+was 1332 s (the high band's phase-noise bench at ss_cold). The filtered bias cell holds about twice
 the devices of the one before it, and each pushing run of the pn and model benches holds four
 oscillators with their bias cells for 260 ns, so that the amplitude and VCAL settle before the two
-windows. The pn benches take about 26 minutes a corner and the model bench about 20, and they have
+windows. The pn benches take about 21 to 22 minutes a corner and the model bench about 17 to 18, and they have
 45 and 40 minutes before signoff stops them. The table gives the
 minutes of each bench in that run, as printed by `tools/run_times.py` from each run folder's wall
 time. Every ngspice run is one thread on its own core, so its wall time
@@ -231,31 +247,31 @@ other benches with the core run on the merged netlist.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| fintank | pn_high | 3 | 76.9 |
-| fintank | pn_low | 3 | 75.5 |
-| fintank | model | 3 | 59.0 |
-| fintank | run_high | 9 | 34.3 |
-| fintank | run_low | 9 | 34.3 |
-| fintank | varactor | 3 | 14.5 |
-| fintank | bias_filter | 3 | 7.8 |
-| fintank | cal | 3 | 6.5 |
-| fintank | cover_high_bottom | 3 | 6.0 |
-| fintank | cover_high_top | 3 | 5.9 |
-| fintank | cover_low_top | 3 | 5.7 |
-| fintank | band_switch | 3 | 5.7 |
-| fintank | cover_low_bottom | 3 | 5.6 |
-| core | core | 3 | 3.7 |
-| fintank | flow | 1 | 3.4 |
-| fintank | stress | 1 | 2.2 |
-| fintank | divider | 3 | 1.1 |
-| fintank | code_step | 9 | 0.7 |
+| fintank | pn_high | 3 | 66.4 |
+| fintank | pn_low | 3 | 62.8 |
+| fintank | model | 3 | 53.5 |
+| fintank | run_low | 9 | 31.9 |
+| fintank | run_high | 9 | 31.2 |
+| fintank | varactor | 3 | 14.2 |
+| fintank | cal | 3 | 8.3 |
+| fintank | bias_filter | 3 | 8.2 |
+| fintank | cover_low_top | 3 | 5.5 |
+| fintank | cover_high_top | 3 | 5.3 |
+| fintank | band_switch | 3 | 5.2 |
+| fintank | cover_low_bottom | 3 | 5.1 |
+| fintank | cover_high_bottom | 3 | 5.0 |
+| core | core | 3 | 4.3 |
+| fintank | flow | 1 | 3.9 |
+| fintank | stress | 1 | 2.1 |
+| fintank | divider | 3 | 1.7 |
+| fintank | logic | 1 | 1.1 |
+| fintank | code_step | 9 | 0.6 |
 | fintank | bias | 3 | 0.6 |
-| fintank | logic | 1 | 0.2 |
 | fintank | vcal | 3 | 0.2 |
 | fintank | count_smoke | 3 | 0.0 |
 | fintank | buffer | 3 | 0.0 |
 | fintank | transformer | 3 | 0.0 |
-| all | | 84 | 349.7 |
+| all | | 84 | 317.2 |
 
 ## Use
 
@@ -290,7 +306,7 @@ in `signoff/pending` with its reason.
 |---|---|
 | `ip/` | One block a file as a SPICE subcircuit, the transformer model, the lead model of the core's tank wiring and the top level `fintank` |
 | `benches/` | ngspice decks, their post scripts and the command benches |
-| `rtl/` | The calibration logic, the window counter and its d_cosim probe in SystemVerilog |
+| `rtl/` | The calibration logic, its DIV prescaler, the window counter and its d_cosim probe in SystemVerilog |
 | `flow/` | The script that runs the stock OpenROAD flow on the calibration logic, its design config and constraints |
 | `fintank/` | The tank model, and measurement code: frequency, tone ratio, settling, levels, fundamental and the Leeson estimate |
 | `tests/` | pytest tests, the Icarus benches of the counter and the calibration logic, planted faults and test inputs |

@@ -30,7 +30,7 @@ and 2.88 mA at tt, and the tank swings at most 0.84 V differential peak (0.42 V 
 the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The
 largest voltage across any device that the tank drives is then 1.908 V at ff_hot, against 1.95 V.
 These come from the model bench's block and transistor runs and from the stress bench, on the
-extracted core, in the clean-clone `.ci/run` at 75ce54a that the performance section names.
+extracted core, in the clean-clone `.ci/run` at 9ec2c74 that the performance section names.
 
 ## Tail bias
 
@@ -108,7 +108,7 @@ the flow's own parasitic extraction at one RC corner.
 
 ## Performance
 
-Every figure in this section comes from one run of `.ci/run` in a clean clone at commit 75ce54a
+Every figure in this section comes from one run of `.ci/run` in a clean clone at commit 9ec2c74
 with an empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. Both ended in `SIGNOFF PASS`, with every row met at every corner and in
 mismatch, the stretch row included. With the filtered tail bias the phase noise at 1 MHz is
@@ -148,11 +148,11 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -116.7 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
 | model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1207 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
-| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | tt | met | logic in Icarus around the typical model table |
-| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | tt | met | logic in Icarus around the typical model table |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.17 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
-| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.131 | ns | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
-| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | tt | met | logic routed by the stock OpenROAD flow, sky130hd |
+| self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | Icarus, no corner | met | logic in Icarus around the typical model table |
+| reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | Icarus, no corner | met | logic in Icarus with a fixed DIV clock, no model table |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.179 | ns | ss_100C_1v60 and ss_n40C_1v60 | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.134 | ns | ff_n40C_1v95 | met | logic routed by the stock OpenROAD flow, sky130hd |
+| calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | routed design | met | logic routed by the stock OpenROAD flow, sky130hd |
 | change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0527 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.056 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 40.3 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
@@ -170,11 +170,16 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 118.13 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 104.79 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the low band's run bench found its operating point, so that its transient starts from it | `run_low.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the high band's run bench found its operating point, so that its transient starts from it | `run_high.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the low band runs below 2.7 GHz, not in the high mode, so that its FFT figures are the low band's (R24) | `run_low.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the high band runs above 2.7 GHz, not in the low mode, so that its FFT figures are the high band's (R24) | `run_high.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the band switch bench runs below 2.7 GHz before the quench and above it after, so that its FFT figure is the high band's (R24) | `band_switch.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the band switch bench found its operating point, so that its transient starts from it | `band_switch.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0318 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the high mode's envelope decays once the low mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.low_decay_db_per_ns` | at least 0 | 9.546 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| high band: the low mode's envelope decays once the high mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.high_decay_db_per_ns` | at least 0 | 4.402 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.236 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.477 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
@@ -195,6 +200,8 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | divide ratio's distance from 16 at 1.7 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_low` | at most 0.05 | 8e-06 |  | tt | met on the schematic | schematic |
 | divide ratio's distance from 16 at 4.3 GHz with 400 mV peak-to-peak in (R7) | `divider.div_error_high` | at most 0.05 | 9.2381e-06 |  | ss_cold | met on the schematic | schematic |
 | DIV low level from the real fourth stage (R4) | `divider.vol_v` | at most 0.1 | 0.00020074 | V | ff_hot | met on the schematic | schematic |
+| DIV frequency with the divider input at rest, as with a dead tank, within the 555 MHz that the logic's prescaler is timed for (R27) | `divider.idle_mhz` | at most 555 | 492.74 | MHz | ff_hot | met on the schematic | schematic |
+| DIV frequency with the divider input at rest, as with a dead tank, above the 269 MHz of a 4.3 GHz input, the top of the count range (R27) | `divider.idle_mhz` | at least 300 | 404.15 | MHz | ss_cold | met on the schematic | schematic |
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
@@ -225,19 +232,31 @@ Both come from the same run.
 | High band swing at code 8, model / transistors (V, differential peak) | 0.520 / 0.518 | 0.458 / 0.456 | 0.561 / 0.557 |
 | Low band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -116.67 / -116.70 | -117.05 / -117.10 | -115.99 / -116.00 |
 | High band phase noise at 1 MHz, model / pn bench (dBc/Hz) | -113.48 / -113.73 | -113.61 / -113.93 | -112.97 / -113.03 |
-| Low band rejection of the other mode, model, worst code (dB) | 16.35 | 16.41 | 16.22 |
-| High band rejection of the other mode, model, worst code (dB) | 9.16 | 9.01 | 9.23 |
+| Low band: decay of the high mode at full swing, model, worst code (dB/ns) | 9.97 | 9.55 | 10.43 |
+| High band: decay of the low mode at full swing, model, worst code (dB/ns) | 4.51 | 4.40 | 4.75 |
+| Low band: tone ratio from the decay when the FFT window opens, model, worst code (dB) | 499 | 477 | 522 |
+| High band: tone ratio from the decay when the FFT window opens, model, worst code (dB) | 226 | 220 | 237 |
+| Low band: other tone below the wanted tone, FFT of run_low (dB) | 109.70 | 109.68 | 109.90 |
+| High band: other tone below the wanted tone, FFT of run_high (dB) | 110.83 | 111.64 | 109.87 |
 
-The model's rejection is the other mode's loss at the running pair's port over half the
-conductance that the saturated pair offers it, so it is positive whenever the other mode decays.
-It is not the tone ratio of the run benches, whose FFT after settling gives more than 100 dB.
+The model's decay is the other mode's envelope decay once the wanted mode runs at full swing, with
+the running pair offering it minus half the wanted mode's conductance. The tone ratio from the decay
+takes the other mode at the wanted mode's level at the 50 ns settle limit and lets it decay until
+the run benches open their FFT window, 100 ns after enable. Both are model figures. The FFT figures
+come from the whole circuit with the extracted core, over 105 to 530 ns, and each is a tone found
+within 5% of the model's other mode and 20 to 30 dB above the FFT's floor. These tones lie far
+above what the decay leaves, so they are not the other mode ringing on from start-up. We take them
+to be spurs of the simulation or products of the divider, which we have not simulated further
+(design notes, Counter and measurement). The band switch bench finds no tone above the floor, so its
+row prints a bound, at least 104.79 dB.
+
 The swing of the model follows a current-limited pair, which reads up to 7% low at code 0 and
 up to 5% high at code 15 against the transistors.
 
 ## Plots
 
 `tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same
-clean-clone `.ci/run` at 75ce54a. The frequency against code is the model's table at each corner, from block runs of
+clean-clone `.ci/run` at 9ec2c74. The frequency against code is the model's table at each corner, from block runs of
 the extracted core, as the calibration bench uses it. The start-up is the tank voltage of run_low
 and run_high at tt, the whole circuit with the extracted core. The phase noise is the Leeson curve
 of the worst code from the phase-noise benches at tt, with its 1/f^3 region below the corner that
