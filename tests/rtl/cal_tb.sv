@@ -411,13 +411,10 @@ module cal_tb;
     expect_fail("DIV at 4.4 GHz");
 
     // Just inside 1.7 to 4.3 GHz. The slowest counter clock must close its
-    // window before the timeout. Codes 0 and 1 count the same to within one,
-    // so the last compare may keep either.
+    // window before the timeout.
     bench_half = 8000.0 / 1710.0;
     calibrate(400, "DIV at 1.71 GHz", cycles);
-    check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b0 && EN === 1'b1 && D <= 4'd1 && windows >= 5 && windows <= 6,
-          $sformatf("DIV at 1.71 GHz: DONE %b FAIL %b EN %b, code %0d with %0d windows, code 0 or 1 wanted",
-                    CAL_DONE, CAL_FAIL, EN, D, windows));
+    expect_end_code(0, "DIV at 1.71 GHz");
     bench_half = 8000.0 / 4290.0;
     calibrate(720, "DIV at 4.29 GHz", cycles);
     expect_end_code(15, "DIV at 4.29 GHz");
