@@ -321,6 +321,24 @@ def settle_time(time, signal, t_enable, tolerance=0.1, level=0.0):
     return peaks[last] + fraction * (peaks[last + 1] - peaks[last]) - t_enable
 
 
+def amplitude_excursion(time, signal, start, stop):
+    """Largest cycle amplitude's distance from final, as a signed fraction of it, and its peak time.
+
+    Cycles are taken between rising crossings within [start, stop], and the final
+    amplitude is the mean of the last SETTLE_FINAL_CYCLES of them, as in settle_time.
+    """
+    time, signal = _interval(time, signal, start, stop)
+    peaks, amplitudes = cycle_amplitudes(time, signal)
+    if amplitudes.size < 2 * SETTLE_FINAL_CYCLES:
+        raise ValueError(f"{amplitudes.size} cycles in the interval, at least {2 * SETTLE_FINAL_CYCLES} needed")
+    final = amplitudes[-SETTLE_FINAL_CYCLES:].mean()
+    if final <= 0:
+        raise ValueError("no oscillation at the end of the interval")
+    error = amplitudes / final - 1.0
+    largest = int(np.argmax(np.abs(error)))
+    return float(error[largest]), float(peaks[largest])
+
+
 def duty_cycle(time, signal, threshold):
     """Fraction of time above threshold over the whole cycles between the first and last rising crossing."""
     time = np.asarray(time, dtype=float)

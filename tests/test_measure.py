@@ -191,6 +191,7 @@ def test_stop_times_of_the_benches():
     root = Path(__file__).parent.parent
     assert measure.tran_stop((root / "benches" / "run_body.inc").read_text()) == 5.3e-07
     assert measure.tran_stop((root / "benches" / "band_switch.sp").read_text()) == 2.4e-07
+    assert measure.tran_stop((root / "benches" / "handover_body.inc").read_text()) == 5.045e-06
 
 
 @pytest.mark.parametrize("text, value", [("5p", 5e-12), ("530n", 5.3e-07), ("240ns", 2.4e-07),
@@ -264,6 +265,54 @@ def test_settle_time_refuses_flat_signal():
     time = np.linspace(0.0, 100e-9, 10001)
     with pytest.raises(ValueError):
         measure.settle_time(time, np.full(time.size, 0.9), 5e-9)
+
+
+def bump_case(height):
+    # the envelope of envelope_case, then a step of `height` times final from 300 to 310 ns
+    time, signal = envelope_case(400e-9)
+    bump = np.where((time >= 300e-9) & (time < 310e-9), 1.0 + height, 1.0)
+    return time, signal * bump
+
+
+def test_settle_time_counts_a_late_bump():
+    time, signal = bump_case(0.3)
+    settle = measure.settle_time(time, signal, 5e-9, tolerance=0.1)
+    # the bump ends 305 ns after enable
+    assert 304e-9 < settle < 305.5e-9
+
+
+def test_settle_time_ignores_a_bump_within_the_band():
+    time, signal = bump_case(0.05)
+    settle = measure.settle_time(time, signal, 5e-9, tolerance=0.1)
+    assert settle == pytest.approx(10e-9 * math.log(10.0), abs=0.3e-9)
+
+
+@pytest.mark.parametrize("height", [0.3, -0.2])
+def test_amplitude_excursion_of_a_bump(height):
+    time, signal = bump_case(height)
+    excursion, when = measure.amplitude_excursion(time, signal, 100e-9, 399e-9)
+    assert excursion == pytest.approx(height, rel=0.02)
+    assert 300e-9 < when < 310e-9
+
+
+def test_amplitude_excursion_picks_the_larger_of_two_bumps_in_both_orders():
+    time, signal = envelope_case(400e-9)
+    for first, second in ((1.15, 0.7), (0.7, 1.15)):
+        scale = np.where((time >= 200e-9) & (time < 210e-9), first, 1.0)
+        scale = np.where((time >= 300e-9) & (time < 310e-9), second, scale)
+        excursion, when = measure.amplitude_excursion(time, signal * scale, 100e-9, 399e-9)
+        assert excursion == pytest.approx(-0.3, rel=0.02)
+        assert (200e-9 < when < 210e-9) == (first == 0.7)
+
+
+def test_amplitude_excursion_refuses_short_or_empty_interval():
+    time, signal = bump_case(0.3)
+    with pytest.raises(ValueError):
+        measure.amplitude_excursion(time, signal, 395e-9, 399e-9)
+    with pytest.raises(ValueError):
+        measure.amplitude_excursion(time, signal, 100e-9, 500e-9)
+    with pytest.raises(ValueError):
+        measure.amplitude_excursion(np.array([]), np.array([]), 0.0, 1e-9)
 
 
 # LOGIC LEVELS
