@@ -44,7 +44,7 @@ cdiv div 0 10f
 .control
 set num_threads=1
 save xdut.p1p xdut.p1n xdut.s2p xdut.s2n xdut.vbp xdut.vbs xdut.xbias.done
-* A 10 ps step reads the amplitude within 0.3% and the frequency within 0.25% of a 5 ps run (150 ns
+* A 10 ps step reads the settled amplitude within 0.2% and the frequency within 0.25% of a 5 ps run (150 ns
 * at tt, code 8, both bands) in half the time.
 tran 10p 5045n 0 10p
 let primary = v(xdut.p1p)-v(xdut.p1n)

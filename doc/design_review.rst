@@ -6,8 +6,8 @@ Each finding below was worked through as a concrete case, and the plan was fixed
 circuit. A second reading of the plan added R10 to R12, and a review of the plan's later parts
 (layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
 R19 to R28, and reviews of the plan's changed parts added R29 to R38. A review of the drawn tank's
-phase noise, leads and current density added R39 to R47. R29 to R31, R33 to R38, R41 and R42 are
-not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
+phase noise, leads and current density added R39 to R47. P1 was found in the built project. R29 to
+R31, R33 to R38, R41 and R42 are not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
 last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
 
@@ -344,10 +344,11 @@ met stands in ``signoff/pending`` with its figure.
        gate voltage and 8 to 15% of the tail current, and six quenches 5.4 us apart build the
        residue up. A bare nfet switch passes at most 0.847 V at ss_cold.
      - fails spec
-     - The filter joins the gate only after the start path has been turned off with the gate held
-       on the filter's own diode, so the gate is at the filter's voltage when they join. Switches
-       on the gate and the filter are LVT transmission gates, which conduct at 0.9 to 1.15 V at
-       ss_cold. The filter is isolated while EN is low.
+     - The filter joins the gate while the bypass still ties both to the filter's own diode, the
+       start path then leaves the gate, and the bypass opens only after that diode has pulled the
+       gate back, so no charge is left on the filter. Switches on the gate and the filter conduct
+       through LVT pfets, which conduct at 0.9 to 1.15 V at ss_cold. The filter is isolated while
+       EN is low.
      - Bench ``bias_filter``: after a quench in the same band and after each of six quenches 5.4 us
        apart, codes 0, 3 and 7, every corner (row ``bias_filter_tail``).
    * - R45
@@ -376,3 +377,9 @@ met stands in ``signoff/pending`` with its figure.
        filter output's gate resistor and the join switch.
      - Benches ``pn_low`` and ``pn_high`` print that share at 1 MHz from the tail node's ``.noise``
        (rows ``bias_noise_low`` and ``bias_noise_high``, at most 67 pA/rtHz).
+   * - P1
+     - At the hand-over the idle filter joined its tail gate, and turning the start path off kicked
+       the active gate (amplitude +217%, tt).
+     - fails spec
+     - Per-band join and bypass, start path off under the closed bypass.
+     - Benches ``handover_low`` and ``handover_high``.

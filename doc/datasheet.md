@@ -36,18 +36,22 @@ extracted core, in the clean-clone `.ci/run` at 9ec2c74 that the performance sec
 
 EN enables the selected band's tail. Its gate is driven first by the unfiltered start path, so
 it settles within 10 ns and the tail current is within 3% of its enabled value 40 ns after EN. A
-copy of the output mirror meanwhile charges each tail gate's low-pass (2.0 Mohm and 10 pF, about
-8 kHz). A timer, run from IREF, ends this fast path 1.76 to 2.12 us after IREF is present, and the
-low-pass then joins the gate at the gate's own voltage. From then on the bias cell adds less than
-67 pA/rtHz to the tail current's noise at 1 MHz. The hand-over moves the tail current for a few
-nanoseconds, which shifts the oscillator's phase by a small fraction of a divided cycle. EN low
-opens the join at once, pulls the gate to VSS as before and keeps the low-pass isolated, so a quench, a band
-change or an IREF that arrives late is followed by the same start.
+copy of the output mirror meanwhile charges that band's low-pass (2.0 Mohm and 10 pF, about
+8 kHz) through a bypass. A timer, run from IREF, ends this fast path 1.75 to 2.12 us after IREF is
+present. The low-pass then joins the gate while the bypass still ties it to the copy's diode, the
+start path leaves the gate a few nanoseconds later, and the bypass opens 37 ns or more after that.
+From then on the bias cell adds less than 67 pA/rtHz to the tail current's noise at 1 MHz. The
+hand-over moves the tank amplitude by at most 4.4% for about 20 ns, and the amplitude stays within
+10% of its final value from 13 to 19 ns after EN on. The idle band's low-pass stays isolated and its
+tail gate stays at VSS. EN low opens the join at once, pulls the gate to VSS as before and keeps
+the low-pass isolated, so a quench, a band change or an IREF that arrives late is followed by the
+same start.
 
 | Figure | Value | Bench figure |
 |---|---|---|
 | tail current against its enabled value 40 ns after EN (empty filter, quench, band change, six quenches), 50 ns after a late IREF, and just before each quench, codes 0, 3 and 7 | 2.01% at worst (late IREF, tt) | `bias_filter.tail_error_pct` |
-| fast path, EN (or IREF) to the join | 1.76 to 2.12 us | `bias_filter.fast_path_us` |
+| fast path, EN (or IREF) to the end of the timer | 1.75 to 2.12 us | `bias_filter.fast_path_us`, `handover_low.handover_low_us` and the like |
+| tank amplitude's largest excursion from its final value after 50 ns, through the hand-over, both bands, from a long EN low and after a band change | 4.4% at worst (high band, ss_cold) | `handover_low.excursion_high_pct` and the like |
 | bias cell's own current with EN low (buffer and divider bias stay on) | 132.5 uA at most | `bias_filter.idd_en_low_ua` |
 | bias cell's own current while the fast path runs | 0.686 mA at most | `bias_filter.idd_fast_path_ma` |
 | bias cell's own current with the filter joined | 0.465 mA at most | `bias_filter.idd_joined_ma` |

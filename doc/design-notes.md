@@ -749,54 +749,72 @@ varactors' average capacitance depends most on the swing.
 ### Filtered tail bias
 
 Each band's tail gate has two paths. The start path is the bias as first built: the output mirror
-`xout` drives the gate and `xtail` is the diode on it, so the gate settles within 10 ns of EN as
-before. The filter path is a copy of `xout` whose gate sits behind 1 Mohm of res_high_po, feeding a
+`xout` drives the gate and `xtail` is the diode on it, so the gate settles within 10 ns of EN. The
+filter path is a copy of the output mirror whose gate sits behind 1 Mohm of res_high_po, feeding a
 copy of `xtail` on the node `diode`. From there 2.0 Mohm of res_high_po (0.35 um wide) runs to the
-node `filter`, which carries 10 pF of gate oxide, a corner near 8 kHz. Both paths run from EN. While
-the fast path lasts, a bypass switch ties `filter` to `diode`, so the copy charges the filter at its
-full current and the filter ends at the copy diode's voltage.
+node `filter`, which carries 10 pF of gate oxide, a corner near 8 kHz. Both paths run from EN.
+While the fast path lasts, a bypass switch ties `filter` to `diode`, so the copy charges the filter
+at its full current and the filter ends at the copy diode's voltage.
 
 - **End of the fast path.** A 6 pF ramp, full while EN is low, is discharged by about 3 uA from
   IREF, and the fast path ends when it crosses an inverter's threshold. That takes 1.7 to 2.2 us
   after IREF is present, about twice the longest charge time of an empty filter, and an IREF that
   arrives late delays it with it (R46). A comparator of `filter` against `diode` would sit at its own
   threshold at the end, as the first attempt below showed.
-- **Hand-over.** When the timer ends, the bypass opens. A few nanoseconds later a hold switch ties
-  the gate to `diode`, and a few nanoseconds after that the start path turns off: its output's
-  source switch opens and its diode's source is lifted to VDD. Tens of nanoseconds later the filter
-  joins the gate and the hold opens in the same step. Two inverters square the ramp's slow crossing,
-  and each step has its own delay stage. Turning the start path off moves the gate while the hold carries it, by
-  up to 92% of the tail current for a few nanoseconds at ss_cold (development runs), and the gate
-  has settled on `diode` when the filter joins at the gate's own voltage. Such a pulse shifts the
-  oscillator's phase by a small fraction of a cycle of the divided clock, so the count of the
-  window it falls in does not see it. The controls are shared by both bands. The idle band's chain
-  is off, so its switches follow the sequence with nothing behind them, and its filter empties into
-  its grounded gate.
-- **Switches.** Every switch that passes the gate, the filter or `diode` is an LVT transmission
-  gate, because a standard one does not conduct at 0.9 to 1.15 V at ss_cold. With both terminals
-  between the rails and their gates at the rails, the off LVT switches leak no more than the
-  standard ones.
-- **Leakage.** An off start diode with its source switch open leaked 2 nA from the gate at ff_hot,
-  8 mV across the filter resistor. Its source is lifted to VDD when off, the start output's switch
-  is at L 0.5, and the leakage into the joined gate is about 0.1 nA.
+- **Hand-over.** Two inverters square the ramp's slow crossing, and three steps follow, each with
+  its own delay stage. First the filter joins the gate while the bypass still ties it to `diode`, so
+  both outputs and both diodes run in parallel on the gate and the 10 pF. A few nanoseconds later the
+  start path leaves the gate. The copy's diode then pulls the gate and the filter back, through the
+  bypass, from whatever charge the start path's switches left, with a time constant near 12 ns.
+  37 ns or more later (ff_hot) the bypass opens, and from then on the filter alone holds the gate.
+- **Start path switches.** The start output reaches the gate through an LVT pfet in its drain. Its
+  source switch opens only at the last step, once the drain switch is open, so that the charge of
+  its source node goes into a pull-down and not into the gate. The start diode's drain stays on the
+  gate and its gate is switched instead. That switch carries no DC current, so the diode keeps the
+  mirror ratio, and the diode's channel moves only a few femtocoulombs as it turns off. A dummy pfet
+  of half the drain switch's channel takes back the charge that switch releases, and a dummy of half
+  the bypass pfet does the same on the filter. The start output is 5% wider than 15/4 of its mirror
+  diode, against 4% for the copy, because the drain switch lowers its VSD.
+- **Idle band.** The join and the bypass act in the selected band only, so an idle band's filter
+  stays isolated and its tail gate stays at VSS through the hand-over. Its start path's switches
+  follow the shared steps with no current behind them.
+- **Switches.** Every switch that passes the gate, the filter or `diode` conducts through an LVT
+  pfet, because a standard one does not conduct at 0.9 to 1.15 V at ss_cold. With both terminals
+  between the rails and their gates at the rails, the off LVT switches of the join and the bypass
+  leak no more than the standard ones.
+- **Leakage.** An open LVT pfet with VDD on both its gate and its source leaks microamps at ff_hot
+  (5.5 uA for the 24/0.35 drain switch with 0.96 V across it, development operating point), so the
+  far side of the start output's drain switch is pulled to VSS as it opens. The gate then sits on
+  the switch's source, almost 1 V below its gate. The standard nfet beside the start diode's gate
+  switch is at L 0.5 and leaks 19 pA from the gate at ff_hot, and the off start diode 80 pA, 0.2 mV
+  across the filter resistor (same operating point).
 - **EN low.** EN low opens the join and the bypass at once, which isolates the filter, and pulls the
   gate to VSS as before, so the quench of R1 is unchanged. It also recharges the ramp to VDD, and
-  the hold and the start path return with it. The idle band's mirror chain and copy are off.
+  the start path's switches close again with it. The idle band's mirror chain and copy are off.
 - **Noise.** The bias cell's share of the tail current noise at 1 MHz is the filter resistor
   (about 23 pA/rtHz), the copy's gate resistor (about 17), the join switch (15 to 30) and the
   mirror chain (below 4), 35 to 39 pA/rtHz in a development `.noise` at tt, ss_cold and ff_hot. The
   kit's `res_high_po_0p35` puts no entry in a `.noise` print, because its value depends on its own
   voltage, so both resistors are the generic `res_high_po` with w 0.35, whose body noise appears.
+  The start path is off once joined, and its dummy, whose source and drain are both on the gate,
+  adds no noise current.
 
 The bench `bias_filter` powers the bias cell up from 0 V, so that every filter starts empty without
-an `.ic`, and compares the tail current with a copy held enabled at its operating point.
+an `.ic`, and compares the tail current with a copy held enabled at its operating point. The
+hand-over benches `handover_low` and `handover_high` run the whole circuit with the extracted core
+through the hand-over in both bands, the first band from the operating point with EN low (both
+filters at their leakage level) and the second after a band change (the first band's filter
+holding its joined voltage). Each runs 5 us at a 10 ps step, which reads the settled amplitude within 0.2%
+of a 5 ps run, and takes about 20 minutes.
 
-In the clean-clone `.ci/run` at 75ce54a (bias cell schematic), the tail current was within 2.01%
-of its enabled value in every case at every corner, the worst being 50 ns after a late IREF at tt.
-After an empty filter it was within 1.41%, after a quench or six quenches within 1.09%, after a
-band change within 0.84%, and once joined within 0.89%. The fast path ended 1.76 to 2.12 us after
-IREF was present, with the filter within 0.03 mV of its diode 20 ns before. The cell drew at most
-132.5 uA with EN low (the buffer and divider bias), 0.686 mA on the fast path and 0.465 mA joined.
+In development runs of the bias cell as built (`signoff sim` at tt, ss_cold and ff_hot, bias cell
+schematic), the tail current was within 1.99% of its enabled value in every case of `bias_filter`,
+the worst being 50 ns after a late IREF at ss_cold, and the tail gate settled within 2% in 9.29 ns
+at worst (ff_hot, code 0). In the hand-over
+benches (extracted core, other blocks schematic) the amplitude stayed within 4.4% of its final
+value from 50 ns after EN through the hand-over, the worst being the high band at ss_cold, 18 ns
+after the timer ended. Each band's amplitude settled within 10% in 13.0 to 18.6 ns, and the idle
+tail gate stayed below 8 mV. The fast path ended 1.75 to 2.12 us after IREF was present.
 
 ### Filtered tail bias, attempts
 
@@ -866,10 +884,11 @@ microseconds and joins the filter to it later. The attempts that led there:
   1/gm, and the gate was 2.4% short 10 ns after EN at ss_cold, code 0. The poly resistor's end
   capacitance on the diode node (the kit's model puts half the body's capacitance at each end)
   slowed it further until the resistor was switched off the diode during the start. The design
-  keeps the diode on the gate itself.
+  keeps the diode's drain on the gate and switches its gate, which carries no DC current.
 - **Steering the output mirror between the gate and the filter path slowed the gate too.** An LVT
   switch in the output's drain, with the copy behind 0.5 Mohm, left the gate 3% short at 10 ns at
-  ss_cold. The start output is now switched off at its source after the start.
+  ss_cold. The drain switch of the design above is a single 24 um LVT pfet with nothing behind it
+  but the output, and the gate settles within 2% in 9.29 ns at worst.
 - **A copy on the mirror gate doubled its capacitance.** With the copy's gate on the mirror gate the
   tail gate was 3.9 to 4.4% short at 10 ns. Behind 0.5 Mohm it was 1% short, and the copy's current
   follows within a few hundred nanoseconds.
@@ -882,29 +901,79 @@ microseconds and joins the filter to it later. The attempts that led there:
   2 Mohm the copy charged the filter too slowly for the timer. It is 1 Mohm, with the timer at 6 pF.
 - **Two diodes on one current drained the filter.** A hand-over that kept both diodes on while the
   output moved drew one diode's current from the filter for a few nanoseconds, and the filter fell
-  by 23 mV. The hold step now ties the gate to the copy's diode, and the filter joins after the start
-  path is off.
+  by 23 mV. The filter then sat behind its resistor. The design above keeps the bypass closed while
+  both diodes run on the gate, so the copy's diode restores the filter within tens of nanoseconds.
 - **A copy pulled to VSS when off conducted backwards.** At ss_cold the mirror gate sits at 0.25 V,
   so a pfet whose source is pulled to VSS turns on from the filter side, and it drained the filter by
   40 mV after the join. Nothing pulls the copy's source now.
 - **Delay stages at L 8 took 40 ns each at ss_cold.** The hand-over's stages use L 2, and only the
-  third, which waits for the gate to settle on the copy's diode, uses L 8.
+  third, which waits for the copy's diode to pull the joined gate back, is weaker, at L 16.
 - **Overlapping steps left a residue.** With the bypass opening and the hold closing in one step,
   and the hand-over taken from the same slow edge of the timer, the tail current after the join
   was 1.7 to 1.9% off at tt and ff_hot, against 1.0 and 0.6% with separate steps (bias_filter runs
   at those corners), a residue that decays only over the filter's 20 us. The timer's edge is now
-  squared, each step has its own stage, and the join waits longer.
+  squared, each step has its own stage, and the last step waits longer.
 - **The filtered bias cell slows the pushing runs.** The cell went from 87 to about 170 devices, and a
   20 ns cut of the pushing deck (four oscillators, high band, ss_cold) took 29 s against 17 s with
-  the old cell. A first version with per-band sequencing (204 devices) took 47 s, so the controls are
-  now shared by both bands. In the clean-clone CI run at 91850f9 both phase-noise benches were
+  the old cell. A first version with per-band sequencing (204 devices) took 47 s, so the timer and
+  the delay stages are shared by both bands, and only the join and the bypass have a gate for each
+  band (193 devices in all). In the clean-clone CI run at 91850f9 both phase-noise benches were
   stopped at their 20-minute limit in their third pushing run, and they now have 45 minutes. A
   10 ps time step instead of 5 ps would have saved 38% but moved the high band's frequency by 0.3%
   and the up-down difference of the pushing by up to 23%, so the step stays at 5 ps.
 - **A join before the start path was off moved the filter.** Turning the start diode and output
   off while the filter was already joined put their skew's charge onto the filter, and the tail
   current after the join was off by up to 5% at ss_cold, an error that decays only over the
-  filter's 20 us. The filter now joins after the start path has turned off under the hold.
+  filter's 20 us. The bypass was open then. The design above joins the filter before the start
+  path turns off, with the bypass still closed, so the copy's diode removes that charge before the
+  filter is left alone.
+
+### Hand-over of the filtered bias
+
+The first filtered bias cell let the tank amplitude leave its 10% band at the hand-over, about 2 us
+after every EN, by +44 to +217% at tt (hand-over benches on that cell, development runs at tt:
+settling 1968 to 2015 ns against 50). The run benches end at 530 ns and `bias_filter` samples
+only the active tail 40 ns after EN and before each quench, so none of them saw it. There were two
+causes, which a scratch deck of the bias cell with copies of the core's tails shows (tt, high band,
+EN from the operating point with EN low):
+
+- **Shared join and hold.** The hold, join and bypass controls served both bands, so at the
+  hand-over the idle band's filter was joined to its idle tail gate, which only a 1 um pull-down
+  holds. That filter sits at its leakage level (1.70 V at tt) after a long EN low, or at its band's
+  joined voltage after a band change, and the idle tail carried a pulse of 12.6 mA for about 20 ns,
+  so both pairs ran at once.
+- **Start path turned off under the hold.** The hold tied the gate (about 1 pF) to the copy's diode
+  through a transmission gate. Opening the start output's source switch let that source node empty
+  through the output into the gate for several nanoseconds, and lifting the start diode's source
+  coupled its channel onto the gate. The active tail current rose by 67% for a few nanoseconds.
+
+We rebuilt the hand-over as described above. The steps we took, each in the scratch deck at tt,
+ss_cold and ff_hot, with the tail current compared against a copy held enabled at its operating
+point, and its largest excursion after a 1.5 ns low-pass standing in for the tank's envelope:
+
+- **The join before the start path turns off, with the bypass closed, and per-band gates.** The
+  idle pulse fell to 1 uA, and the active step to +16% (+7.7% after the low-pass), but the start
+  output's source node still emptied into the gate for tens of nanoseconds, and the tail current
+  after the bypass opened was 2% high, a residue that decays over the filter's 20 us.
+- **A transmission gate in the start output's drain.** The step fell to -3.5% after the low-pass,
+  but the open switch's far side floated up to VDD, and its LVT pfet leaked into the gate, 2.2 to
+  2.6% of tail current after 0.5 us. A pfet alone with that node pulled to VSS left 0.4%.
+- **Lifting the start diode's source** kicked the joined gate by 9 mV (+3.8%). A drain switch for
+  the diode with a dummy of half the switches' channel brought the step to +1.5% at tt and +3.5% at
+  ss_cold after the low-pass.
+- **The pull-down at the last step** let the open drain switch leak microamps at ff_hot for 37 ns
+  while the bypass was closed, which left the tail current 5.5 to 7.2% high once it opened. The
+  pull-down acts with the drain switch.
+- **The drain switches slowed the gate.** With a 40 um output switch, a 20 um diode switch and their
+  dummy on the gate, the gate took 10.5 ns to settle at ff_hot, code 0, against 10. A 10 um diode
+  switch with 24 um for the output made 9.8 ns, but its drop moved the start current 4 to 5% above
+  the copy's at ss_cold. A matching switch in the copy diode's drain cured that and raised the joined
+  tail current by 4.3% at ss_cold. Switching the start output at its gate instead left the start
+  current 4.8 to 5.7% high at ss_cold. The start diode's gate switch, which carries no DC current, settles
+  the gate in 9.29 ns at worst with the start current within 1% of the copy's.
+
+The hand-over benches now run both bands through the hand-over in the whole circuit, from a long EN
+low and after a band change, at every corner.
 
 ### Failures met
 
