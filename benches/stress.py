@@ -34,8 +34,8 @@ KINDS = ("pair", "tail", "bank switch", "varactor", "buffer input")
 # node on the 1.98 V rail read about 2 mV beyond it
 RAIL_TOLERANCE_V = 0.005
 
-# Body terminals are left out, because the swing only reverse-biases the drain and source junctions, which are
-# rated far above it
+# Body terminals are left out: the swing only reverse-biases the drain and source junctions, which are rated
+# far above it, and gate to body is not held to the limit
 TERMINAL_PAIRS = (("g", "s", 1, 2), ("g", "d", 1, 0), ("d", "s", 0, 2))
 
 DECK = """device stress

@@ -127,8 +127,9 @@ met stands in ``signoff/pending`` with its figure.
      - A bank bit's bias pull-down has its gate on D3 at VDD = 1.98 V and its source on VSS, so the
        rule of 1.95 V across any two terminals fails by construction for every static gate.
      - degrades margin
-     - The 1.95 V limit holds for every MOS that the tank swing drives (pairs, tails, bank switches,
-       varactors, buffer inputs). Every other node stays within the rails.
+     - The 1.95 V limit holds between the gate, drain and source of every MOS that the tank swing
+       drives (pairs, tails, bank switches, varactors, buffer inputs), gate to body and the junctions
+       apart. Every other node stays within the rails.
      - Bench ``stress`` at ff_hot on the extracted core, both bands, codes 0 and 15, both ends of
        VTUNE, rows ``stress_swing`` and ``stress_rails``.
    * - R14

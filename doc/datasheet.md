@@ -14,7 +14,7 @@ searches band and code against the 50 MHz reference before the PLL takes over.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | input | 100 uA reference current into the pin |
-| EN | input | Enables the selected pair's tail. Both tails are off while EN is low |
+| EN | input | Enables the selected pair's tail. Both tails are off while EN is low. EN must be low while VDD comes up, and must be taken low again after VDD has left its range |
 | BAND | input | 1 selects the high band, 0 the low band. It may change only while EN is low |
 | D3 to D0 | input | Bank code on both windings. Code 15 gives the lowest frequency |
 | TP2 to TP0 | input | Primary tail current code, 3 in operation |
@@ -28,7 +28,9 @@ The lower end of VTUNE keeps the varactor's oxide within its rating at the top o
 the PLL's loop filter must never drive VTUNE below it. At the tail codes above, the tails carry 3.98
 and 2.88 mA at tt, and the tank swings at most 0.84 V differential peak (0.42 V a side) at ff_hot, in
 the high band at code 0, over the model bench's runs at codes 0, 8 and 15 with VTUNE at VCAL. The
-largest voltage across any device that the tank drives is then 1.908 V at ff_hot, against 1.95 V.
+largest voltage between the gate, drain and source of any MOS that the tank drives is then 1.908 V
+at ff_hot, against 1.95 V. Gate to body is not held to that figure: the gate swings above VDD while
+the body sits at VSS, and the drain and source junctions are only reverse-biased by the swing.
 These come from the model bench's block and transistor runs and from the stress bench, on the
 extracted core, in the clean-clone `.ci/run` at 9ec2c74 that the performance section names.
 
@@ -45,7 +47,13 @@ hand-over moves the tank amplitude by at most 4.4% for about 20 ns, and the ampl
 10% of its final value from 13 to 19 ns after EN on. The idle band's low-pass stays isolated and its
 tail gate stays at VSS. EN low opens the join at once, pulls the gate to VSS as before and keeps
 the low-pass isolated, so a quench, a band change or an IREF that arrives late is followed by the
-same start.
+same start. The timer's ramp is set to VDD only while EN is low, so an EN that is already high as
+VDD comes up finds it empty and skips the fast path. The gate is then joined at once to its empty
+low-pass, and the oscillator fails to start within the 50 ns of the amplitude row (the bias cell
+alone, with EN high through a 1 ns VDD ramp, brought the selected tail within 10% of its current
+only 52 to 63 us after VDD in development runs at tt, ss_cold and ff_hot). The calibration
+logic holds EN low in reset, so a system that keeps the logic in reset while VDD comes up meets the
+rule of the EN pin.
 
 | Figure | Value | Bench figure |
 |---|---|---|
@@ -188,7 +196,7 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.477 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
 | VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61619 | V | ss_cold | met on the schematic | schematic |
-| largest voltage across two terminals of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9083 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest voltage between the gate, drain and source of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), gate to body and the junctions apart, both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9083 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00407 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0716 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 8.654 | ns | ff_hot | met on the schematic | schematic |
