@@ -74,16 +74,18 @@ def main():
     for config in CONFIGS:
         rows, benches = load(ROOT / "signoff" / f"{config}.toml")
         bench_of = {bench["name"]: bench for bench in benches}
-        figure_of = {}
+        # rows that share their words are matched in the order of the configuration
+        figures_of = {}
         for row in rows:
-            figure_of.setdefault(row.get("about", row["name"]), row["figure"])
+            figures_of.setdefault(row.get("about", row["name"]), []).append(row["figure"])
         table = (run / config / "spec" / "table.md").read_text().splitlines()
         for line in table[2:]:
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
             if len(cells) < 8:
                 continue
             about, limit, worst, unit, where, _, _, status = cells[:8]
-            figure = figure_of.get(about, "?")
+            figures = figures_of.get(about, [])
+            figure = figures.pop(0) if len(figures) > 1 else (figures[0] if figures else "?")
             bench = bench_of.get(figure.split(".")[0])
             origin = source(config, bench) if bench else "none"
             where = WHERE.get(figure, where)

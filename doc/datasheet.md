@@ -32,7 +32,7 @@ largest voltage between the gate, drain and source of any MOS that the tank driv
 at ff_hot, against 1.95 V. Gate to body is not held to that figure: the gate swings above VDD while
 the body sits at VSS, and the drain and source junctions are only reverse-biased by the swing.
 These come from the model bench's block and transistor runs and from the stress bench, on the
-extracted core, in the clean-clone `.ci/run` at 9ec2c74 that the performance section names.
+extracted core, in the clean-clone `.ci/run` at fbd532f that the performance section names.
 
 ## Tail bias
 
@@ -57,15 +57,16 @@ rule of the EN pin.
 
 | Figure | Value | Bench figure |
 |---|---|---|
-| tail current against its enabled value 40 ns after EN (empty filter, quench, band change, six quenches), 50 ns after a late IREF, and just before each quench, codes 0, 3 and 7 | 2.01% at worst (late IREF, tt) | `bias_filter.tail_error_pct` |
+| tail current against its enabled value 40 ns after EN (empty filter, quench, band change, six quenches), 50 ns after a late IREF, and just before each quench, codes 0, 3 and 7 | 1.99% at worst (late IREF, ss_cold) | `bias_filter.tail_error_pct` |
 | fast path, EN (or IREF) to the end of the timer | 1.75 to 2.12 us | `bias_filter.fast_path_us`, `handover_low.handover_low_us` and the like |
 | tank amplitude's largest excursion from its final value after 50 ns, through the hand-over, both bands, from a long EN low and after a band change | 4.4% at worst (high band, ss_cold) | `handover_low.excursion_high_pct` and the like |
-| bias cell's own current with EN low (buffer and divider bias stay on) | 132.5 uA at most | `bias_filter.idd_en_low_ua` |
+| bias cell's own current with EN low (buffer and divider bias stay on) | 132.6 uA at most | `bias_filter.idd_en_low_ua` |
 | bias cell's own current while the fast path runs | 0.686 mA at most | `bias_filter.idd_fast_path_ma` |
 | bias cell's own current with the filter joined | 0.465 mA at most | `bias_filter.idd_joined_ma` |
 
 These come from the bias cell's schematic at tt, ss_cold and ff_hot in the clean-clone `.ci/run`
-that the performance section names.
+that the performance section names, and the hand-over figures from the whole circuit with the
+extracted core in the same run.
 
 ## Calibration logic
 
@@ -120,7 +121,7 @@ the flow's own parasitic extraction at one RC corner.
 
 ## Performance
 
-Every figure in this section comes from one run of `.ci/run` in a clean clone at commit 9ec2c74
+Every figure in this section comes from one run of `.ci/run` in a clean clone at commit fbd532f
 with an empty HOME, whose sign-off step is `signoff run` on `signoff/fintank.toml` and
 `signoff/core.toml`. Both ended in `SIGNOFF PASS`, with every row met at every corner and in
 mismatch, the stretch row included. With the filtered tail bias the phase noise at 1 MHz is
@@ -141,34 +142,34 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 |---|---|---|---|---|---|---|---|
 | low band reaches 2.0 GHz: secondary pair on, code 15, varactor at its highest capacitance | `cover_low_bottom.freq_ghz` | at most 2 | 1.9425 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | low band reaches 2.4 GHz: secondary pair on, code 0, varactor at its lowest capacitance | `cover_low_top.freq_ghz` | at least 2.4 | 2.4793 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9011 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band reaches 3.0 GHz: primary pair on, code 15, varactor at its highest capacitance | `cover_high_bottom.freq_ghz` | at most 3 | 2.9012 | GHz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | high band reaches 3.6 GHz: primary pair on, code 0, varactor at its lowest capacitance | `cover_high_top.freq_ghz` | at least 3.6 | 3.7344 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 17.495 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 13.91 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.68 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 109.87 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.463 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.577 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.503 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.577 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.533 | counts | tt sample 4 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.59 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.158 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.328 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_low.settle_ns` | at most 50 | 18.621 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: amplitude within 10% of its final value 50 ns after enable, from a 1 mV differential kick | `run_high.settle_ns` | at most 50 | 14.521 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: high-mode tone below the wanted tone at the buffer output, FFT after settling | `run_low.reject_db` | at least 30 | 109.69 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: low-mode tone below the wanted tone at the buffer output, FFT after settling | `run_high.reject_db` | at least 30 | 110.04 | dB | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_low.count_error` | at most 1 | 0.536 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the counter's count of divided cycles over a reference window, against the buffer frequency / 16 | `run_high.count_error` | at most 1 | 0.421 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the whole circuit counts its divided cycles correctly at every corner | `run_low.count_error` | at most 1 | 0.536 | counts | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the whole circuit counts its divided cycles correctly at every corner | `run_high.count_error` | at most 1 | 0.644 | counts | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_low.count_error` | at most 1 | 0.539 | counts | tt sample 6 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: the main function in every one of 6 fixed-seed mismatch samples at the typical corner | `run_high.count_error` | at most 1 | 0.567 | counts | tt sample 1 | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: supply power with buffer and divider running | `run_low.power_mw` | at most 30 | 14.165 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band: supply power with buffer and divider running | `run_high.power_mw` | at most 30 | 16.336 | mW | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | low band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_low.pn_dbc` | at most -108 | -116 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | high band phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) | `pn_high.pn_dbc` | at most -108 | -113.03 | dBc/Hz | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | stretch: low band phase noise at 1 MHz offset at typical, Leeson estimate | `pn_low.pn_dbc` | at most -115 | -116.7 | dBc/Hz | tt | met on the schematic (stretch) | extracted core, fingers merged; other blocks schematic |
-| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3852 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
-| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1207 | % | ss_cold | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
+| model frequency against the transistors, both bands, codes 0, 8 and 15, varactor at mid-range | `model.error_pct` | at most 1 | 0.3851 | % | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| worst frequency error after calibration and before fine tuning, every 5 MHz target in both bands (model) | `cal.error_pct` | at most 1.5 | 1.1205 | % | tt | met on the schematic | model from block runs of the extracted core, fingers merged; logic in Icarus |
 | self-checking bench of the calibration logic around the model: failed checks | `logic.failures` | at most 0 | 0 | checks | Icarus, no corner | met | logic in Icarus around the typical model table |
 | reset test: outputs that are unknown after reset | `logic.unknowns` | at most 0 | 0 | outputs | Icarus, no corner | met | logic in Icarus with a fixed DIV clock, no model table |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | `flow.slack_slow_ns` | at least 0 | 0.179 | ns | ss_100C_1v60 and ss_n40C_1v60 | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | `flow.slack_fast_ns` | at least 0 | 0.134 | ns | ff_n40C_1v95 | met | logic routed by the stock OpenROAD flow, sky130hd |
 | calibration logic after the stock OpenROAD flow: routing, DRC and antenna violations | `flow.violations` | at most 0 | 0 | violations | routed design | met | logic routed by the stock OpenROAD flow, sky130hd |
-| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0527 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.056 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 40.3 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 43.14 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the low band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_low.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0478 | MHz/mA | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| change of the high band's pushing between two windows after the amplitude and VCAL have settled, worst code, about 0.2 dB of the pushing term at the largest K (R40) | `pn_high.pushing_window_change_mhz_per_ma` | at most 0.2 | 0.0846 | MHz/mA | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the low band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_low.bias_noise_pa` | at most 67 | 40.23 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| bias cell's share of the high band's tail current noise at 1 MHz, from the tail node's .noise, worst code (R47) | `pn_high.bias_noise_pa` | at most 67 | 43.03 | pA/rtHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | coupling of the transformer model, below the 0.385 bound for a 1.5 mode ratio | `transformer.k` | at least 0.345, at most 0.355 | 0.35 |  | tt | met | transformer model |
 | primary winding Q at 2.2 GHz, secondary open | `transformer.q1_low` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
 | primary winding Q at 3.3 GHz, secondary open | `transformer.q1_high` | at least 9.8, at most 10.2 | 10.001 |  | tt | met | transformer model |
@@ -182,7 +183,7 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | divide ratio's distance from 16 at the low band's top (R7) | `cover_low_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's bottom (R7) | `cover_high_bottom.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | divide ratio's distance from 16 at the high band's top (R7) | `cover_high_top.div_error` | at most 0.05 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 104.79 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low-mode tone below the high-mode tone after a quench from a running low band (R1) | `band_switch.reject_db` | at least 30 | 104.54 | dB | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the low band's run bench found its operating point, so that its transient starts from it | `run_low.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the high band's run bench found its operating point, so that its transient starts from it | `run_high.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the low band runs below 2.7 GHz, not in the high mode, so that its FFT figures are the low band's (R24) | `run_low.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
@@ -190,20 +191,28 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | the band switch bench runs below 2.7 GHz before the quench and above it after, so that its FFT figure is the high band's (R24) | `band_switch.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the band switch bench found its operating point, so that its transient starts from it | `band_switch.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | the oscillator runs in the high band at code 8 after the quench, not in the low band (R1) | `band_switch.freq_ghz` | at least 2.9 | 3.0318 | GHz | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| low band: the high mode's envelope decays once the low mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.low_decay_db_per_ns` | at least 0 | 9.546 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
+| low band from the operating point with EN low: amplitude within 10% of its final value from 50 ns after EN until after the bias cell's hand-over | `handover_low.settle_low_ns` | at most 50 | 18.646 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band after a band change from a running low band: amplitude within 10% of its final value from 50 ns after EN until after the bias cell's hand-over | `handover_low.settle_high_ns` | at most 50 | 14.779 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| high band from the operating point with EN low: amplitude within 10% of its final value from 50 ns after EN until after the bias cell's hand-over | `handover_high.settle_high_ns` | at most 50 | 14.562 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band after a band change from a running high band: amplitude within 10% of its final value from 50 ns after EN until after the bias cell's hand-over | `handover_high.settle_low_ns` | at most 50 | 18.339 | ns | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the low band then the high band each run in their own mode in the hand-over bench (R24) | `handover_low.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the high band then the low band each run in their own mode in the hand-over bench (R24) | `handover_high.wrong_band` | at most 0 | 0 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the hand-over bench found its operating point with EN low, so that both held filters start at their leakage level | `handover_low.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| the hand-over bench found its operating point with EN low, so that both held filters start at their leakage level | `handover_high.op_converged` | at least 1 | 1 |  | tt | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| low band: the high mode's envelope decays once the low mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.low_decay_db_per_ns` | at least 0 | 9.545 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | high band: the low mode's envelope decays once the high mode runs at full swing, model, worst of codes 0, 8 and 15 (R26) | `model.high_decay_db_per_ns` | at least 0 | 4.402 | dB/ns | ss_cold | met on the schematic | model against short transistor runs; extracted core, fingers merged; bias and buffer schematic |
 | frequency rise from VCAL to the top of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_up_pct` | at least 1.5 | 2.236 | % | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | frequency fall from VCAL to the bottom of VTUNE, worst of codes 0, 8 and 15 in both bands (R3) | `varactor.tune_down_pct` | at least 1.5 | 2.477 | % | ss_cold | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | VCAL's place in the varactor's C-V range (R3) | `vcal.vcal_share_pct` | at least 35, at most 65 | 62.339 | % | ff_hot | met on the schematic | schematic |
 | VCAL within the PLL loop filter's range | `vcal.vcal_v` | at least 0.6, at most 1.4 | 0.61619 | V | ss_cold | met on the schematic | schematic |
-| largest voltage between the gate, drain and source of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), gate to body and the junctions apart, both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9083 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest voltage between the gate, drain and source of any MOS that the tank swing drives (pairs, tails, bank switches, varactors, buffer inputs), gate to body and the junctions apart, both bands, codes 0 and 15, both VTUNE ends (R9, R11, R13) | `stress.swing_max_v` | at most 1.95 | 1.9082 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | largest excursion beyond VSS or VDD of any other core or buffer node, within the bench's numerical tolerance (R13) | `stress.rail_excursion_v` | at most 0.005 | 0.00407 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0716 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
-| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 8.654 | ns | ff_hot | met on the schematic | schematic |
-| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.6799 | mA | ff_hot | met on the schematic | schematic |
-| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.48127 | mA | ff_hot | met on the schematic | schematic |
-| tail current against its operating-point value 40 ns after EN from an empty filter, after a quench, after a band change and after each of six quenches 5.4 us apart, 50 ns after an IREF 1 us late, and just before each quench, codes 0, 3 and 7 (R43 to R46) | `bias_filter.tail_error_pct` | at most 3 | 2.007 | % | tt | met on the schematic | schematic |
-| bias cell's own supply current with EN high once the filter has joined the tail gate | `bias_filter.idd_joined_ma` | at most 0.5 | 0.4646 | mA | ff_hot | met on the schematic | schematic |
+| lowest voltage on a bank switch node, above the level at which its junction conducts (R9) | `stress.switch_node_min_v` | at least -0.3 | 0.0717 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| tail gate within 2% of final after EN, worst of codes 0, 4 and 7 | `bias.settle_ns` | at most 10 | 9.2881 | ns | ff_hot | met on the schematic | schematic |
+| active pair's tail current at code 4 | `bias.itail_ma` | at least 4, at most 5 | 4.6877 | mA | ff_hot | met on the schematic | schematic |
+| bias cell's own supply current | `bias.idd_own_ma` | at most 0.5 | 0.48176 | mA | ff_hot | met on the schematic | schematic |
+| tail current against its operating-point value 40 ns after EN from an empty filter, after a quench, after a band change and after each of six quenches 5.4 us apart, 50 ns after an IREF 1 us late, and just before each quench, codes 0, 3 and 7 (R43 to R46) | `bias_filter.tail_error_pct` | at most 3 | 1.987 | % | ss_cold | met on the schematic | schematic |
+| bias cell's own supply current with EN high once the filter has joined the tail gate | `bias_filter.idd_joined_ma` | at most 0.5 | 0.4647 | mA | ff_hot | met on the schematic | schematic |
 | the filter bench found its operating point, so that every filter starts empty from the power-up and not from a transient op | `bias_filter.op_converged` | at least 1 | 1 |  | tt | met on the schematic | schematic |
 | buffer output at 2.2 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_low_mvpp` | at least 400 | 810.68 | mV | ff_hot | met on the schematic | schematic |
 | buffer output at 3.6 GHz into the divider and 100 fF, differential peak-to-peak | `buffer.swing_high_mvpp` | at least 400 | 773.29 | mV | ff_hot | met on the schematic | schematic |
@@ -217,12 +226,12 @@ pushing that the bench measures. The table was written by `tools/results_table.p
 | DIV high level from the real fourth stage (R4) | `divider.voh_v` | at least 1.5 | 1.6188 | V | ss_cold | met on the schematic | schematic |
 | DIV duty with 1.7 GHz at the divider input (R4) | `divider.duty_low_pct` | at least 40, at most 60 | 50.653 | % | ss_cold | met on the schematic | schematic |
 | DIV duty with 4.3 GHz at the divider input (R4) | `divider.duty_high_pct` | at least 40, at most 60 | 51.566 | % | ss_cold | met on the schematic | schematic |
-| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9048 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
+| largest voltage across the varactor's oxide with VTUNE at either end of its range (R11) | `stress.varactor_max_v` | at most 1.95 | 1.9046 | V | ff_hot | met on the schematic | extracted core, fingers merged; other blocks schematic |
 | smallest frequency step between neighbouring codes in both bands, which must be positive, from the core's capacitance at all 16 codes (R10) | `code_step.step_min_pct` | at least 0 | 1.2284 | % | ff_hot | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
 | largest frequency step between neighbouring codes in both bands, so that half a step and one count stay within the calibration error (R10) | `code_step.step_max_pct` | at most 2.3 | 2.2469 | % | ss_cold | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2853 | % | tt sample 3 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1405 | % | tt sample 6 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
-| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 17.346 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
+| smallest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_min_pct` | at least 0 | 1.2847 | % | tt sample 1 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| largest code step in every one of 6 fixed-seed mismatch samples at the typical corner (R10) | `code_step.step_max_pct` | at most 2.3 | 2.1394 | % | tt sample 4 | met on the schematic | model from the extracted core's capacitance at all 16 codes, fingers merged |
+| drawn core with the transformer model and its bias: tank amplitude within 10% of final 50 ns after enable from a 1 mV kick, worse of both bands | `core.settle_ns` | at most 50 | 18.482 | ns | ff_hot | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 | the core bench found its operating point, so that its transient starts from it and not from a transient op | `core.op_converged` | at least 1 | 1 |  | tt | met | extracted core, signoff's own netlist; bias, buffer and divider schematic |
 
 ### Model against the transistors
@@ -248,8 +257,8 @@ Both come from the same run.
 | High band: decay of the low mode at full swing, model, worst code (dB/ns) | 4.51 | 4.40 | 4.75 |
 | Low band: tone ratio from the decay when the FFT window opens, model, worst code (dB) | 499 | 477 | 522 |
 | High band: tone ratio from the decay when the FFT window opens, model, worst code (dB) | 226 | 220 | 237 |
-| Low band: other tone below the wanted tone, FFT of run_low (dB) | 109.70 | 109.68 | 109.90 |
-| High band: other tone below the wanted tone, FFT of run_high (dB) | 110.83 | 111.64 | 109.87 |
+| Low band: other tone below the wanted tone, FFT of run_low (dB) | 109.83 | 109.69 | 111.32 |
+| High band: other tone below the wanted tone, FFT of run_high (dB) | 110.82 | 111.57 | 110.04 |
 
 The model's decay is the other mode's envelope decay once the wanted mode runs at full swing, with
 the running pair offering it minus half the wanted mode's conductance. The tone ratio from the decay
@@ -260,7 +269,7 @@ within 5% of the model's other mode and 20 to 30 dB above the FFT's floor. These
 above what the decay leaves, so they are not the other mode ringing on from start-up. We take them
 to be spurs of the simulation or products of the divider, which we have not simulated further
 (design notes, Counter and measurement). The band switch bench finds no tone above the floor, so its
-row prints a bound, at least 104.79 dB.
+row prints a bound, at least 104.54 dB.
 
 The swing of the model follows a current-limited pair, which reads up to 7% low at code 0 and
 up to 5% high at code 15 against the transistors.
@@ -268,7 +277,7 @@ up to 5% high at code 15 against the transistors.
 ## Plots
 
 `tools/datasheet_plots.py` (`make datasheet-plots`) draws these from the run folders of the same
-clean-clone `.ci/run` at 9ec2c74. The frequency against code is the model's table at each corner, from block runs of
+clean-clone `.ci/run` at fbd532f. The frequency against code is the model's table at each corner, from block runs of
 the extracted core, as the calibration bench uses it. The start-up is the tank voltage of run_low
 and run_high at tt, the whole circuit with the extracted core. The phase noise is the Leeson curve
 of the worst code from the phase-noise benches at tt, with its 1/f^3 region below the corner that

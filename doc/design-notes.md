@@ -807,14 +807,13 @@ filters at their leakage level) and the second after a band change (the first ba
 holding its joined voltage). Each runs 5 us at a 10 ps step, which reads the settled amplitude within 0.2%
 of a 5 ps run, and takes about 20 minutes.
 
-In development runs of the bias cell as built (`signoff sim` at tt, ss_cold and ff_hot, bias cell
-schematic), the tail current was within 1.99% of its enabled value in every case of `bias_filter`,
-the worst being 50 ns after a late IREF at ss_cold, and the tail gate settled within 2% in 9.29 ns
-at worst (ff_hot, code 0). In the hand-over
-benches (extracted core, other blocks schematic) the amplitude stayed within 4.4% of its final
-value from 50 ns after EN through the hand-over, the worst being the high band at ss_cold, 18 ns
-after the timer ended. Each band's amplitude settled within 10% in 13.0 to 18.6 ns, and the idle
-tail gate stayed below 8 mV. The fast path ended 1.75 to 2.12 us after IREF was present.
+In the clean-clone `.ci/run` at fbd532f (bias cell schematic), the tail current was within 1.99% of
+its enabled value in every case of `bias_filter`, the worst being 50 ns after a late IREF at
+ss_cold, and the tail gate settled within 2% in 9.29 ns at worst (ff_hot, code 0). In the hand-over
+benches of the same run (extracted core, other blocks schematic) the amplitude stayed within 4.4% of
+its final value from 50 ns after EN through the hand-over, the worst being the high band at ss_cold,
+18 ns after the timer ended. Each band's amplitude settled within 10% in 13.0 to 18.6 ns, and the
+idle tail gate stayed below 8 mV. The fast path ended 1.75 to 2.12 us after IREF was present.
 
 ### Filtered tail bias, attempts
 
