@@ -43,12 +43,12 @@ cdiv div 0 10f
 
 .control
 set num_threads=1
-save xdut.p1p xdut.p1n xdut.s2p xdut.s2n xdut.vbp xdut.vbs xdut.xbias.done
+save xdut.p1p xdut.p1n xdut.s2p xdut.s2n xdut.vbp xdut.vbs xdut.xbias.done xdut.xbias.joined
 * A 10 ps step reads the settled amplitude within 0.2% and the frequency within 0.25% of a 5 ps run (150 ns
 * at tt, code 8, both bands) in half the time.
 tran 10p 5045n 0 10p
 let primary = v(xdut.p1p)-v(xdut.p1n)
 let secondary = v(xdut.s2p)-v(xdut.s2n)
 set wr_singlescale
-wrdata handover_wave.txt primary secondary xdut.vbp xdut.vbs xdut.xbias.done
+wrdata handover_wave.txt primary secondary xdut.vbp xdut.vbs xdut.xbias.done xdut.xbias.joined
 .endc

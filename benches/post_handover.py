@@ -19,16 +19,16 @@ SECOND_EN = 2545e-9
 AFTER_EN = 50e-9
 # the fast path's timer cannot end sooner than this after EN
 TIMER_FLOOR = 10e-9
-# the record must hold the join and the cycles after it that give the final amplitude
+# the record must hold the hand-over's last step and the cycles after it that give the final amplitude
 AFTER_HANDOVER = 200e-9
 
 
-def handover_time(time, done, start, stop):
-    """First rise of the bias cell's timer output within [start, stop]."""
-    threshold = 0.5 * float(done.max())
-    late = np.nonzero((time > start + TIMER_FLOOR) & (time <= stop) & (done > threshold))[0]
+def first_rise(time, signal, start, stop, what):
+    """First time within [start + TIMER_FLOOR, stop] at which a bias cell control is above half its swing."""
+    threshold = 0.5 * float(signal.max())
+    late = np.nonzero((time > start + TIMER_FLOOR) & (time <= stop) & (signal > threshold))[0]
     if threshold <= 0 or not late.size:
-        raise ValueError(f"the fast path never ended between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+        raise ValueError(f"{what} never rose between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
     return float(time[late[0]])
 
 
@@ -38,18 +38,20 @@ def main():
     args = parser.parse_args()
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, (primary, secondary, gate_p, gate_s, done) = measure.read_wrdata(
-        run_dir / "handover_wave.txt", 5, single_scale=True)
+    time, (primary, secondary, gate_p, gate_s, done, joined) = measure.read_wrdata(
+        run_dir / "handover_wave.txt", 6, single_scale=True)
     stop = measure.tran_stop(DECK.read_text())
     second = "high" if args.first == "low" else "low"
 
     wrong_band = 0
     for band, enable, end in ((args.first, FIRST_EN, QUENCH), (second, SECOND_EN, stop)):
         tank = primary if band == "high" else secondary
-        handover = handover_time(time, done, enable, end)
-        if end - handover < AFTER_HANDOVER:
-            raise ValueError(f"the {band} band's record ends {(end - handover) * 1e9:.0f} ns after its "
-                             f"hand-over, {AFTER_HANDOVER * 1e9:.0f} ns needed")
+        # the timer's end, and the last step, which opens the bypass and leaves the filter alone on the gate
+        handover = first_rise(time, done, enable, end, "the fast path's timer")
+        last_step = first_rise(time, joined, handover, end, "the hand-over's last step")
+        if end - last_step < AFTER_HANDOVER:
+            raise ValueError(f"the {band} band's record ends {(end - last_step) * 1e9:.0f} ns after its "
+                             f"hand-over's last step, {AFTER_HANDOVER * 1e9:.0f} ns needed")
 
         # SETTLING through the hand-over, within this band's own enable
         inside = (time >= enable) & (time <= end)
@@ -64,7 +66,7 @@ def main():
         gate = gate_p if band == "high" else gate_s
         idle = gate_s if band == "high" else gate_p
         print(f"{band} band: largest excursion {100 * excursion:+.2f}% at {(when - enable) * 1e9:.1f} ns after EN, "
-              f"hand-over at {(handover - enable) * 1e9:.1f} ns, tail gate {measure.average(time, gate, end - 50e-9, end):.4f} V, "
+              f"hand-over at {(handover - enable) * 1e9:.1f} ns, last step at {(last_step - enable) * 1e9:.1f} ns, tail gate {measure.average(time, gate, end - 50e-9, end):.4f} V, "
               f"idle tail gate up to {measure.levels(time, idle, enable, end)[1]:.4f} V")
         print(f"settle_{band}_ns = {settle * 1e9:.3f}")
         print(f"excursion_{band}_pct = {100 * abs(excursion):.3f}")

@@ -339,7 +339,7 @@ in `signoff/pending` with its reason.
 | EN | input | Enables the selected pair's tail |
 | BAND | input | 1 selects the high band, 0 the low band; changed only while EN is low |
 | D3 to D0 | input | Bank code, the same on both windings; code 15 gives the lowest frequency |
-| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.46 mA at code 4 at tt and 4.27 mA at ss_cold (bias bench, schematic, `make check` run at c943b10). The benches run the primary at code 3 and the secondary at code 1 |
+| TP2 to TP0, TS2 to TS0 | input | Primary and secondary tail currents, nominally 0.5625 mA x (4 + code); 4.54 mA at code 4 at tt and 4.38 mA at ss_cold (bias bench, schematic, clean-clone `.ci/run` at fbd532f). The benches run the primary at code 3 and the secondary at code 1 |
 | VTUNE | input | Varactor control, from the greater of 0.2 V and VDD - 1.5 V up to VDD - 0.2 V |
 | VCAL | output | VTUNE to hold during calibration, at the varactor's C-V centre |
 | CKP, CKN | output | CML clock |

@@ -765,8 +765,9 @@ at its full current and the filter ends at the copy diode's voltage.
   its own delay stage. First the filter joins the gate while the bypass still ties it to `diode`, so
   both outputs and both diodes run in parallel on the gate and the 10 pF. A few nanoseconds later the
   start path leaves the gate. The copy's diode then pulls the gate and the filter back, through the
-  bypass, from whatever charge the start path's switches left, with a time constant near 12 ns.
-  37 ns or more later (ff_hot) the bypass opens, and from then on the filter alone holds the gate.
+  bypass, from whatever charge the start path's switches left, with a time constant near 12 ns at
+  tt. 37 ns or more later (ff_hot) the bypass opens, and from then on the filter alone holds the
+  gate. Both times come from development runs of the bias cell with copies of the core's tails.
 - **Start path switches.** The start output reaches the gate through an LVT pfet in its drain. Its
   source switch opens only at the last step, once the drain switch is open, so that the charge of
   its source node goes into a pull-down and not into the gate. The start diode's drain stays on the
@@ -939,7 +940,7 @@ EN from the operating point with EN low):
 - **Shared join and hold.** The hold, join and bypass controls served both bands, so at the
   hand-over the idle band's filter was joined to its idle tail gate, which only a 1 um pull-down
   holds. That filter sits at its leakage level (1.70 V at tt) after a long EN low, or at its band's
-  joined voltage after a band change, and the idle tail carried a pulse of 12.6 mA for about 20 ns,
+  joined voltage after a band change, and the idle tail carried up to 12.6 mA, above 1 mA for 16 ns,
   so both pairs ran at once.
 - **Start path turned off under the hold.** The hold tied the gate (about 1 pF) to the copy's diode
   through a transmission gate. Opening the start output's source switch let that source node empty
