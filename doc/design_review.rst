@@ -7,8 +7,8 @@ circuit. A second reading of the plan added R10 to R12, and a review of the plan
 (layout, model, calibration logic and flow) added R13 to R18. A review of the built project added
 R19 to R28, and reviews of the plan's changed parts added R29 to R38. A review of the drawn tank's
 phase noise, leads and current density added R39 to R47. P1 was found in the built project. R29 to
-R31, R33 to R38, R41 and R42 are not built yet and stand in ``signoff/pending``. Rows, benches and runs named in the
-last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
+R31, R33 to R38, R41 and R42 are not built yet and stand in ``signoff/pending``. Rows, benches and
+runs named in the last column are in ``signoff/fintank.toml``, ``signoff/core.toml`` and ``tests/``. A row that is not
 met stands in ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -347,9 +347,9 @@ met stands in ``signoff/pending`` with its figure.
      - fails spec
      - The filter joins the gate while the bypass still ties both to the filter's own diode, the
        start path then leaves the gate, and the bypass opens only after that diode has pulled the
-       gate back, so no charge is left on the filter. Switches on the gate and the filter conduct
-       through LVT pfets, which conduct at 0.9 to 1.15 V at ss_cold. The filter is isolated while
-       EN is low.
+       gate back, so that diode, not the filter, takes the charge that the start path's switches
+       release. Switches on the gate and the filter conduct through LVT pfets, which conduct at
+       0.9 to 1.15 V at ss_cold. The filter is isolated while EN is low.
      - Bench ``bias_filter``: after a quench in the same band and after each of six quenches 5.4 us
        apart, codes 0, 3 and 7, every corner (row ``bias_filter_tail``).
    * - R45

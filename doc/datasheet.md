@@ -36,26 +36,25 @@ extracted core, in the clean-clone `.ci/run` at fbd532f that the performance sec
 
 ## Tail bias
 
-EN enables the selected band's tail. Its gate is driven first by the unfiltered start path, so
-it settles within 10 ns and the tail current is within 3% of its enabled value 40 ns after EN. A
-copy of the output mirror meanwhile charges that band's low-pass (2.0 Mohm and 10 pF, about
-8 kHz) through a bypass. A timer, run from IREF, ends this fast path 1.75 to 2.12 us after IREF is
-present. The low-pass then joins the gate while the bypass still ties it to the copy's diode, the
-start path leaves the gate a few nanoseconds later, and the bypass opens tens of nanoseconds after
-that.
-From then on the bias cell adds less than 67 pA/rtHz to the tail current's noise at 1 MHz. The
-hand-over moves the tank amplitude by at most 4.4%, and the amplitude stays within
-10% of its final value from 13 to 19 ns after EN on. The idle band's low-pass stays isolated and its
-tail gate stays at VSS. EN low opens the join at once, pulls the gate to VSS as before and keeps
-the low-pass isolated, so a quench, a band change or an IREF that arrives late is followed by the
-same start. The timer's ramp is set to VDD only while EN is low, so an EN that is already high as
-VDD comes up finds it empty and skips the fast path. The gate is then joined at once to its empty
-low-pass, so the tail is far too weak for the oscillator to start within the 50 ns of the
-amplitude row. The bias cell alone, with EN high through a 1 ns VDD ramp, gave the selected tail
-at most 2% of its current 50 ns after VDD, and brought it within 10% only 52 to 63 us after VDD
-(development runs at tt, ss_cold and ff_hot; the whole circuit was not run this way). The calibration
-logic holds EN low in reset, so a system that keeps the logic in reset while VDD comes up meets the
-rule of the EN pin.
+EN enables the selected band's tail. Its gate is driven first by the unfiltered start path, so it
+settles within 10 ns and the tail current is within 3% of its enabled value 40 ns after EN. A copy
+of the output mirror meanwhile charges that band's low-pass (2.0 Mohm and 10 pF, about 8 kHz)
+through a bypass. A timer, run from IREF, ends this fast path 1.75 to 2.12 us after IREF is present.
+The low-pass then joins the gate while the bypass still ties it to the copy's diode, the start path
+leaves the gate a few nanoseconds later, and the bypass opens tens of nanoseconds after that. From
+then on the bias cell adds less than 67 pA/rtHz to the tail current's noise at 1 MHz. The hand-over
+moves the tank amplitude by at most 4.4%, and the amplitude stays within 10% of its final value from
+13 to 19 ns after EN on. The idle band's low-pass stays isolated and its tail gate stays at VSS. EN
+low opens the join at once, pulls the gate to VSS as before and keeps the low-pass isolated, so a
+quench, a band change or an IREF that arrives late is followed by the same start.
+
+The timer's ramp is set to VDD only while EN is low, so an EN that is already high as VDD comes up
+finds it empty and skips the fast path. The gate is then joined at once to its empty low-pass, so
+the tail is far too weak for the oscillator to start within the 50 ns of the amplitude row. The bias
+cell alone, with EN high through a 1 ns VDD ramp, gave the selected tail at most 2% of its current
+50 ns after VDD, and brought it within 10% only 52 to 63 us after VDD (development runs at tt,
+ss_cold and ff_hot; the whole circuit was not run this way). The calibration logic holds EN low in
+reset, so a system that keeps the logic in reset while VDD comes up meets the rule of the EN pin.
 
 | Figure | Value | Bench figure |
 |---|---|---|
