@@ -977,6 +977,10 @@ low and after a band change, at every corner.
 
 ### Failures met
 
+- **Two rows with the same words shared one figure in the results table.** signoff's `table.md`
+  names a row by its words only, and the two hand-over benches' operating-point rows share theirs,
+  so `tools/results_table.py` labelled both with the first row's figure. It now matches rows with
+  the same words in the order of the configuration.
 - **Tank noise counted twice.** ngspice 45 prints each resistor's noise as a total and again as
   its `_thermal` and `_1overf` parts, and each BSIM4 device's as a total and as `.id`, `.1overf`,
   `.rd`, `.rs`, `.rg`, `.igs`, `.igd`, `.igb` and the body resistors. The pattern that summed the
